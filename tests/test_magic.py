@@ -1,0 +1,77 @@
+from pathlib import Path
+
+import pytest
+
+from zebkit import magic
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def out(tmp_path, monkeypatch):
+    monkeypatch.setenv("ZEBKIT_CASE_OUT", str(tmp_path))
+    return tmp_path
+
+
+def test_good_script_passes(out):
+    magic.run(CASES / "magic_good.tcl", [out / "good.mag"])
+    assert (out / "good.mag").is_file()
+
+
+def test_error_line_fails(out):
+    with pytest.raises(magic.MagicError, match="nolayer|Unrecognized"):
+        magic.run(CASES / "magic_error.tcl", [out / "good.mag"])
+
+
+def test_script_that_stops_fails(out):
+    with pytest.raises(magic.MagicError, match="no_such_command|stopped before the end"):
+        magic.run(CASES / "magic_stops.tcl", [out / "good.mag"])
+
+
+def test_missing_output_fails(out):
+    with pytest.raises(magic.MagicError, match="wrote no"):
+        magic.run(CASES / "magic_no_output.tcl", [out / "unsaved.mag"])
+
+
+def test_stale_output_is_not_taken_for_new(out):
+    (out / "unsaved.mag").write_text("left from an earlier run\n")
+    with pytest.raises(magic.MagicError, match="wrote no"):
+        magic.run(CASES / "magic_no_output.tcl", [out / "unsaved.mag"])
+
+
+def test_missing_script_fails(out):
+    with pytest.raises(magic.MagicError, match="no Tcl file"):
+        magic.run(CASES / "absent.tcl", [out / "good.mag"])
+
+
+def test_missing_magic_fails(out):
+    with pytest.raises(magic.MagicError, match="not installed"):
+        magic.run(CASES / "magic_good.tcl", [out / "good.mag"], magic="magic-absent")
+
+
+def test_time_out_fails(out):
+    with pytest.raises(magic.MagicError, match="did not finish"):
+        magic.run(CASES / "magic_good.tcl", [out / "good.mag"], timeout=0.01)
+
+
+def test_missing_kit_fails(out, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(magic.MagicError, match="PDK_ROOT"):
+        magic.run(CASES / "magic_good.tcl", [out / "good.mag"])
+    with pytest.raises(magic.MagicError, match="nokit"):
+        monkeypatch.setenv("PDK_ROOT", str(out))
+        magic.run(CASES / "magic_good.tcl", [out / "good.mag"], kit="nokit")
+
+
+@pytest.mark.parametrize("line", ["Error parsing \"x.tcl\": invalid command name \"foo\"",
+                                  "Unrecognized layer: nolayer",
+                                  "File x.mag couldn't be read"])
+def test_error_lines_are_found(line):
+    assert magic.error_lines(f"Loading sky130A Device Generator Menu ...\n{line}\n") == [line]
+
+
+def test_start_up_lines_are_not_errors():
+    text = ("Processing system .magicrc file\n"
+            "The following types are not handled by extraction and will be treated as non-electrical types:\n"
+            "    ubm \n")
+    assert magic.error_lines(text) == []

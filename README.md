@@ -1,0 +1,56 @@
+# zebkit
+
+zebkit is a Python library of SKY130 analog layout primitives that writes Magic
+Tcl. Each primitive is a function that takes sizes and returns a cell with its
+Tcl, its ports and its bounding box, and a second, separate function writes the
+SPICE subcircuit that the layout must match. Bad parameters raise an error
+before any Tcl is written, and the same parameters always give the same Tcl.
+
+The first block built from these primitives is a low-noise 1.8 V bandgap
+reference with an RC output filter and a fast turn-on path. Its first cell,
+the common-centroid PNP core `pnp_core`, is laid out and signed off for DRC,
+LVS and extraction; the other cells, the top cell and the benches are open
+items in `signoff/pending`. A capless LDO fed by this reference follows.
+
+## Install
+
+```
+pip install .
+```
+
+For the tests, `pip install ".[test]"` adds pytest. The library itself needs
+nothing outside the Python standard library.
+
+## Use
+
+```
+make          # writes the Tcl, runs Magic and xschem, puts GDS and netlists into build/
+make test     # the unit tests
+```
+
+`signoff run signoff/bandgap.toml` then signs off what `make` built. Only a run
+whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
+
+## Tools
+
+| Tool | Used for |
+| --- | --- |
+| `signoff` | the project's sign-off (DRC, LVS, extraction, benches over corners, faults); the project needs it |
+| Magic | turns zebkit's Tcl into layout and GDS |
+| Netgen | LVS, run by signoff |
+| KLayout | the kit's DRC deck, run by signoff, and the layout pictures in `doc/` |
+| xschem | the schematics and the benches |
+| ngspice | the benches, run by signoff |
+
+The kit is sky130A under `$PDK_ROOT`.
+
+## Layout of the repository
+
+| Path | Contents |
+| --- | --- |
+| `zebkit/` | the library |
+| `design/bandgap/` | the bandgap's xschem schematics and `cells.py`, which builds its cells |
+| `signoff/` | the sign-off configuration, the locked specification and the pending list |
+| `tests/` | unit tests; test inputs written here are in `tests/cases/` |
+| `doc/` | the primitive pages and the design review |
