@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -75,3 +76,20 @@ def test_start_up_lines_are_not_errors():
             "The following types are not handled by extraction and will be treated as non-electrical types:\n"
             "    ubm \n")
     assert magic.error_lines(text) == []
+
+
+def test_cell_box_covers_the_written_gds(tmp_path):
+    from zebkit.pnp_array import pnp_array
+    from zebkit.tcl import output_script
+
+    cell = pnp_array("pnp_probe", 1, 8)
+    script = tmp_path / "pnp_probe.tcl"
+    gds = tmp_path / "pnp_probe.gds"
+    script.write_text(output_script(cell, tmp_path, gds))
+    magic.run(script, [gds])
+    done = subprocess.run(["klayout", "-b", "-r", str(CASES / "gds_bbox.py"), "-rd", f"gds={gds}"],
+                          capture_output=True, text=True, check=True)
+    line = [text for text in done.stdout.splitlines() if text.startswith("bbox = ")]
+    assert len(line) == 1, done.stdout + done.stderr
+    box = cell.bbox
+    assert [int(v) for v in line[0].split()[2:]] == [box.x0, box.y0, box.x1, box.y1]

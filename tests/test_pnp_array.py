@@ -104,3 +104,23 @@ def test_spice_lists_the_active_units():
     assert [u[3] for u in units].count("E2") == 32
     assert all(u[1:3] == ["VSS", "VSS"] and u[4] == "sky130_fd_pr__pnp_05v5_W0p68L0p68" for u in units)
     assert "m=" not in text
+
+
+def test_spice_refuses_what_the_layout_refuses():
+    with pytest.raises(LayoutError, match="cannot coincide"):
+        pnp_array_spice("pnp_core", 1, 3)
+    with pytest.raises(LayoutError, match="do not fill"):
+        pnp_array_spice("pnp_core", 4, 8, rows=5)
+
+
+def test_q1_tracks_are_symmetric_under_a_half_turn():
+    cell = pnp_array("pnp_core", 4, 8)
+    vias = []
+    for before, line in zip(cell.tcl.splitlines(), cell.tcl.splitlines()[1:]):
+        if line == "paint via1":
+            x0, y0, x1, y1 = (round(float(v[:-2]) * 1000) for v in before.split()[2:])
+            vias.append(((x0 + x1) // 2, (y0 + y1) // 2))
+    xs = [x for x, _ in vias]
+    ys = [y for _, y in vias]
+    centre = (min(xs) + max(xs), min(ys) + max(ys))
+    assert sorted(vias) == sorted((centre[0] - x, centre[1] - y) for x, y in vias)

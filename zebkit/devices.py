@@ -23,14 +23,16 @@ class PnpUnit:
     base_contacts_at_corners: bool
     collector_contacts: tuple    # offsets along each side of the collector ring
 
-    @property
-    def model(self):
-        return f"sky130_fd_pr__pnp_05v5_{self.name}"
-
-    # base well edge to emitter edge, base ring inner edge to emitter edge
+    # offsets of the kit's own layout of both units, from the emitter edge
     well_margin = 885
     ring_gap = 345
     ring_width = 360
+    # collector licon centre from the inner edge of the collector tap
+    collector_contact_inset = 250
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__pnp_05v5_{self.name}"
 
     @property
     def half(self):
@@ -58,7 +60,7 @@ class PnpUnit:
 
     @property
     def collector_contact_line(self):
-        return self.collector_inner + 250
+        return self.collector_inner + self.collector_contact_inset
 
     @property
     def pitch(self):

@@ -18,10 +18,12 @@ from .tcl import LayoutError, Rect, Script
 
 Q1, Q2, DUMMY = "Q1", "Q2", "dummy"
 
-VIA_REGION = rules.VIA_1A + 2 * 55
+# Magic's via1 region carries the via.4a enclosure around its cut
+VIA_REGION = rules.VIA_1A + 2 * rules.VIA_4A
 VIA_PAD = rules.VIA_1A + 2 * rules.VIA_5A
 VSS_STRAP = 600
 RING_GAP = 400
+assert RING_GAP >= rules.DIFFTAP_3
 BUS_GAP = 400
 BUS_WIDTH = 500
 
@@ -161,7 +163,10 @@ def pnp_array(name, k, n, unit="W0p68L0p68", rows=None, kit="sky130A"):
     left_bus = Rect(ring_outer.x0 - BUS_GAP - BUS_WIDTH, span.y0, ring_outer.x0 - BUS_GAP, span.y1)
     right_bus = Rect(ring_outer.x1 + BUS_GAP, span.y0, ring_outer.x1 + BUS_GAP + BUS_WIDTH, span.y1)
     for r in range(plan.rows):
-        for role, sign in ((Q1, 1), (Q2, -1)):
+        # Q1's track lies on the side of the row away from the centre, so the
+        # tracks map onto themselves under the half turn that pairs Q1's units.
+        outward = 1 if 2 * r >= plan.rows - 1 else -1
+        for role, sign in ((Q1, outward), (Q2, -outward)):
             units = [c for (row, c), (unit_role, _) in pads.items() if row == r and unit_role == role]
             if not units:
                 continue
@@ -182,18 +187,21 @@ def pnp_array(name, k, n, unit="W0p68L0p68", rows=None, kit="sky130A"):
     # ports
     script.port("E1", "metal2", left_bus)
     script.port("E2", "metal2", right_bus)
-    script.port("VSS", "metal1", Rect(ring_outer.x0, ring_outer.y0, ring_outer.x1, ring_outer.y0 + 600),
+    script.port("VSS", "metal1", Rect(ring_outer.x0, ring_outer.y0, ring_outer.x1, ring_outer.y0 + VSS_STRAP),
                 use="ground")
 
     return script.cell(devices=[(plan.roles[r][c], centre(r, c))
                                 for r in range(plan.rows) for c in range(plan.cols)])
 
 
-def pnp_array_spice(name, k, n, unit="W0p68L0p68", kit="sky130A"):
-    """The subcircuit that the array's layout must match, dummies left out."""
+def pnp_array_spice(name, k, n, unit="W0p68L0p68", rows=None, kit="sky130A"):
+    """The subcircuit that the array's layout must match, dummies left out.
+
+    It takes the same parameters as pnp_array and refuses the same ones.
+    """
     check_kit(kit)
     model = pnp_unit(unit).model
-    _count("k", k), _count("N", n)
+    placement(k, n, rows)
     lines = [f".subckt {name} E1 E2 VSS"]
     lines += [f"XQ1_{i} VSS VSS E1 {model}" for i in range(k)]
     lines += [f"XQ2_{i} VSS VSS E2 {model}" for i in range(k * n)]

@@ -7,6 +7,8 @@ the finished script together with its ports and bounding box.
 
 from dataclasses import dataclass, field
 
+from . import rules
+
 GRID_NM = 5
 
 
@@ -81,6 +83,10 @@ LAYER_ORDER = (
 )
 
 
+# Magic grows the implants around these when it writes GDS
+IMPLANTED = ("psd", "nsd", "pdiff", "ndiff", "psc", "nsc", "pdc", "ndc")
+
+
 class Script:
     """Collects Magic commands for one cell, grouped by layer."""
 
@@ -99,7 +105,8 @@ class Script:
 
     def paint(self, layer, rect):
         self._add(layer, "paint", rect)
-        self.bbox = rect if self.bbox is None else self.bbox.union(rect)
+        extent = rect.grown(rules.PSD_5A) if layer in IMPLANTED else rect
+        self.bbox = extent if self.bbox is None else self.bbox.union(extent)
 
     def erase(self, layer, rect):
         self._add(layer, "erase", rect)

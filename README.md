@@ -28,6 +28,8 @@ make          # writes the Tcl, runs Magic and xschem, puts GDS and netlists int
 make test     # the unit tests
 ```
 
+`make picture` redraws `doc/pnp_core.png` from the built GDS with KLayout.
+
 `signoff run signoff/bandgap.toml` then signs off what `make` built. Only a run
 whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
@@ -53,4 +55,4 @@ The kit is sky130A under `$PDK_ROOT`.
 | `design/bandgap/` | the bandgap's xschem schematics and `cells.py`, which builds its cells |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | unit tests; test inputs written here are in `tests/cases/` |
-| `doc/` | the primitive pages and the design review |
+| `doc/` | the primitive pages, the layout pictures with the script that draws them, and the design review |
