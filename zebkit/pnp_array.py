@@ -13,7 +13,7 @@ from fractions import Fraction
 
 from . import rules
 from .devices import check_kit, collector_contacts, draw_pnp, pnp_unit
-from .rings import _frame, psub_ring
+from .rings import frame, psub_ring
 from .tcl import LayoutError, Rect, Script
 
 Q1, Q2, DUMMY = "Q1", "Q2", "dummy"
@@ -25,6 +25,7 @@ VSS_STRAP = 600
 RING_GAP = 400
 assert RING_GAP >= rules.DIFFTAP_3
 BUS_GAP = 400
+TRACK_CLEARANCE = 300
 BUS_WIDTH = 500
 
 
@@ -155,11 +156,11 @@ def pnp_array(name, k, n, unit="W0p68L0p68", rows=None, kit="sky130A"):
     ring_inner = taps.grown(RING_GAP)
     ring_outer = psub_ring(script, ring_inner)
     strap_inner = span.grown(-VSS_STRAP // 2)
-    for side in _frame(strap_inner, ring_outer):
+    for side in frame(strap_inner, ring_outer):
         script.paint("metal1", side)
 
     # emitter tracks on metal2
-    track_offset = device.emitter_li_half + 300 + VIA_PAD // 2
+    track_offset = device.emitter_li_half + TRACK_CLEARANCE + VIA_PAD // 2
     left_bus = Rect(ring_outer.x0 - BUS_GAP - BUS_WIDTH, span.y0, ring_outer.x0 - BUS_GAP, span.y1)
     right_bus = Rect(ring_outer.x1 + BUS_GAP, span.y0, ring_outer.x1 + BUS_GAP + BUS_WIDTH, span.y1)
     for r in range(plan.rows):

@@ -6,7 +6,7 @@ from .tcl import LayoutError, Rect
 PSUB_RING_WIDTH = 600
 
 
-def _frame(inner, outer):
+def frame(inner, outer):
     """Four rectangles covering the frame between two nested rectangles."""
     return [Rect(outer.x0, outer.y0, outer.x1, inner.y0),
             Rect(outer.x0, inner.y1, outer.x1, outer.y1),
@@ -25,18 +25,18 @@ def psub_ring(script, inner, width=PSUB_RING_WIDTH):
         raise LayoutError(f"ring width {width} nm is under {contact_room} nm, "
                           "the room for a licon row (licon.7)")
     outer = inner.grown(width)
-    for side in _frame(inner, outer):
+    for side in frame(inner, outer):
         script.paint("psd", side)
     middle = inner.grown(width // 2)
     half_cut = rules.LICON_1 // 2
     cut_inner = middle.grown(-half_cut)
     cut_outer = middle.grown(half_cut)
-    for side in _frame(cut_inner, cut_outer):
+    for side in frame(cut_inner, cut_outer):
         script.paint("psc", side)
-    for side in _frame(inner, outer):
+    for side in frame(inner, outer):
         script.paint("locali", side)
-    for side in _frame(cut_inner, cut_outer):
+    for side in frame(cut_inner, cut_outer):
         script.paint("mcon", side)
-    for side in _frame(inner, outer):
+    for side in frame(inner, outer):
         script.paint("metal1", side)
     return outer
