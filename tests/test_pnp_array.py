@@ -1,6 +1,8 @@
 import pytest
 
-from zebkit.pnp_array import DUMMY, Q1, Q2, active_grid, placement, pnp_array, pnp_array_spice
+from zebkit import rules
+from zebkit.pnp_array import (DUMMY, Q1, Q2, RING_GAP, active_grid, placement, pnp_array,
+                              pnp_array_spice)
 from zebkit.tcl import LayoutError
 
 
@@ -124,3 +126,7 @@ def test_q1_tracks_are_symmetric_under_a_half_turn():
     ys = [y for _, y in vias]
     centre = (min(xs) + max(xs), min(ys) + max(ys))
     assert sorted(vias) == sorted((centre[0] - x, centre[1] - y) for x, y in vias)
+
+
+def test_guard_ring_keeps_the_tap_spacing():
+    assert RING_GAP >= rules.DIFFTAP_3

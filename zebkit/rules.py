@@ -6,7 +6,7 @@ Each constant is named after its rule in the kit's periphery rules.
 NWELL_2A = 1270        # nwell spacing
 DIFFTAP_3 = 270        # diff and tap spacing
 DIFFTAP_11 = 130       # nwell spacing to p+ tap
-PSD_5A = 125          # psdm and nsdm enclosure of diff and tap
+PSD_5A = 125           # psdm and nsdm enclosure of diff and tap
 LICON_1 = 170          # licon size
 LICON_7 = 120          # tap enclosure of licon, one direction
 LI_5 = 80              # li enclosure of licon on two adjacent edges
