@@ -1,23 +1,43 @@
 PYTHON ?= python3
 BUILD := build
+VENV := .venv
 CELLS := pnp_core
-SCHEMATICS := pnp_core
+SCHEMATICS := pnp_core rstring rc_filter pmos_mirror input_quad turnon bandgap
+BENCHES := tb_op tb_tc tb_loop
 LIBRARY := $(wildcard zebkit/*.py)
+BANDGAP := design/bandgap
 
-all: layouts schematics
+all: layouts schematics benches
 
 layouts: $(CELLS:%=$(BUILD)/gds/%.gds)
 
 schematics: $(SCHEMATICS:%=$(BUILD)/schematic/%.spice)
 
-$(BUILD)/gds/%.gds: design/bandgap/cells.py $(LIBRARY)
-	$(PYTHON) design/bandgap/cells.py $* --out $(BUILD)
+benches: $(BENCHES:%=$(BUILD)/bench/%.spice)
 
-$(BUILD)/schematic/%.spice: design/bandgap/%.sch design/bandgap/%.sym design/xschemrc zebkit/xschem.py
-	$(PYTHON) -m zebkit.xschem design/bandgap/$*.sch $@
+$(BUILD)/gds/%.gds: $(BANDGAP)/cells.py $(LIBRARY)
+	$(PYTHON) $(BANDGAP)/cells.py $* --out $(BUILD)
 
-test:
-	$(PYTHON) -m pytest -q
+# a cell's netlist also depends on the schematics below it
+$(BUILD)/schematic/%.spice: $(BANDGAP)/%.sch $(BANDGAP)/%.sym $(wildcard $(BANDGAP)/*.sch) design/xschemrc zebkit/xschem.py
+	$(PYTHON) -m zebkit.xschem $(BANDGAP)/$*.sch $@
+
+$(BUILD)/bench/%.spice: $(BANDGAP)/%.sch $(wildcard $(BANDGAP)/*.sch $(BANDGAP)/*.sym) design/xschemrc zebkit/xschem.py
+	$(PYTHON) -m zebkit.xschem --bench $(BANDGAP)/$*.sch $@
+
+# rewrites the generated cell schematics after a change of sizes.py
+drawn:
+	$(PYTHON) $(BANDGAP)/schematics.py
+
+# pytest and the package live in a venv of their own, made on first use
+$(VENV)/bin/pytest: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet -e ".[test]"
+	touch $@
+
+test: $(VENV)/bin/pytest all
+	$(VENV)/bin/python -m pytest -q
 
 signoff: all
 	signoff run signoff/bandgap.toml
@@ -30,4 +50,4 @@ doc/pnp_core.png: $(BUILD)/gds/pnp_core.gds doc/render_layout.py
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all layouts schematics test signoff picture clean
+.PHONY: all layouts schematics benches drawn test signoff picture clean

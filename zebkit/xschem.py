@@ -13,6 +13,8 @@ RCFILE = ROOT / "design" / "xschemrc"
 # lvs_netlist makes the top level a real .subckt; the kit's rc would otherwise
 # open a listening socket in batch runs.
 SETTINGS = "set lvs_netlist 1; set bespice_listen_port {}; set undo_type memory"
+# A testbench is netlisted as a plain deck with the simulation format of each device.
+BENCH_SETTINGS = "set lvs_netlist 0; set bespice_listen_port {}; set undo_type memory"
 PROBLEM = re.compile(r"error|warning|not found|missing", re.IGNORECASE)
 
 
@@ -20,8 +22,11 @@ class XschemError(RuntimeError):
     pass
 
 
-def netlist(schematic, output, timeout=120):
-    """Write the netlist of schematic to output and return its text."""
+def netlist(schematic, output, timeout=120, bench=False):
+    """Write the netlist of schematic to output and return its text.
+
+    A cell becomes a .subckt for LVS; a testbench (bench=True) a deck for ngspice.
+    """
     schematic, output = Path(schematic), Path(output)
     if not schematic.is_file():
         raise XschemError(f"no schematic {schematic}")
@@ -32,7 +37,8 @@ def netlist(schematic, output, timeout=120):
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
     env["HOME"] = str(home)
     # -r keeps stderr open, so that a missing symbol is reported at all
-    command = ["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(RCFILE), "--tcl", SETTINGS,
+    settings = BENCH_SETTINGS if bench else SETTINGS
+    command = ["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(RCFILE), "--tcl", settings,
                "-o", str(output.parent.resolve()), "-N", output.name, str(schematic.resolve())]
     try:
         done = subprocess.run(command, cwd=ROOT, env=env, stdin=subprocess.DEVNULL,
@@ -58,9 +64,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("schematic")
     parser.add_argument("output")
+    parser.add_argument("--bench", action="store_true", help="netlist a testbench as a plain deck")
     args = parser.parse_args(argv)
     try:
-        netlist(args.schematic, args.output)
+        netlist(args.schematic, args.output, bench=args.bench)
     except XschemError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
