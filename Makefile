@@ -3,7 +3,7 @@ BUILD := build
 VENV := .venv
 CELLS := pnp_core
 SCHEMATICS := pnp_core rstring rc_filter pmos_mirror input_quad turnon bandgap
-BENCHES := tb_op tb_tc tb_loop
+BENCHES := tb_op tb_tc tb_loop tb_gate
 LIBRARY := $(wildcard zebkit/*.py)
 BANDGAP := design/bandgap
 
@@ -42,6 +42,14 @@ test: $(VENV)/bin/pytest all
 signoff: all
 	signoff run signoff/bandgap.toml
 
+# the bench tables of the design page, from runs of the committed sources
+figures: all
+	git diff --quiet HEAD -- design zebkit signoff || { echo "error: commit the sources first, the tables name the commit" >&2; exit 1; }
+	signoff run signoff/bandgap.toml
+	signoff sim signoff/bandgap.toml op --schematic --samples 0
+	signoff sim signoff/bandgap.toml gate --schematic
+	$(PYTHON) doc/figures.py doc/bandgap_figures.rst --revision $$(git rev-parse --short HEAD)
+
 picture: doc/pnp_core.png
 
 doc/pnp_core.png: $(BUILD)/gds/pnp_core.gds doc/render_layout.py
@@ -50,4 +58,4 @@ doc/pnp_core.png: $(BUILD)/gds/pnp_core.gds doc/render_layout.py
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all layouts schematics benches drawn test signoff picture clean
+.PHONY: all layouts schematics benches drawn test signoff figures picture clean

@@ -9,6 +9,7 @@ serves the hierarchical schematic and the flat extracted netlist.
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -168,9 +169,11 @@ def figures(output):
         match = FIGURE.match(line)
         if match:
             try:
-                float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
                 raise LoopError(f"unreadable figure: {line.strip()}") from None
+            if not math.isfinite(value):
+                raise LoopError(f"figure is not a number: {line.strip()}")
             found.append(f"{match.group(1)} = {match.group(2)}")
     return found
 

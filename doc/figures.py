@@ -1,0 +1,136 @@
+"""Tabulates the bench figures of the bandgap's signoff runs for the design page.
+
+tc and loop come from the whole run (signoff run, build/signoff/bandgap), op and
+gate from one `signoff sim` per corner, because the whole run simulates op only
+for the mismatch row and gate for no row. Run `make figures`.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+SOURCES = {
+    "tc": ("build/signoff/bandgap/spec/tc/{corner}/run.log", "signoff run"),
+    "loop": ("build/signoff/bandgap/spec/loop/{corner}/command.log", "signoff run"),
+    "op": ("build/signoff/bandgap.sim.op/spec/op/{corner}/run.log", "signoff sim op"),
+    "gate": ("build/signoff/bandgap.sim.gate/spec/gate/{corner}/run.log", "signoff sim gate"),
+}
+TABLES = {
+    "tc": ["vref_min", "vref_max", "tc_ppm", "idd_max_ua"],
+    "loop": ["pm_deg", "ugf_khz", "gain_lf_db"],
+    "op": ["vref", "idd_ua", "i_core_ua", "i_tailref_ua", "i_a1_ua", "i_a2ref_ua", "i_a2_ua",
+           "i_sense_ua", "i_startup_ua", "i_turnon_ua", "i_branches_ua",
+           "vbg", "va", "x", "y", "gate_v", "tail_v", "a2out_v"],
+    "gate": ["stable_points", "unstable_points", "gate_stable_v"],
+}
+
+
+class FigureError(RuntimeError):
+    pass
+
+
+def read_figures(text, names, where):
+    """The named figures of one log; every name must appear with a number."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise FigureError(f"{where}: unreadable figure line: {line.strip()}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FigureError(f"{where}: no figure {', '.join(missing)}")
+    return found
+
+
+def collect(root):
+    tables = {}
+    for bench, (pattern, _) in SOURCES.items():
+        tables[bench] = {}
+        for corner in CORNERS:
+            path = Path(root) / pattern.format(corner=corner)
+            if not path.is_file():
+                raise FigureError(f"no log {path}")
+            tables[bench][corner] = read_figures(path.read_text(), TABLES[bench], path)
+    return tables
+
+
+def rst(tables, revision):
+    lines = [".. Written by doc/figures.py from the runs named in each caption; do not edit.", ""]
+    for bench, rows in tables.items():
+        lines += [f".. list-table:: {bench}, from {SOURCES[bench][1]} on the schematic of {revision}",
+                  "   :header-rows: 1", "", "   * - Figure"]
+        lines += [f"     - {corner}" for corner in CORNERS]
+        for name in TABLES[bench]:
+            lines.append(f"   * - ``{name}``")
+            lines += [f"     - {rows[corner][name]:.4g}" for corner in CORNERS]
+        lines.append("")
+    return "\n".join(lines)
+
+
+def devices():
+    """The device table of the design page, from design/bandgap/sizes.py."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "design" / "bandgap"))
+    import sizes
+
+    rows = [
+        ("pnp_core", "Q1, Q2", "pnp_05v5_W0p68L0p68", "0.68", "0.68", "4 and 32"),
+        ("rstring", "R1, R2, R3, R4", sizes.RES_UNIT["model"], sizes.RES_UNIT["w"], sizes.RES_UNIT["l"],
+         ", ".join(str(sizes.R_UNITS[r]) for r in ("R1", "R2", "R3", "R4")) + " in series"),
+        ("rc_filter", "Rc", sizes.RC_UNIT["model"], sizes.RC_UNIT["w"], sizes.RC_UNIT["l"],
+         f"{sizes.RC_UNITS} in series"),
+        ("rc_filter", "C0", sizes.C0_UNIT["model"], sizes.C0_UNIT["w"], sizes.C0_UNIT["l"],
+         f"{sizes.C0_UNITS} in parallel"),
+        ("pmos_mirror", "M1", "pfet_01v8", sizes.MIRROR_UNIT["w"], sizes.MIRROR_UNIT["l"], sizes.M1_UNITS),
+        ("pmos_mirror", "M2", "pfet_01v8", sizes.MIRROR_UNIT["w"], sizes.MIRROR_UNIT["l"], 1),
+        ("pmos_mirror", "M3, M4", "pfet_01v8", sizes.QUARTER_UNIT["w"], sizes.QUARTER_UNIT["l"], "1 each"),
+        ("pmos_mirror", "ML1, ML2 (A1 load)", "pfet_01v8", sizes.A1_LOAD["w"], sizes.A1_LOAD["l"], "1 each"),
+        ("pmos_mirror", "ML3, ML4 (A2 load)", "pfet_01v8", sizes.A2_LOAD["w"], sizes.A2_LOAD["l"], "1 each"),
+        ("pmos_mirror", "MC (gate capacitor)", "pfet_01v8", sizes.CDOM_UNIT["w"], sizes.CDOM_UNIT["l"],
+         sizes.CDOM_UNITS),
+        ("input_quad", "MA1, MA2 (Y), MB1, MB2 (X)", "nfet_01v8_lvt", sizes.A1_INPUT["w"], sizes.A1_INPUT["l"],
+         "4"),
+        ("input_quad", "MT0 (diode), MT1 to MT4 (tail)", "nfet_01v8", sizes.A1_TAIL_UNIT["w"],
+         sizes.A1_TAIL_UNIT["l"], f"1 and {sizes.A1_TAIL_UNITS}"),
+        ("input_quad", "MLIM (tail limiter)", "nfet_01v8", sizes.A1_LIMIT["w"], sizes.A1_LIMIT["l"], 1),
+        ("turnon", "MP1, MP2 (VREF), MN1, MN2 (VA)", "nfet_01v8", sizes.A2_INPUT["w"], sizes.A2_INPUT["l"], "4"),
+        ("turnon", "MB0 (diode), MB1, MB2 (A2 tail)", "nfet_01v8", sizes.A2_TAIL_UNIT["w"],
+         sizes.A2_TAIL_UNIT["l"], f"1 and {sizes.A2_TAIL_UNITS}"),
+        ("turnon", "M10", "pfet_01v8", sizes.MIRROR_UNIT["w"], sizes.MIRROR_UNIT["l"], sizes.M10_UNITS),
+        ("turnon", "M11", "pfet_01v8", sizes.M11["w"], sizes.M11["l"], 1),
+        ("turnon", "MS0 (diode), MS1 to MS4 (sense)", "nfet_01v8", sizes.SENSE_UNIT["w"], sizes.SENSE_UNIT["l"],
+         f"1 and {sizes.SENSE_COPIES}"),
+        ("turnon", "MR1 to MR3 (reference)", "pfet_01v8", sizes.STARTUP_REFERENCE["w"],
+         sizes.STARTUP_REFERENCE["l"], f"{sizes.STARTUP_REFERENCE_UNITS} in series"),
+        ("turnon", "MPD (pull-down)", "nfet_01v8", sizes.PULL_DOWN["w"], sizes.PULL_DOWN["l"], 1),
+    ]
+    lines = [".. list-table:: Devices, from design/bandgap/sizes.py", "   :header-rows: 1", "",
+             "   * - Cell", "     - Device", "     - Kit device", "     - W (um)", "     - L (um)", "     - Units"]
+    for row in rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {value}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("output")
+    parser.add_argument("--revision", required=True, help="the commit whose sources the runs built")
+    parser.add_argument("--root", default=".")
+    args = parser.parse_args(argv)
+    try:
+        text = rst(collect(args.root), args.revision) + "\n" + devices()
+    except FigureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    Path(args.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

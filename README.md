@@ -9,26 +9,27 @@ before any Tcl is written, and the same parameters always give the same Tcl.
 The first block built from these primitives is a low-noise 1.8 V bandgap
 reference with an RC output filter and a fast turn-on path. Its first cell,
 the common-centroid PNP core `pnp_core`, is laid out and signed off for DRC,
-LVS and extraction; the other cells, the top cell and the benches are open
-items in `signoff/pending`. A capless LDO fed by this reference follows.
+LVS and extraction. The whole block is drawn at transistor level in xschem,
+and signoff holds that schematic to the rows that the `op`, `tc` and `loop`
+benches measure (`doc/bandgap.rst` is the design page). The other layouts,
+the remaining benches and the rows they measure are open items in
+`signoff/pending`. A capless LDO fed by this reference follows.
 
-## Install
-
-```
-pip install .
-```
-
-For the tests, `pip install ".[test]"` adds pytest. The library itself needs
-nothing outside the Python standard library.
-
-## Use
+## Install and use
 
 ```
-make          # writes the Tcl, runs Magic and xschem, puts GDS and netlists into build/
-make test     # the unit tests
+make          # writes the Tcl, runs Magic and xschem, puts GDS, netlists and bench decks into build/
+make test     # makes .venv with the package and pytest on first use, then runs the tests
 ```
 
-`make picture` redraws `doc/pnp_core.png` from the built GDS with KLayout.
+The library itself needs nothing outside the Python standard library, and
+`pip install .` installs it alone. `make test` builds first, because the bench
+tests and the guard cases simulate the built netlists.
+
+`make drawn` rewrites the generated cell schematics after a change of
+`design/bandgap/sizes.py`. `make figures` runs signoff on the committed
+sources and writes the bench tables of the design page. `make picture` redraws
+`doc/pnp_core.png` from the built GDS with KLayout.
 
 `signoff run signoff/bandgap.toml` then signs off what `make` built. Only a run
 whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
@@ -51,8 +52,8 @@ The kit is sky130A under `$PDK_ROOT`.
 
 | Path | Contents |
 | --- | --- |
-| `zebkit/` | the library |
-| `design/bandgap/` | the bandgap's xschem schematics and `cells.py`, which builds its cells |
+| `zebkit/` | the library, with `loop.py`, the command that runs the loop-gain bench on a split netlist |
+| `design/bandgap/` | the bandgap's xschem cell schematics and symbols, the testbenches `tb_*.sch`, `sizes.py` with every device size, `schematics.py`, which writes the cell schematics from it, and `cells.py`, which builds the layouts |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | unit tests; test inputs written here are in `tests/cases/` |
-| `doc/` | the primitive pages, the layout pictures with the script that draws them, and the design review |
+| `doc/` | the design page, the primitive pages, the layout pictures with the script that draws them, and the design review |
