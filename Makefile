@@ -6,6 +6,7 @@ SCHEMATICS := pnp_core rstring rc_filter pmos_mirror input_quad turnon bandgap
 BENCHES := tb_op tb_tc tb_loop tb_gate
 LIBRARY := $(wildcard zebkit/*.py)
 BANDGAP := design/bandgap
+CELL_VIEWS := $(filter-out $(BANDGAP)/tb_%,$(wildcard $(BANDGAP)/*.sch $(BANDGAP)/*.sym))
 
 all: layouts schematics benches
 
@@ -19,10 +20,10 @@ $(BUILD)/gds/%.gds: $(BANDGAP)/cells.py $(LIBRARY)
 	$(PYTHON) $(BANDGAP)/cells.py $* --out $(BUILD)
 
 # a cell's netlist also depends on the schematics below it
-$(BUILD)/schematic/%.spice: $(BANDGAP)/%.sch $(BANDGAP)/%.sym $(wildcard $(BANDGAP)/*.sch) design/xschemrc zebkit/xschem.py
+$(BUILD)/schematic/%.spice: $(BANDGAP)/%.sch $(BANDGAP)/%.sym $(CELL_VIEWS) design/xschemrc zebkit/xschem.py
 	$(PYTHON) -m zebkit.xschem $(BANDGAP)/$*.sch $@
 
-$(BUILD)/bench/%.spice: $(BANDGAP)/%.sch $(wildcard $(BANDGAP)/*.sch $(BANDGAP)/*.sym) design/xschemrc zebkit/xschem.py
+$(BUILD)/bench/%.spice: $(BANDGAP)/%.sch $(CELL_VIEWS) design/xschemrc zebkit/xschem.py
 	$(PYTHON) -m zebkit.xschem --bench $(BANDGAP)/$*.sch $@
 
 # rewrites the generated cell schematics after a change of sizes.py

@@ -6,8 +6,18 @@ who got only the requirements and the plan, and each of their findings (DR-1
 to DR-9) was fixed in the plan before design work began.
 Rows R2-1 and R2-2 are two cases from a second review, which read the plan and
 the specification and simulated nothing, and both cases hold for the plan as
-written. Only the PNP core cell is built so far, so where a test or run is not
-built yet we name the pending row that tracks it.
+written. Rows DR-10 to DR-33 come from three later reviews of the plan's
+changes, as recorded in the design review of the plan, and the plan was fixed
+for each of them except DR-28, which has no fix. DR-19 was found by simulating
+the plan rather than by a reviewer. Rows D-1 and D-2 come from the design runs
+of the transistor-level schematic, not from a review.
+
+The PNP core cell is laid out, and the top cell is drawn at transistor level
+in xschem with the ``op``, ``tc`` and ``loop`` benches. signoff holds this
+schematic to each row as ``ROW/schematic`` at five corners. Where a test or
+run is not built yet, we name the row of ``signoff/pending`` that tracks it.
+The figures of the signoff run of the transistor-level schematic are on the
+design page of the bandgap, section Results on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -27,10 +37,10 @@ built yet we name the pending row that tracks it.
      - A2 now takes VREF on its + input and VA on its - input, and its
        output is low only while VREF is below VA (the plan, section Fast
        turn-on). The output of A2 is labelled in the top cell.
-     - ``tc`` on the schematic at tt, which should give about 1.2 V, and
+     - ``tc`` on the schematic at five corners, with VREF on the design
+       page, and ``op``, which prints the output of A2 as ``a2out_v``.
        ``tran``, which fails unless the output of A2 ends within 0.1 V of
-       VDD. Not built yet, tracked by ``zebkit:bench:tc`` and
-       ``zebkit:bench:tran``.
+       VDD, is not built yet and is tracked by ``zebkit:bench:tran``.
    * - DR-2
      - A planted short of Rc goes unnoticed while the noise row is open.
        The sign-off tool counts a fault only when it turns a passing item
@@ -67,9 +77,10 @@ built yet we name the pending row that tracks it.
      - All VDD branches are now listed in the plan, section Budgets. M2 feeds
        a 1 : 4 mirror and M4 is a quarter unit with the gain in the ratio of
        M10, which gives 13.8 uA at tt and 28 uA at ff and 125 C.
-     - ``op`` prints the current of each VDD branch, and ``tc`` at ff and
-       125 C gives ``tc.idd_max_ua``. Not built yet, tracked by
-       ``zebkit:bench:op`` and ``zebkit:bench:tc``.
+     - ``op`` prints the current of each VDD branch, and a test in
+       ``tests/test_benches.py`` checks that their sum equals ``idd_ua``.
+       ``tc.idd_max_ua`` at five corners gives
+       ``supply_current/schematic``, with the figure on the design page.
    * - DR-5
      - An input quad of four 20/4 nfet_01v8 at 1 uA adds about 72 uVrms at
        ff and 125 C. About 40 uV of that lies between 100 Hz and 1 kHz,
@@ -96,9 +107,10 @@ built yet we name the pending row that tracks it.
        the references that grows less with temperature make room. The study
        closes noise and current together, and if no sizing meets both, the
        noise row stays open with its best figure.
-     - ``tc`` at ff and 125 C with A1 sized for noise and all bias branches
-       drawn. Not built yet, tracked by ``zebkit:study:noise`` and
-       ``zebkit:bench:tc``.
+     - ``tc.idd_max_ua`` at five corners with all bias branches drawn, in
+       the design page. A1 is not sized for noise yet, and the study that
+       does it is tracked by ``zebkit:study:noise`` and
+       ``zebkit:bench:noise``.
    * - DR-7
      - The plan gave tau at ff and 125 C as 17 us. Scaling the 39 us of ss
        and -40 C by the Rc and C0 factors of the two corners gives 15.1 us,
@@ -123,12 +135,14 @@ built yet we name the pending row that tracks it.
        and releases only above about a quarter of the working current at ss
        and -40 C. ``tran`` prints no settling figure unless VREF ends between
        1.15 V and 1.30 V and VBG ends above 1.0 V.
-     - ``tran`` on the schematic at ss and ff at -40 C. Outside CI, a
-       start-up at -40 C with 1 mV in series with one input of A1 in both
-       polarities, and a 30-sample mismatch power-up at -40 C. Not built
-       yet, tracked by ``zebkit:bench:tran``,
-       ``zebkit:study:startup_offset`` and
-       ``zebkit:study:startup_mismatch``.
+     - Two cases in ``tests/test_guard_cases.py`` run ``tc`` from VBG at
+       0 V with 1 mV of adverse offset at A1's Y input. Without the
+       start-up ``tc`` must withhold its figures (``tc_startup_removed``),
+       and with it ``tc`` must find the working point
+       (``tc_startup_offset``). ``tran`` at ss and ff at -40 C, the offset
+       in both polarities and the mismatch power-up are not built yet,
+       tracked by ``zebkit:bench:tran``, ``zebkit:study:startup_offset``
+       and ``zebkit:study:startup_mismatch``.
    * - DR-9
      - A C0 of 70 pF with a dummy row and column takes about 45,400 um2
        before any other cell is placed, more than the specification's
@@ -140,6 +154,301 @@ built yet we name the pending row that tracks it.
      - ``bandgap.area_um2`` from the sign-off LVS of the top cell, which is
        not built yet and is tracked by ``zebkit:cell:bandgap``. The area of
        the PNP core alone, ``pnp_core.area_um2``, is reported now.
+   * - DR-10
+     - The plan stated the loop polarity backwards. At tt (I1 = 4 uA,
+       I2 = 2 uA, R1 about 100 k, R2 about 200 k, R3 about 36 k) a change
+       at VA moves X by 0.061 of it and Y by 0.196, so the path through Q2
+       is the negative one. Wired as the plan said, the working point is
+       unstable, yet a DC solver still finds it and the guards of ``op``,
+       ``tc``, ``psrr`` and ``noise`` accept their figures there.
+     - serious
+     - The input of A1 that raises the mirror gates is on Y. ``loop``
+       prints no figure unless the loop gain at 1 Hz is positive, real
+       within 5 degrees and above 20 dB.
+     - The guard tests of ``tests/test_loop.py`` (just past 20 dB, wrong
+       polarity, 5 degrees), the case ``loop_inputs_swapped`` in
+       ``tests/test_guard_cases.py``, where ``loop`` must withhold with
+       A1's inputs swapped, and ``loop.pm_deg`` at five corners.
+   * - DR-11
+     - Rows were to count on the schematic before A2, M10, M11 and the
+       start-up were drawn, which take up to 3.5 uA at ff and 125 C. The
+       noise study would then see 5.5 uA of headroom where 2 uA exists, and
+       the guards of ``psrr`` and ``noise`` need the output of A2.
+     - serious
+     - All cells, the turn-on path and the start-up included, are drawn at
+       transistor level before a schematic row counts (the plan, section
+       Order of work).
+     - All VDD branches are drawn in the top cell. ``op`` prints each one
+       (``i_core_ua``, ``i_tailref_ua``, ``i_a1_ua``, ``i_a2ref_ua``,
+       ``i_a2_ua``, ``i_sense_ua``, ``i_startup_ua``, ``i_turnon_ua``) and
+       their sum ``i_branches_ua``, and ``tc.idd_max_ua`` gives
+       ``supply_current/schematic``.
+   * - DR-12
+     - The overshoot rule was checked at the wrong corner. At ff and -40 C
+       I_on of about 4.7 uA into about 55 pF raises VREF at 84 mV/us
+       against 49 mV/us at ss and -40 C, so a delay that suits the slow
+       corner lets VREF overshoot by about 31 mV.
+     - minor
+     - The overshoot limit holds at all corners, and the delay of A2 stays
+       under about 0.3 us at ff and -40 C. DR-24 later restated the limit.
+     - ``tran.overshoot_mv`` at five corners. Not built yet, tracked by
+       ``zebkit:bench:tran``.
+   * - DR-13
+     - The noise budget had no term for M1. With a finite loop, M1's
+       channel noise of about 1 to 2 pA/rtHz into about 55 kohm at VBG
+       gives 2.3 to 3.9 uV at ff and 125 C for a unity-gain frequency of
+       300 down to 100 kHz, and more below.
+     - minor
+     - A term of 3 uV for M1 and the mirror, and a lower bound of 100 kHz
+       on the unity-gain frequency of the loop at ff and 125 C.
+     - ``loop.ugf_khz`` is 293 kHz at ff_hot in the signoff run of the
+       transistor-level schematic, above the 100 kHz bound. The noise of each device at
+       ff and 125 C is not built yet, tracked by ``zebkit:study:noise``.
+   * - DR-14
+     - With Rc shorted, C0 sits on VBG inside the loop. With a unity-gain
+       frequency near 50 kHz at ff and 125 C the fault gives about 24 uV of
+       high-frequency noise and goes uncaught. It is caught only above about
+       80 to 100 kHz.
+     - minor
+     - The same 100 kHz bound as DR-13, and a recorded run of the fault's
+       patch at each corner shows its margin.
+     - ``loop.ugf_khz`` at ff_hot, as for DR-13. The fault entry on
+       ``spec:noise_hf`` and the run of its patch are not built yet,
+       tracked by ``zebkit:fault:rc_shorted_noise_hf``.
+   * - DR-15
+     - The PSRR split was not budgeted. Without loop gain M1 alone would
+       need about 12.6 Mohm at 12 uA (an Early voltage near 150 V) to give
+       47.2 dB at ff and 125 C.
+     - minor
+     - The 47.2 dB is split between the loop (about 30 dB at 10 kHz) and
+       the output resistance of M1, and the design page shows the split
+       from one run.
+     - ``psrr`` at ff and 125 C with the split. Not built yet, tracked by
+       ``zebkit:bench:psrr``.
+   * - DR-16
+     - The guards reused the VREF limits. A core that runs but misses the
+       VREF row at one corner would lose its PSRR, noise and settling
+       figures there, and no best figure could be printed for those rows.
+     - minor
+     - The guards test only for a running core. VBG must be above 1.0 V,
+       M1's current above 1 uA and the output of A2 within 0.1 V of VDD,
+       and ``tran`` also needs VREF within 2 mV of VBG at the end.
+     - The guard of ``tc`` is tested at 0.999 V and 1.001 V in
+       ``tests/test_benches.py`` and by the case ``tc_startup_removed``.
+       The guards of ``psrr``, ``noise`` and ``tran`` are not built yet,
+       tracked by ``zebkit:bench:psrr``, ``zebkit:bench:noise`` and
+       ``zebkit:bench:tran``.
+   * - DR-17
+     - The gain from A1's input to VBG was overstated. G =
+       (1.19 - 0.74)/0.0717 is 6.3, not 8.2, and a source at A1's input
+       reaches VBG multiplied by G + 1 + R4/R1, about 7.4.
+     - minor
+     - The plan uses 6.3 and 7.4. A1's share of the noise becomes about
+       28 uV and the offset target for the sigma row about 1 mV.
+     - The noise study, which prints each contribution at VREF. Not built
+       yet, tracked by ``zebkit:study:noise``.
+   * - DR-18
+     - Tian's method needs a break in the mirror gate bus, which is one
+       node in the extracted netlist, so the loop bench could not run there
+       as described.
+     - minor
+     - The bench splits the bus by moving the gates onto a second node.
+     - ``zebkit.loop`` moves every MOS gate on the bus, and
+       ``tests/test_loop.py`` tests the split on a hierarchical and on a
+       flat extraction-like netlist. ``loop`` on the extracted top cell
+       waits for its layout, tracked by ``zebkit:cell:bandgap``.
+   * - DR-19
+     - signoff's simulation of res_xhigh_po has no body noise and no body
+       temperature coefficient. One unit of w = 1 um, l = 50 um gives
+       121.8 kohm at ss at both -40 C and 125 C and 1.3 to 1.8 nV/rtHz at
+       1 kHz, where 4kTR gives about 42 nV/rtHz. In a run of the core with
+       a linear copy of the model, R3, R2 and Rc carry up to 40 % of the
+       output noise power at ff and 125 C.
+     - serious
+     - R1 to R4 move to res_high_po (DR-20). Rc stays res_xhigh_po, each
+       bench also runs in a second simulation with a linear copy of the
+       kit's model, and all rows must hold in both. The defect stands as a
+       ``tool:`` row.
+     - The test of the copy against 4kTR and the kit's resistance and
+       slope, and the second simulation of each bench at five corners. Not
+       built yet, tracked by ``zebkit:sim:linear``.
+   * - DR-20
+     - With R1 to R4 in xhigh_po the PTAT current follows T in signoff's
+       simulation and T / R(T) in the linear copy, which shifts the slope
+       of VEB1 by about 54 ppm/C. An ideal-op-amp core meets 50 ppm/C at
+       all corners only with R4 of 8.0 k or more in the kit's model and
+       5.45 k or less in the copy.
+     - blocker
+     - R1 to R4 are res_high_po, which both simulations model alike. Rc
+       stays xhigh_po.
+     - The ``rstring`` schematic draws R1 to R4 in res_high_po, and
+       ``tc/schematic`` passes at five corners in signoff's simulation.
+       ``tc`` in the second simulation is not built yet, tracked by
+       ``zebkit:sim:linear``.
+   * - DR-21
+     - A linear copy with its own .param block aborted ngspice 45 with a
+       parameter-count mismatch, placed before or after the kit's library.
+       Only inline expressions ahead of all kit includes took effect
+       (184.8, 156.9 and 123.0 kohm at -40, 27 and 125 C through the
+       ``_0p69`` wrapper), and the redefinition warning appears either way.
+     - serious
+     - The copy has inline expressions and stands ahead of all kit
+       includes, and its test runs through the fixed-width wrappers.
+     - The test of the copy through the wrappers, against 4kTR and
+       R(125)/R(25) of about 0.78. Not built yet, tracked by
+       ``zebkit:sim:linear``.
+   * - DR-22
+     - Pole code that applies Rc's temperature coefficient differs from
+       signoff's AC run by +29 % at 125 C and -15 % at -40 C, so the pole
+       test either fails or is loosened until it catches nothing.
+     - serious
+     - The pole is computed for each simulation as that simulation applies
+       the model, and compared with the AC run of the same simulation.
+     - The pole test in both simulations at five corners. Not built yet,
+       tracked by ``zebkit:study:pole`` and ``zebkit:sim:linear``.
+   * - DR-23
+     - The settling budget was given for one corner only. With a gap of
+       66 mV the final approach at ss and 125 C takes 1.7 tau, not 1.4 tau.
+     - minor
+     - The settling budget is given for ss at -40 C and at 125 C, in both
+       simulations.
+     - ``tran.t_settle_us`` at five corners in both simulations. Not built
+       yet, tracked by ``zebkit:bench:tran`` and ``zebkit:sim:linear``.
+   * - DR-24
+     - The overshoot rule named ff and 125 C and a fixed 25 mV. The rise
+       during the delay of A2 is fastest there, but the gap is 66 mV, while
+       ff and -40 C has a gap of only 39 mV.
+     - minor
+     - The rise stays at least 10 mV under the gap at all corners, which
+       binds at ff and -40 C.
+     - ``tran.overshoot_mv`` at five corners. Not built yet, tracked by
+       ``zebkit:bench:tran``.
+   * - DR-25
+     - The kit's xhigh_po body stays at its 25 C value, so at 27 C a
+       correct copy reads 0.49 % below the kit and a test at 27 C fails it.
+     - minor
+     - The copy is compared with the kit at 25 C.
+     - The test of the copy. Not built yet, tracked by
+       ``zebkit:sim:linear``.
+   * - DR-26
+     - The tc1 of xhigh_po is -2.62e-3 with high and -2.32e-3 with low
+       passives, which moves Rc at ff and 125 C from 0.66 to 0.68 of its tt
+       value.
+     - minor
+     - The copy and the pole code take tc1 from the sheet resistance of
+       each corner, and the filter table of the plan uses it.
+     - The pole test at five corners. Not built yet, tracked by
+       ``zebkit:study:pole`` and ``zebkit:sim:linear``.
+   * - DR-27
+     - With Rc in res_high_po the highest filter pole moves to ff and
+       -40 C, where the filter gives only 4.6 dB at 10 kHz.
+     - minor
+     - Moot, because Rc stays xhigh_po. The PSRR split covers both ff
+       corners.
+     - ``psrr`` at five corners. Not built yet, tracked by
+       ``zebkit:bench:psrr``.
+   * - DR-28
+     - The kit's defect does not clear by itself, so a ``tool:`` row would
+       stand at each release.
+     - minor
+     - None. The specification allows no release while a row stands, and
+       a figure that the sign-off cannot simulate stays open with its
+       reason.
+     - The ``tool:`` row itself, printed by CI. Not built yet (the plan,
+       section Resistor model).
+   * - DR-29
+     - With res_high_po the best gain gives 28.5 ppm/C at tt and 33.9 and
+       32.6 ppm/C at the ss and ff corners. The row holds at all corners
+       only within about -2 % to +2 % of the best gain, and one R4 unit of
+       the review's geometry moved the gain by 6.7 %.
+     - serious
+     - The estimate is redone, the unit counts set the gain in steps of at
+       most 1 %, and the TC study lowers the curvature first.
+     - ``tc.tc_ppm`` at five corners. R1 to R4 are 28, 112, 26 and 3 units
+       of res_high_po 1.41/7.5, so R2/R1 = 4, and the design page gives the
+       gain step as about 0.9 % per unit of R2. ``tc`` in the second
+       simulation is not built yet, tracked by ``zebkit:sim:linear``.
+   * - DR-30
+     - At ff and 125 C an ideal-op-amp core at 6 uA gives 31.5 uV at VREF
+       against the 25 uV of the budget. A1's share falls to 24.5 uV, and
+       its estimate of 28 uV brings the total to about 42 uV.
+     - serious
+     - The budget uses 30 uV for the core at 6 uA, and the core current
+       must rise (about 24 uV at 9 uA) within the 9 uA left at ff and
+       125 C.
+     - The noise study with the contribution of each device in both
+       simulations. Not built yet, tracked by ``zebkit:study:noise``.
+   * - DR-31
+     - M1 carries 4.6 uA at ss and -40 C, and at 4/4 it needs 1.47 V of
+       VSG. The gate bus then sits at 0.33 V, below A1's tail node
+       (0.375 V), and the core cannot reach its current. At ff and 125 C
+       the same M1 is near triode (0.74 Mohm).
+     - serious
+     - M1 is at least six 20/4 units, and the gate bus stays at least
+       0.15 V above A1's tail node at ss and -40 C.
+     - M1 is eight 20/4 units. ``op`` at ss_cold gives ``gate_v`` 0.611 V
+       and ``tail_v`` 0.327 V, and a test in ``tests/test_benches.py``
+       holds the 0.15 V at ss_cold. ``psrr`` with the split is not built
+       yet, tracked by ``zebkit:bench:psrr``.
+   * - DR-32
+     - Charging 69.4 pF to 1.184 V in 25 us needs 3.29 uA at ss and -40 C,
+       which is 4.7 uA at tt. With the plan's 4.5 uA the charge takes
+       26.1 us.
+     - minor
+     - I_on is 4.7 uA at tt, and the delay limit for overshoot at ff and
+       -40 C is 0.37 us.
+     - M10 is five units, about 4.0 uA at ss_cold from the unit current in
+       ``op`` (6.43 uA over M1's eight units). ``tran`` at ss and ff at
+       -40 C is not built yet, tracked by ``zebkit:bench:tran``.
+   * - DR-33
+     - With res_high_po VBG lies between 1.222 and 1.229 V at all corners,
+       not near 1.19 V, and the headroom and charge figures used the old
+       value.
+     - minor
+     - The headroom and charge figures use about 1.224 V.
+     - ``op`` and ``tc`` at five corners.
+   * - D-1
+     - In the first sizing, with A1's tail fed from M2 through a 1 : 4 NMOS
+       mirror, a sweep of the gate bus with a forcing source at tt showed a
+       second stable crossing near 0.11 V. M2 fully on sends about 120 uA
+       into A1's tail, the pfet load of A1 cannot carry half of it, and the
+       pair falls into triode and holds the gates low. The block then draws
+       about 220 uA from VDD with VREF near 1.8 V, and a DC sweep of temperature
+       from -40 C fell into this state.
+     - serious
+     - A current limiter MLIM (nfet_01v8, W/L = 1/4, gate on VDD) is placed
+       in series between M2 and the diode of the tail mirror. It caps the
+       branch of M2 at a few times its working current, so A1 keeps
+       sourcing into the gate bus below the working point.
+     - The ``gate`` bench, which finds one stable point at each of the five
+       corners, and the case ``gate_limiter_shorted``, which shorts MLIM in a
+       copy and finds the latch again as a second stable point (both in
+       ``tests/test_guard_cases.py``).
+   * - D-2
+     - In signoff's ngspice set-up (hsa compatibility), Newton's steps from
+       an all-zero start and a continued DC sweep of temperature reach
+       hundreds of volts across an Rc unit. The voltage term of the kit's
+       res_xhigh_po body, ``1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2)`` with
+       bp2 = -0.1228, then turns the resistance negative above about 275 V
+       per 46 um unit or overflows. ngspice reports ``out of range for ^``
+       or settles on a false point (VBG near -4000 V). One of 30 mismatch
+       samples of ``op`` and one corner of ``loop`` failed this way.
+     - serious
+     - Every bench starts Newton from VBG and VREF at 1.2 V (``.nodeset``),
+       and ``tc`` solves one operating point per temperature instead of a
+       continued sweep. A nodeset is only the starting guess, so the guard
+       of ``tc`` still withholds its figures when VBG ends below 1.0 V, and
+       the guard cases start VBG at 0 V. ``tc`` also counts a point that
+       failed, or that lies more than 0.5 V outside the rails, as failed and
+       then prints no figure, and ``op`` prints none when its operating point
+       fails. ngspice's transient fallback for a failed operating point is
+       turned off in both. The risk is lower, not gone: with R2 at 111 units
+       a design run still found VBG at -2217 V at one temperature at
+       ss_cold.
+     - The signoff run of the transistor-level schematic, clean at five
+       corners and over 30 mismatch samples of ``op``, the failed-point
+       cases in ``tests/test_benches.py``, and the guard cases in
+       ``tests/test_guard_cases.py``.
    * - R2-1
      - At ff and 125 C the PSRR budget asks for about 50 dB of loop gain at
        10 kHz, which puts unity gain near 2 to 3 MHz. About 3.5 pF of input
@@ -154,7 +463,8 @@ built yet we name the pending row that tracks it.
      - ``tran`` withholds its settling figure unless VBG moves by less than
        1 mV peak to peak over the last 50 us of the run, with a time step of
        at most 20 ns, at all corners.
-     - The oscillation check in ``tran``. Not built yet, tracked by
+     - ``loop.pm_deg`` at five corners, on the design page. The oscillation
+       check in ``tran`` is not built yet, tracked by
        ``zebkit:bench:tran`` and ``zebkit:case:r2_oscillation``.
    * - R2-2
      - The ``noise`` and ``psrr`` benches solve their operating point without
@@ -165,8 +475,9 @@ built yet we name the pending row that tracks it.
        which also passes.
      - serious
      - ``noise`` and ``psrr`` print no figure unless their operating point
-       has VREF between 1.15 V and 1.30 V and the output of A2 within 0.1 V
-       of VDD.
+       is a running core: VBG above 1.0 V, M1's current above 1 uA and the
+       output of A2 within 0.1 V of VDD. The guard uses no limit of the
+       specification (DR-16).
      - The operating-point guard in ``noise`` and ``psrr``. Not built yet,
        tracked by ``zebkit:bench:noise``, ``zebkit:bench:psrr`` and
        ``zebkit:case:r2_stalled_ac``.

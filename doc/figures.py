@@ -1,4 +1,4 @@
-"""Tabulates the bench figures of the bandgap's signoff runs for the design page.
+"""Tabulates the bandgap's devices and the bench figures of its signoff runs for the design page.
 
 tc and loop come from the whole run (signoff run, build/signoff/bandgap), op and
 gate from one `signoff sim` per corner, because the whole run simulates op only

@@ -20,17 +20,24 @@ C {code_shown.sym} 300 -100 0 0 {name=bench only_toplevel=false value="
 * reach hundreds of volts, where the kit's res_xhigh_po body overflows.
 .nodeset v(xdut.vbg)=1.2 v(vref)=1.2
 .control
+* A failed op must not fall back on ngspice's short transient, whose end state
+* would pass as an operating point: tstep 0 turns that fallback off.
+optran 1 1 1 0 10u 0
 op
+if $sim_status > 0
+  echo \\"op: the operating point failed, so no figure is printed\\"
+  quit 1
+end
 let vref = v(vref)
 let idd_ua = -i(vdd) * 1e6
-let i_core_ua = (abs(@m.xdut.xmir.xm1_1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmir.xm1_2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmir.xm1_3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmir.xm1_4.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmir.xm1_5.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmir.xm1_6.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmir.xm1_7.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmir.xm1_8.msky130_fd_pr__pfet_01v8[id])) * 1e6
-let i_tailref_ua = (abs(@m.xdut.xmir.xm2.msky130_fd_pr__pfet_01v8[id])) * 1e6
-let i_a1_ua = (abs(@m.xdut.xmir.xml1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmir.xml2.msky130_fd_pr__pfet_01v8[id])) * 1e6
-let i_a2ref_ua = (abs(@m.xdut.xmir.xm3.msky130_fd_pr__pfet_01v8[id])) * 1e6
-let i_a2_ua = (abs(@m.xdut.xmir.xml3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmir.xml4.msky130_fd_pr__pfet_01v8[id])) * 1e6
-let i_sense_ua = (abs(@m.xdut.xmir.xm4.msky130_fd_pr__pfet_01v8[id])) * 1e6
-let i_startup_ua = (abs(@m.xdut.xton.xmr1.msky130_fd_pr__pfet_01v8[id])) * 1e6
-let i_turnon_ua = (abs(@m.xdut.xton.xm10_1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xton.xm10_2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xton.xm10_3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xton.xm10_4.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xton.xm10_5.msky130_fd_pr__pfet_01v8[id])) * 1e6
+let i_core_ua = ((@m.xdut.xmir.xm1_1.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_2.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_3.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_4.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_5.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_6.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_7.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_8.msky130_fd_pr__pfet_01v8[id])) * 1e6
+let i_tailref_ua = ((@m.xdut.xmir.xm2.msky130_fd_pr__pfet_01v8[id])) * 1e6
+let i_a1_ua = ((@m.xdut.xmir.xml1.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xml2.msky130_fd_pr__pfet_01v8[id])) * 1e6
+let i_a2ref_ua = ((@m.xdut.xmir.xm3.msky130_fd_pr__pfet_01v8[id])) * 1e6
+let i_a2_ua = ((@m.xdut.xmir.xml3.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xml4.msky130_fd_pr__pfet_01v8[id])) * 1e6
+let i_sense_ua = ((@m.xdut.xmir.xm4.msky130_fd_pr__pfet_01v8[id])) * 1e6
+let i_startup_ua = ((@m.xdut.xton.xmr1.msky130_fd_pr__pfet_01v8[id])) * 1e6
+let i_turnon_ua = ((@m.xdut.xton.xm10_1.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xton.xm10_2.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xton.xm10_3.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xton.xm10_4.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xton.xm10_5.msky130_fd_pr__pfet_01v8[id])) * 1e6
 let i_branches_ua = i_core_ua + i_tailref_ua + i_a1_ua + i_a2ref_ua + i_a2_ua + i_sense_ua + i_startup_ua + i_turnon_ua
 let gate_v = v(xdut.gate)
 let tail_v = v(xdut.tail)

@@ -22,6 +22,10 @@ C {code_shown.sym} 300 -100 0 0 {name=bench only_toplevel=false value="
 * negative and ngspice reports an error or settles on a false solution.
 .nodeset v(xdut.vbg)=1.2 v(vref)=1.2
 .control
+* A failed op must not fall back on ngspice's short transient, whose end state
+* would pass as an operating point: tstep 0 turns that fallback off.
+optran 1 1 1 0 10u 0
+let failed = 0
 let vref_pts = vector(34)
 let vbg_pts = vector(34)
 let idd_pts = vector(34)
@@ -29,6 +33,10 @@ let k = 0
 foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   option temp=$t
   op
+  * a point hundreds of volts outside the rails is a false solution, not an operating point
+  if ($sim_status > 0) | (v(xdut.vbg) < -0.5) | (v(xdut.vbg) > vdd + 0.5) | (v(vref) < -0.5) | (v(vref) > vdd + 0.5)
+    let const.failed = const.failed + 1
+  end
   let const.vref_pts[const.k] = v(vref)
   let const.vbg_pts[const.k] = v(xdut.vbg)
   let const.idd_pts[const.k] = -i(vdd)
@@ -37,17 +45,21 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65
 end
 setplot const
 let vbg_lowest = minimum(vbg_pts)
-if vbg_lowest < 1.0
-  echo \\"tc: VBG fell to $&vbg_lowest V in the sweep, so the core stalled and no figure is printed\\"
+if failed > 0
+  echo \\"tc: the operating point failed or lay outside the rails at $&failed temperatures, so no figure is printed\\"
 else
-  let vref_min = minimum(vref_pts)
-  let vref_max = maximum(vref_pts)
-  let tc_ppm = (vref_max - vref_min) / (mean(vref_pts) * 165) * 1e6
-  let idd_max_ua = maximum(idd_pts) * 1e6
-  echo \\"vref_min = $&vref_min\\"
-  echo \\"vref_max = $&vref_max\\"
-  echo \\"tc_ppm = $&tc_ppm\\"
-  echo \\"idd_max_ua = $&idd_max_ua\\"
+  if vbg_lowest < 1.0
+    echo \\"tc: VBG fell to $&vbg_lowest V in the sweep, so the core stalled and no figure is printed\\"
+  else
+    let vref_min = minimum(vref_pts)
+    let vref_max = maximum(vref_pts)
+    let tc_ppm = (vref_max - vref_min) / (mean(vref_pts) * 165) * 1e6
+    let idd_max_ua = maximum(idd_pts) * 1e6
+    echo \\"vref_min = $&vref_min\\"
+    echo \\"vref_max = $&vref_max\\"
+    echo \\"tc_ppm = $&tc_ppm\\"
+    echo \\"idd_max_ua = $&idd_max_ua\\"
+  end
 end
 .endc
 "}

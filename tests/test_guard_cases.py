@@ -1,0 +1,106 @@
+"""Guard cases of the benches, each a patch planted in a copy of the project."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+LEFT_OUT = {"build", ".venv", ".git", ".pytest_cache"}
+FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$", re.MULTILINE)
+TC_FIGURES = {"vref_min", "vref_max", "tc_ppm", "idd_max_ua"}
+LOOP_FIGURES = {"pm_deg", "ugf_khz", "gain_lf_db"}
+STALL = re.compile(r"^tc: VBG fell to (\S+) V", re.MULTILINE)
+LOOP_GUARD = "loop: the loop gain at 1 Hz is not positive, real and above 20 dB"
+
+
+def run(command, folder, timeout=600):
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+    return done, done.stdout + done.stderr
+
+
+def top_level(names_to_skip):
+    return lambda folder, names: [n for n in names if Path(folder) == ROOT and n in names_to_skip]
+
+
+def planted(tmp_path, case):
+    """A copy of the project with the case's patch applied and its netlists built."""
+    for tool in ("patch", "make", "xschem", "ngspice", "signoff"):
+        assert shutil.which(tool), f"{tool} is not installed"
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT, copy, ignore=top_level(LEFT_OUT))
+
+    # fuzz 0, so that a patch that has drifted from the schematics fails here
+    patch = CASES / f"{case}.patch"
+    done, output = run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-i", str(patch)], copy)
+    assert done.returncode == 0, f"{patch.name} no longer applies to the project:\n{output}"
+
+    done, output = run(["make", "schematics", "benches", "PYTHON=python3"], copy)
+    assert done.returncode == 0, f"make failed after {patch.name}:\n{output}"
+    return copy
+
+
+def simulate(tmp_path, case, bench, corner):
+    """Run one bench on one corner in the planted copy; return every log of the run."""
+    # signoff prints the figures but not the guard lines, which only the run's logs hold
+    copy = planted(tmp_path, case)
+    out = tmp_path / "runs"
+    _, output = run(["signoff", "sim", "signoff/bandgap.toml", bench, "--schematic",
+                     "--corner", corner, "--samples", "0", "--out", str(out)], copy)
+    logs = sorted((out / "spec" / bench / corner).glob("*.log"))
+    assert logs, f"signoff left no log of {bench} at {corner}:\n{output}"
+    return "\n".join(log.read_text() for log in logs), output
+
+
+def printed(logs, names):
+    return {name: float(value) for name, value in FIGURE.findall(logs) if name in names}
+
+
+@pytest.mark.parametrize("patch", sorted(CASES.glob("*.patch")), ids=lambda path: path.stem)
+def test_patch_says_it_is_a_test_bug(patch):
+    assert patch.read_text().lower().startswith("# deliberate test bug")
+
+
+def test_stall_without_startup(tmp_path):
+    logs, output = simulate(tmp_path, "tc_startup_removed", "tc", "ss_cold")
+    stall = STALL.search(logs)
+    assert stall, f"the tc bench printed no stall line:\n{output}"
+
+    # a false solution hundreds of volts away is not a stall
+    assert 0.0 <= float(stall.group(1)) < 1.0, stall.group(0)
+    assert printed(logs, TC_FIGURES) == {}, stall.group(0)
+
+
+def test_startup_clears_the_offset(tmp_path):
+    logs, output = simulate(tmp_path, "tc_startup_offset", "tc", "ss_cold")
+    figures = printed(logs, TC_FIGURES)
+    assert set(figures) == TC_FIGURES, f"the tc bench withheld figures:\n{output}"
+    assert not STALL.search(logs)
+    assert figures["vref_min"] > 1.0, figures
+
+
+def test_swapped_inputs_withhold_loop_figures(tmp_path):
+    logs, output = simulate(tmp_path, "loop_inputs_swapped", "loop", "tt")
+
+    # the guard line shows that ngspice ran to the end, so a crash cannot pass here
+    assert LOOP_GUARD in logs, f"the loop bench did not reach its guard:\n{output}"
+    assert printed(logs, LOOP_FIGURES) == {}, output
+
+
+def test_gate_sweep_finds_one_operating_point():
+    done, output = run(["signoff", "sim", "signoff/bandgap.toml", "gate", "--schematic"], ROOT)
+    lines = [line for line in output.splitlines() if line.startswith("gate ")]
+    assert len(lines) == 5, output
+    for line in lines:
+        assert "stable_points=1," in line and "unstable_points=0" in line, line
+
+
+def test_gate_sweep_finds_the_latch_without_the_limiter(tmp_path):
+    logs, output = simulate(tmp_path, "gate_limiter_shorted", "gate", "tt")
+    figures = printed(logs, {"stable_points", "unstable_points"})
+    assert figures == {"stable_points": 2, "unstable_points": 1}, output
+    latch = re.search(r"^gate_stable_v\s*=\s*(\S+)", logs, re.MULTILINE)
+    assert latch and float(latch.group(1)) < 0.3, output
