@@ -1,0 +1,185 @@
+Bandgap reference at transistor level
+=====================================
+
+The bandgap is drawn in xschem as a top cell ``bandgap`` (ports VDD, VSS and
+VREF) built from the six cells of the plan's layout table. Every element is a
+kit device. The cell schematics are written by ``design/bandgap/schematics.py``
+from the sizes in ``design/bandgap/sizes.py``, which the layouts will read too,
+and ``pnp_core`` is the hand-drawn schematic of the signed-off PNP array. The
+figures on this page come from the runs named in the caption of each table in
+the included tables, which ``make figures`` writes from runs of the committed
+sources.
+
+Circuit
+-------
+
+M1 (eight 20/4 pfet_01v8 units) feeds VBG. R4 drops from VBG to VA, and from
+VA one branch runs through R1 into Q1 (four pnp_05v5 units of 0.68 um, at node
+X) and the other through R2 and R3 into Q2 (thirty-two units, Y is between R2
+and R3). A1 holds X equal to Y, so I1 R1 = I2 R2 and I2 R3 = VT ln(8 R2/R1).
+All four resistors are units of one res_high_po resistor (1.41 by 7.5 um, about
+2 kohm), R1, R2, R3 and R4 being 28, 112, 26 and 3 units in series.
+
+We chose R2/R1 = 4. The PTAT voltage across R3 then is VT ln(32) instead of
+VT ln(16), so the gain G = (R2 + (1 + R2/R1) R4)/R3 falls to 4.9 and a source
+at A1's input reaches VBG with G + 1 + R4/R1, about 6.0, where the plan's
+R2/R1 = 2 gives about 7.4. This is the noise lever that the plan names, and it
+costs nothing in the current budget. Q1's units carry four times the current
+of Q2's, about 1.8 uA each at tt, well below the model's knee. One unit of R2
+moves G by 1/127, about 0.8 %, which is finer than the 1 % step that the TC
+window of the plan needs. We took R2 = 112. In a sweep of R2 with R1 held at 28 (design
+runs of the tc bench's deck on this netlist at tt, ss_cold and ff_cold, not
+committed) 112 units gave at most 34.1 ppm/C and 113 units 44.5 ppm/C, both at
+ff_cold. 111 units gave 27.5 ppm/C at tt and 25.4 ppm/C at ff_cold, but its
+ss_cold run landed on a false solution of the simulator (see below), and an
+earlier sizing had put it 10 ppm/C above 112 units at ss_cold, so it was not
+taken.
+
+A1 is a single-stage amplifier. Its input is an nfet_01v8_lvt quad of four
+40/8 devices (640 um2 of gate per side) in ABBA order, the Y side draining into
+the diode of a 20/8 pfet load and the X side into the load's output, which is
+the gate bus GATE of M1 to M4. A rise at Y therefore raises the gates and cuts
+the core current, which closes the negative loop (the plan's finding DR-10).
+The tail is a 1 : 4 nfet_01v8 mirror fed by M2, one mirror unit. The gate bus
+carries 32 pfet_01v8 MOS capacitors of 20/8 returned to VDD, about 40 pF, which
+set the dominant pole. Above that pole the gates follow VDD, as the plan's
+PSRR argument needs.
+
+The filter is Rc, six res_xhigh_po units of 1.41 by 46 um (about 410 kohm at
+tt), and C0, 49 cap_mim_m3_1 units of 25 by 25 um with the top plate on VREF.
+An AC run of the filter alone with the kit's models gave a pole of 6.3 kHz at
+tt, 4.9 kHz at ss and 8.4 kHz at ff (a design run of the ``rc_filter`` netlist
+driven from VBG, not committed); signoff's simulation gives Rc no temperature
+coefficient, so its ss and ff poles do not move with temperature. The pole
+code of the next issue computes these per corner.
+
+The turn-on path follows the plan's section Fast turn-on. A2 is an nfet_01v8
+quad of 2/2 devices with VREF on the side of its load's diode and VA on the
+output side, so A2's output (A2OUT) is low only while VREF is below VA. A2's
+tail is a 1 : 2 mirror of M3, a quarter unit. M10 is five mirror units on the
+gate bus, which give about 4.0 uA at ss_cold (the unit current there is
+i_core_ua / 8 in the op table), above the 3.3 uA of DR-32. M11 (2/2) switches
+it onto VREF, and both use long channels.
+
+The start-up senses current, as the plan asks. M4, a quarter unit on the gate
+bus, feeds the diode MS0, which MS1 to MS4 mirror four times onto the node ST.
+Three 0.42/16 pfets in series with their gates on VSS pull ST up with a weak
+fixed current. While the mirror current is small, ST is high and MPD pulls the
+gate bus down. Once four times M4's current exceeds the reference, ST falls and
+MPD lets go. At ss_cold the reference is 0.22 uA against 1.06 uA of mirrored
+sense current, so the start-up releases at about a fifth of the working
+current (op table, i_startup_ua and four times i_sense_ua). Once released it
+leaves only the reference current, at most 0.26 uA over the corners, and it
+adds nothing at VREF.
+
+Devices
+-------
+
+The device table is part of the included file below. The schematics have no
+``m=`` on any subcircuit of ours: every unit is an instance of its own.
+
+The latched state and the tail limiter
+--------------------------------------
+
+The first sizing had A1's tail fed straight from M2. The bench ``tb_gate``
+holds the gate bus with a source from 0 to 1.8 V and reads the current that the
+circuit pushes into it. Each fall of that current through zero is a stable
+operating point. That sizing had two: the working point and a latched state
+with the gates near 0.11 V, where M2, fully on, drives a tail current that A1's
+load cannot carry. The pair falls into triode and holds the gates low, so about
+220 uA flows from VDD. A DC sweep of temperature fell into that state. MLIM, an
+nfet_01v8 of 1/4 with its gate on VDD, now sits between M2 and the tail
+mirror's diode and caps that branch at a few times its working current, so A1
+keeps pushing the gates up below the working point. ``tb_gate`` finds one
+stable point at each corner (gate table). The guard case with MLIM shorted in a
+copy finds two again, the second with the gate bus near 0.11 V, which shows
+that the bench tells the states apart. Both are tests in ``make test``.
+
+Simulation hazard of res_xhigh_po
+---------------------------------
+
+The body of the kit's res_xhigh_po is a resistor whose value falls with the
+voltage across it and turns negative above about 275 V across one of our Rc
+units. With signoff's ngspice settings, Newton's steps from an all-zero start
+sometimes reach such voltages. ngspice then reports an overflow, which voids the
+run, or settles on a false point with VBG near -4000 V. A continued DC sweep
+of temperature did the same at 5 C and above 110 C. Every bench therefore
+starts Newton from VBG and VREF at 1.2 V with ``.nodeset``, and ``tb_tc``
+solves one operating point per temperature. A nodeset is only the starting
+guess, so the result is still a solution of the circuit, and the tc bench still
+withholds its figures when VBG ends below 1.0 V. The guard cases start VBG at
+0 V to show that. ``tb_tc`` also withholds its figures when an operating point
+fails or lies more than 0.5 V outside the rails, and ``tb_op`` when its
+operating point fails. Both turn off ngspice's fallback for a failed operating
+point, a short transient whose end state would otherwise pass as one. The nodeset lowers the risk but does not remove it. With
+R2 at 111 units the ss_cold run still found VBG at -2217 V at one temperature.
+Such a point never passes a row, because the guard or the VREF limits catch it,
+but a change of sizing can make a bench fail that way, and the next issues
+will meet the same model.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analysis
+     - Prints
+     - Guard
+   * - ``tb_op``
+     - operating point at the corner
+     - ``vref``, ``idd_ua``, each VDD branch (``i_*_ua``) and their sum,
+       and the levels of VBG, VA, X, Y, the gate bus, A1's tail and A2OUT
+     - nothing when the operating point fails
+   * - ``tb_tc``
+     - one operating point per 5 C from -40 to 125 C
+     - ``vref_min``, ``vref_max``, ``tc_ppm`` (box method), ``idd_max_ua``
+     - nothing when VBG is below 1.0 V anywhere, or when a point fails
+       or lies more than 0.5 V outside the rails
+   * - ``tb_loop``
+     - two AC runs, Tian's method at the gate bus
+     - ``pm_deg``, ``ugf_khz``, ``gain_lf_db``
+     - nothing unless the loop gain at 1 Hz is positive, real within
+       5 degrees and above 20 dB
+   * - ``tb_gate``
+     - DC sweep of a source on the gate bus
+     - ``stable_points``, ``unstable_points``, ``gate_stable_v``
+     - none
+
+The loop bench runs as a signoff command, ``python3 -m zebkit.loop``. It
+flattens the top cell's netlist and moves every MOS gate on GATE onto a second
+node GATE_B, so that A1's output and every drain stay on one side of the break
+and the gates of M1 to M4, M10 and the gate capacitor are on the other. The
+same rule serves the extracted netlist, where the bus is one node. The two
+injections give the return ratio exactly, whatever loads the break.
+
+Results on the schematic
+------------------------
+
+At every corner the rows that these benches measure are met on the schematic:
+VREF stays between 1.222 and 1.229 V, the TC is 25 to 34 ppm/C, the supply
+current is at most 24.0 uA (ff corners), and the loop has 59 to 64 degrees of
+phase margin with a unity-gain frequency of 190 to 290 kHz, above the 100 kHz
+that the plan asks at ff_hot. The tables below give each corner. The gate bus
+sits 0.28 V above A1's tail node at ss_cold (op table), above the 0.15 V of
+DR-31. A1's tail node is lowest at ss_hot, 0.186 V, where the model gives the
+tail devices a saturation voltage of 0.098 V (a design run of the op deck that
+also printed vdsat, not committed). The ss corners give the same tc figures at -40 C and at 125 C, and so do
+the ff corners, because the sweep spans both temperatures at each process.
+
+Every row here rests on the DC point or the loop, and Rc carries no DC current
+and sits outside the loop, so none of these figures depends on res_xhigh_po's
+missing temperature coefficient. The second simulation with a linear copy of
+the model is still to be built (``zebkit:sim:linear``).
+
+.. include:: bandgap_figures.rst
+
+Open
+----
+
+PSRR, noise and settling have no bench yet, and their rows stand in
+``signoff/pending``. A draft noise deck run with ngspice on this schematic (not
+committed) gave about 42 uVrms from 100 Hz to 10 MHz at ff_hot in signoff's
+simulation, against the specification's 40 uV, so the noise study of the next
+issue starts near the limit, as the plan expects.
