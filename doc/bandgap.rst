@@ -40,7 +40,10 @@ A1 is a single-stage amplifier. Its input is an nfet_01v8_lvt quad of four
 the diode of a 20/8 pfet load and the X side into the load's output, which is
 the gate bus GATE of M1 to M4. A rise at Y therefore raises the gates and cuts
 the core current, which closes the negative loop (the plan's finding DR-10).
-The tail is a 1 : 4 nfet_01v8 mirror fed by M2, one mirror unit. The gate bus
+The tail is a 1 : 4 nfet_01v8 mirror fed by M2, one mirror unit, and
+carries 4.4 uA at tt, 2.2 uA per side (op table, ``i_a1_ua``), a little under
+the plan's 2.5 uA per side. The noise study of the next issue can raise it
+within the 6 uA that the supply row leaves at the ff corners. The gate bus
 carries 32 pfet_01v8 MOS capacitors of 20/8 returned to VDD, about 40 pF, which
 set the dominant pole. Above that pole the gates follow VDD, as the plan's
 PSRR argument needs.

@@ -131,10 +131,12 @@ design page of the bandgap, section Results on the schematic.
        larger than that holds the core and the settling bench settles onto
        the wrong value.
      - blocker
-     - The start-up senses a copy of a tenth of a unit of the mirror current
-       and releases only above about a quarter of the working current at ss
-       and -40 C. ``tran`` prints no settling figure unless VREF ends between
-       1.15 V and 1.30 V and VBG ends above 1.0 V.
+     - The start-up senses a copy of the mirror current and releases only
+       above about a quarter of the working current at ss and -40 C. The
+       design senses M4, a quarter unit, mirrored four times against a weak
+       pfet reference, and releases at about a fifth of it (the design
+       page, section Circuit). ``tran`` prints no settling figure unless the
+       run ends in a running core (DR-16).
      - Two cases in ``tests/test_guard_cases.py`` run ``tc`` from VBG at
        0 V with 1 mV of adverse offset at A1's Y input. Without the
        start-up ``tc`` must withhold its figures (``tc_startup_removed``),
@@ -245,8 +247,12 @@ design page of the bandgap, section Results on the schematic.
      - minor
      - The plan uses 6.3 and 7.4. A1's share of the noise becomes about
        28 uV and the offset target for the sigma row about 1 mV.
-     - The noise study, which prints each contribution at VREF. Not built
-       yet, tracked by ``zebkit:study:noise``.
+     - The case ``tc_startup_offset`` in ``tests/test_guard_cases.py`` puts
+       1 mV at A1's Y input and lowers ``vref_min`` at ss_cold from 1.2224 V
+       (signoff run) to 1.2155 V (the case's run), a gain of about 6.9, with
+       R2/R1 = 4 (the design page, section Circuit). The noise study, which
+       prints each contribution at VREF, is not built yet, tracked by
+       ``zebkit:study:noise``.
    * - DR-18
      - Tian's method needs a break in the mirror gate bus, which is one
        node in the extracted netlist, so the loop bench could not run there

@@ -56,3 +56,16 @@ def test_missing_symbol_fails(tmp_path):
 
 def test_units_differ_when_counts_differ():
     assert units(pnp_array_spice("pnp_core", 4, 8)) != units(pnp_array_spice("pnp_core", 5, 8))
+
+
+def test_bench_netlists_as_a_deck(tmp_path):
+    deck = xschem.netlist(SCHEMATIC.parent / "tb_tc.sch", tmp_path / "tb_tc.spice", bench=True)
+    lines = cards(deck)
+    assert lines[0][0] != ".subckt"
+    assert ["xdut", "VDD", "GND", "VREF", "bandgap"] in lines
+    assert [".control"] in lines and [".endc"] in lines
+
+
+def test_bench_as_a_cell_is_a_subcircuit(tmp_path):
+    text = xschem.netlist(SCHEMATIC.parent / "tb_tc.sch", tmp_path / "tb_tc.spice")
+    assert cards(text)[0][:2] == [".subckt", "tb_tc"]
