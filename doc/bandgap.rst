@@ -27,8 +27,9 @@ R2/R1 = 2 gives about 7.4. This is the noise lever that the plan names, and it
 costs nothing in the current budget. Q1's units carry four times the current
 of Q2's, about 1.8 uA each at tt, well below the model's knee. One unit of R2
 moves G by 1/127, about 0.8 %, which is finer than the 1 % step that the TC
-window of the plan needs. We took R2 = 112. In a sweep of R2 with R1 held at 28 (design
-runs of the tc bench's deck on this netlist at tt, ss_cold and ff_cold, not
+window of the plan needs.
+
+We took R2 = 112. In a sweep of R2 with R1 held at 28 (design runs of the tc bench's deck on this netlist at tt, ss_cold and ff_cold, not
 committed) 112 units gave at most 34.1 ppm/C and 113 units 44.5 ppm/C, both at
 ff_cold. 111 units gave 27.5 ppm/C at tt and 25.4 ppm/C at ff_cold, but its
 ss_cold run landed on a false solution of the simulator (see below), and an
@@ -39,14 +40,18 @@ A1 is a single-stage amplifier. Its input is an nfet_01v8_lvt quad of four
 40/8 devices (640 um2 of gate per side) in ABBA order, the Y side draining into
 the diode of a 20/8 pfet load and the X side into the load's output, which is
 the gate bus GATE of M1 to M4. A rise at Y therefore raises the gates and cuts
-the core current, which closes the negative loop (the plan's finding DR-10).
+the core current, which closes the negative loop (finding DR-10 of the design review of the
+plan).
 The tail is a 1 : 4 nfet_01v8 mirror fed by M2, one mirror unit, and
 carries 4.4 uA at tt, 2.2 uA per side (op table, ``i_a1_ua``), a little under
-the plan's 2.5 uA per side. The noise study of the next issue can raise it
+the plan's 2.5 uA per side. The noise study, still to be built, can raise it
 within the 6 uA that the supply row leaves at the ff corners. The gate bus
-carries 32 pfet_01v8 MOS capacitors of 20/8 returned to VDD, about 40 pF, which
-set the dominant pole. Above that pole the gates follow VDD, as the plan's
-PSRR argument needs.
+carries 32 pfet_01v8 MOS capacitors of 20/8 returned to VDD, which set the
+dominant pole. The kit's model gives one of them 0.88 pF at the bus level of
+tt (0.713 V), about 28 pF for the 32, where Cox W L with the model's 4.23 nm
+oxide gives 1.31 pF each: at a source-gate voltage of 1.09 V the device sits
+near threshold (an AC run of one unit at tt, not committed). Above that pole
+the gates follow VDD, as the plan's PSRR argument needs.
 
 The filter is Rc, six res_xhigh_po units of 1.41 by 46 um (about 410 kohm at
 tt), and C0, 49 cap_mim_m3_1 units of 25 by 25 um with the top plate on VREF.
@@ -54,7 +59,7 @@ An AC run of the filter alone with the kit's models gave a pole of 6.3 kHz at
 tt, 4.9 kHz at ss and 8.4 kHz at ff (a design run of the ``rc_filter`` netlist
 driven from VBG, not committed); signoff's simulation gives Rc no temperature
 coefficient, so its ss and ff poles do not move with temperature. The pole
-code of the next issue computes these per corner.
+code, still to be built, will compute these per corner.
 
 The turn-on path follows the plan's section Fast turn-on. A2 is an nfet_01v8
 quad of 2/2 devices with VREF on the side of its load's diode and VA on the
@@ -114,10 +119,12 @@ withholds its figures when VBG ends below 1.0 V. The guard cases start VBG at
 0 V to show that. ``tb_tc`` also withholds its figures when an operating point
 fails or lies more than 0.5 V outside the rails, and ``tb_op`` when its
 operating point fails. Both turn off ngspice's fallback for a failed operating
-point, a short transient whose end state would otherwise pass as one. The nodeset lowers the risk but does not remove it. With
-R2 at 111 units the ss_cold run still found VBG at -2217 V at one temperature.
-Such a point never passes a row, because the guard or the VREF limits catch it,
-but a change of sizing can make a bench fail that way, and the next issues
+point, a short transient whose end state would otherwise pass as one.
+
+The nodeset lowers the risk but does not remove it. With R2 at 111 units the
+ss_cold run still found VBG at -2217 V at one temperature. Such a point never
+passes a row, because the rails check or the VREF limits catch it, but a change
+of sizing can make a bench fail that way, and the benches still to be built
 will meet the same model.
 
 Benches
@@ -168,8 +175,9 @@ that the plan asks at ff_hot. The tables below give each corner. The gate bus
 sits 0.28 V above A1's tail node at ss_cold (op table), above the 0.15 V of
 DR-31. A1's tail node is lowest at ss_hot, 0.186 V, where the model gives the
 tail devices a saturation voltage of 0.098 V (a design run of the op deck that
-also printed vdsat, not committed). The ss corners give the same tc figures at -40 C and at 125 C, and so do
-the ff corners, because the sweep spans both temperatures at each process.
+also printed vdsat, not committed). ss_cold and ss_hot give the same tc
+figures, and so do ff_cold and ff_hot, because each sweep spans both
+temperatures at its process.
 
 Every row here rests on the DC point or the loop, and Rc carries no DC current
 and sits outside the loop, so none of these figures depends on res_xhigh_po's
@@ -184,5 +192,5 @@ Open
 PSRR, noise and settling have no bench yet, and their rows stand in
 ``signoff/pending``. A draft noise deck run with ngspice on this schematic (not
 committed) gave about 42 uVrms from 100 Hz to 10 MHz at ff_hot in signoff's
-simulation, against the specification's 40 uV, so the noise study of the next
-issue starts near the limit, as the plan expects.
+simulation, against the specification's 40 uV, so the noise study starts near the
+limit, as the plan expects.
