@@ -57,9 +57,12 @@ The filter is Rc, six res_xhigh_po units of 1.41 by 46 um (about 410 kohm at
 tt), and C0, 49 cap_mim_m3_1 units of 25 by 25 um with the top plate on VREF.
 An AC run of the filter alone with the kit's models gave a pole of 6.3 kHz at
 tt, 4.9 kHz at ss and 8.4 kHz at ff (a design run of the ``rc_filter`` netlist
-driven from VBG, not committed); signoff's simulation gives Rc no temperature
-coefficient, so its ss and ff poles do not move with temperature. The pole
-code, still to be built, will compute these per corner.
+driven from VBG, not committed). These poles rest on signoff's model of
+res_xhigh_po, which gives Rc no temperature coefficient, so its ss and ff poles
+do not move with temperature. No figure of the second simulation stands beside
+them yet, because that simulation is still to be built, and no row reads them.
+The pole code, also still to be built, will compute them per corner in both
+simulations.
 
 The turn-on path follows the plan's section Fast turn-on. A2 is an nfet_01v8
 quad of 2/2 devices with VREF on the side of its load's diode and VA on the
@@ -192,5 +195,7 @@ Open
 PSRR, noise and settling have no bench yet, and their rows stand in
 ``signoff/pending``. A draft noise deck run with ngspice on this schematic (not
 committed) gave about 42 uVrms from 100 Hz to 10 MHz at ff_hot in signoff's
-simulation, against the specification's 40 uV, so the noise study starts near the
-limit, as the plan expects.
+simulation, against the specification's 40 uV. That figure leaves out the
+thermal noise of Rc, which signoff's model of res_xhigh_po does not give, and
+no figure of the second simulation stands beside it yet. The noise study
+therefore starts at or above the limit, as the plan expects.

@@ -26,9 +26,8 @@ def run_deck(text, folder, timeout=300):
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     (folder / "run.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=timeout, env={"PATH": os.environ.get("PATH", "/usr/bin:/bin"),
-                                                "SPICE_USERINIT_DIR": str(folder),
-                                                "HOME": str(folder)})
+                          timeout=timeout, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder),
+                                                    HOME=str(folder)))
     output = done.stdout + done.stderr
     return figures(output), output, done.returncode
 
