@@ -89,6 +89,16 @@ def test_vbg_just_above_one_volt_prints_every_figure(tmp_path):
     assert set(figures) == FIGURES, output
 
 
+@pytest.mark.parametrize("vbg, vref, printed", [("2.29", "1.2", True), ("2.31", "1.2", False),
+                                                ("1.2", "-0.49", True), ("1.2", "-0.51", False)])
+def test_point_outside_the_rails_prints_no_figure(vbg, vref, printed, tmp_path):
+    # VDD is 1.8 V, so the rails check lies at 2.3 V and -0.5 V
+    figures, output, _ = run_tc(tmp_path, vbg=vbg, vref=vref)
+    assert set(figures) == (FIGURES if printed else set()), output
+    if not printed:
+        assert "outside the rails at 34 temperatures" in output
+
+
 FAILING = {
     "undefined model": {"extra": "mdd VDD VDD VSS VSS no_such_model\n"},
     # a node held by a capacitor alone has no DC path
@@ -102,6 +112,12 @@ def test_failed_operating_point_prints_no_figure(fault, tmp_path):
     figures, output, _ = run_tc(tmp_path, **FAILING[fault])
     assert figures == {}, output
     assert re.search(r"^Error", output, re.MULTILINE), output
+
+
+def test_failed_operating_point_prints_no_op_figure(tmp_path):
+    figures, output, _ = run_deck(bench_with("tb_op", standin(**FAILING["floating inner node"])), tmp_path)
+    assert figures == {}, output
+    assert "op: the operating point failed" in output
 
 
 # op bench on the transistor-level schematic

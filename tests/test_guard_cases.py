@@ -7,10 +7,11 @@ from pathlib import Path
 
 import pytest
 
+import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 LEFT_OUT = {"build", ".venv", ".git", ".pytest_cache"}
-FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$", re.MULTILINE)
 TC_FIGURES = {"vref_min", "vref_max", "tc_ppm", "idd_max_ua"}
 LOOP_FIGURES = {"pm_deg", "ugf_khz", "gain_lf_db"}
 STALL = re.compile(r"^tc: VBG fell to (\S+) V", re.MULTILINE)
@@ -56,7 +57,7 @@ def simulate(tmp_path, case, bench, corner):
 
 
 def printed(logs, names):
-    return {name: float(value) for name, value in FIGURE.findall(logs) if name in names}
+    return {name: value for name, value in spice.figures(logs).items() if name in names}
 
 
 @pytest.mark.parametrize("patch", sorted(CASES.glob("*.patch")), ids=lambda path: path.stem)
