@@ -6,6 +6,8 @@ SCHEMATICS := pnp_core rstring rc_filter pmos_mirror input_quad turnon bandgap
 BENCHES := tb_op tb_tc tb_loop tb_gate
 LIBRARY := $(wildcard zebkit/*.py)
 BANDGAP := design/bandgap
+COPY := design/models/res_xhigh_po_linear.spice
+SIGNOFF_FIGURES := $(BUILD)/signoff/bandgap/spec/values.csv
 CELL_VIEWS := $(filter-out $(BANDGAP)/tb_%,$(wildcard $(BANDGAP)/*.sch $(BANDGAP)/*.sym))
 
 all: layouts schematics benches
@@ -43,6 +45,15 @@ test: $(VENV)/bin/pytest all
 signoff: all
 	signoff run signoff/bandgap.toml
 
+# every bench again with the linear copy of res_xhigh_po, beside the figures of
+# the last signoff run, which must have run on the same netlists
+linear: all
+	$(PYTHON) -m zebkit.linear_sim signoff/bandgap.toml --copy $(COPY) --signoff $(SIGNOFF_FIGURES) --out $(BUILD)/linear
+
+# rewrites the linear copy from the kit's model files
+copy:
+	$(PYTHON) design/models/res_xhigh_po_linear.py --out $(COPY)
+
 # the bench tables of the design page, from runs of the committed sources
 figures: all
 	git diff --quiet HEAD -- design zebkit signoff || { echo "error: commit the sources first, the tables name the commit" >&2; exit 1; }
@@ -50,6 +61,8 @@ figures: all
 	signoff sim signoff/bandgap.toml op --schematic --samples 0
 	signoff sim signoff/bandgap.toml gate --schematic
 	$(PYTHON) doc/figures.py doc/bandgap_figures.rst --revision $$(git rev-parse --short HEAD)
+	$(PYTHON) -m zebkit.linear_sim signoff/bandgap.toml --copy $(COPY) --signoff $(SIGNOFF_FIGURES) --out $(BUILD)/linear \
+		--rst doc/bandgap_linear.rst --revision $$(git rev-parse --short HEAD)
 
 picture: doc/pnp_core.png
 
@@ -59,4 +72,4 @@ doc/pnp_core.png: $(BUILD)/gds/pnp_core.gds doc/render_layout.py
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all layouts schematics benches drawn test signoff figures picture clean
+.PHONY: all layouts schematics benches drawn test signoff linear copy figures picture clean

@@ -55,14 +55,35 @@ the gates follow VDD, as the plan's PSRR argument needs.
 
 The filter is Rc, six res_xhigh_po units of 1.41 by 46 um (about 410 kohm at
 tt), and C0, 49 cap_mim_m3_1 units of 25 by 25 um with the top plate on VREF.
-An AC run of the filter alone with the kit's models gave a pole of 6.3 kHz at
-tt, 4.9 kHz at ss and 8.4 kHz at ff (a design run of the ``rc_filter`` netlist
-driven from VBG, not committed). These poles rest on signoff's model of
-res_xhigh_po, which gives Rc no temperature coefficient, so its ss and ff poles
-do not move with temperature. No figure of the second simulation stands beside
-them yet, because that simulation is still to be built, and no row reads them.
-The pole code, also still to be built, will compute them per corner in both
+An AC run of the filter alone gave the poles below (a design run of the
+``rc_filter`` netlist driven from VBG in both simulations, not committed). In
+signoff's simulation Rc has no temperature coefficient, so the ss and ff poles
+do not move with temperature. The linear copy of the model (section Second
+simulation) gives the spread of the plan's filter table. No row reads the pole
+yet. The pole code, still to be built, will compute it per corner in both
 simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Pole in signoff's simulation (kHz)
+     - 6.30
+     - 4.87
+     - 4.88
+     - 8.39
+     - 8.39
+   * - Pole in the second simulation (kHz)
+     - 6.32
+     - 4.12
+     - 6.37
+     - 7.21
+     - 10.5
 
 The turn-on path follows the plan's section Fast turn-on. A2 is an nfet_01v8
 quad of 2/2 devices with VREF on the side of its load's diode and VA on the
@@ -182,12 +203,69 @@ also printed vdsat, not committed). ss_cold and ss_hot give the same tc
 figures, and so do ff_cold and ff_hot, because each sweep spans both
 temperatures at its process.
 
-Every row here rests on the DC point or the loop, and Rc carries no DC current
-and sits outside the loop, so none of these figures depends on res_xhigh_po's
-missing temperature coefficient. The second simulation with a linear copy of
-the model is still to be built (``zebkit:sim:linear``).
-
 .. include:: bandgap_figures.rst
+
+Second simulation
+-----------------
+
+signoff simulates res_xhigh_po with the kit's model, whose body ngspice 45
+turns into a behavioural source without thermal noise and without temperature
+coefficients. Rc is the only res_xhigh_po in the block, so signoff's figures
+leave out Rc's thermal noise, the kT/C of C0 that comes with it, and the fall
+of Rc with temperature. We therefore run every bench a second time with a
+linear copy of the kit's model, as the plan's section Resistor model asks.
+
+``design/models/res_xhigh_po_linear.py`` writes the copy,
+``design/models/res_xhigh_po_linear.spice``, from the kit's model files, and a
+test holds the committed copy equal to its output. The copy keeps the
+subcircuit's name, ports and parameters, the two heads, the body with its sheet
+resistance and mismatch term, tc1 (which follows the sheet resistance, so
+-2.62e-3 with high and -2.32e-3 with low passives), tc2, tnom = 25 C and the
+poly-to-substrate capacitance at both ends. It drops the voltage coefficients,
+and every expression is written inline. ngspice keeps the first definition of
+a subcircuit, so the copy is read ahead of every kit file. Read behind them, it
+makes ngspice 45 abort with undefined parameters, and the warning about the
+redefinition appears in both cases, so the warning proves nothing.
+
+``make linear`` runs ``zebkit/linear_sim.py``. It reads the corners, benches
+and rows from ``signoff/bandgap.toml`` and builds each run as signoff does,
+from the same cell netlist, bench deck, kit files and ngspice start-up file,
+with the copy ahead of the kit files. Every bench runs at the five corners, and
+``op`` also runs the 30 mismatch samples of ``vref_sigma`` at tt. Each run has
+one ngspice thread, and the runs share the cores.
+
+Before the benches, the same command checks one unit of l = 50 um through each
+of the kit's fixed-width wrappers, in the kit's model and in the copy:
+
+- the copy's noise at 1 kHz and 27 C within 5 % of 4kTR,
+- its resistance at 25 C within 1 % of the kit's, because the kit's body stays
+  at its 25 C value and a correct copy reads 0.49 % below the kit at 27 C,
+- R(-40 C) / R(25 C) and R(125 C) / R(25 C) within 1 % of what the kit's
+  coefficients give at each passives corner.
+
+It then prints every row beside signoff's figure for the same corner. It fails
+on a run that does not finish, a figure that cannot be read, signoff figures
+made from other netlists, a row that misses without a row
+``zebkit:linear:ROW`` in ``signoff/pending``, and such a row while the row is
+met. CI runs it after signoff.
+
+Every row that ``op``, ``tc`` and ``loop`` measure is met in both simulations
+at every corner, as the first table below shows. VREF, the TC and the supply
+current agree to within 0.2 ppm/C and 0.1 mV, because Rc carries no DC
+current. The phase margin moves by up to 0.6 degrees, because Rc sets how much
+of C0 the loop sees at VBG. ``vref_sigma`` reads 3.0 mV in the second
+simulation against 4.0 mV in signoff's. Rc carries no DC current there either,
+but the copy draws its mismatch terms inline, in another order than the kit's
+.param block, so the two runs draw different sets of 30 samples from the same
+distribution. Both figures are well under the stretch row's 8 mV.
+
+The second table shows the defect that the copy works around. Through the
+``_0p69`` wrapper the kit's model gives 1.75 nV/rtHz where 4kTR gives
+51.0 nV/rtHz, and R(125 C) / R(25 C) of 0.9997 where its coefficients give
+0.780. The defect stands in ``signoff/pending`` as ``zebkit:tool:res_xhigh_po``,
+with the second simulation as the check that stands in for signoff's.
+
+.. include:: bandgap_linear.rst
 
 Open
 ----
@@ -196,6 +274,6 @@ PSRR, noise and settling have no bench yet, and their rows stand in
 ``signoff/pending``. A draft noise deck run with ngspice on this schematic (not
 committed) gave about 42 uVrms from 100 Hz to 10 MHz at ff_hot in signoff's
 simulation, against the specification's 40 uV. That figure leaves out the
-thermal noise of Rc, which signoff's model of res_xhigh_po does not give, and
-no figure of the second simulation stands beside it yet. The noise study
-therefore starts at or above the limit, as the plan expects.
+thermal noise of Rc, which signoff's model of res_xhigh_po does not give. The
+second simulation will run the noise bench as soon as it exists. The noise
+study therefore starts at or above the limit, as the plan expects.

@@ -14,7 +14,9 @@ of the transistor-level schematic, not from a review.
 
 The PNP core cell is laid out, and the top cell is drawn at transistor level
 in xschem with the ``op``, ``tc`` and ``loop`` benches. signoff holds this
-schematic to each row as ``ROW/schematic`` at five corners. Where a test or
+schematic to each row as ``ROW/schematic`` at five corners, and ``make linear``
+holds it to the same rows in the second simulation, with a linear copy of
+res_xhigh_po. Where a test or
 run is not built yet, we name the row of ``signoff/pending`` that tracks it.
 The figures of the signoff run of the transistor-level schematic are on the
 design page of the bandgap, section Results on the schematic.
@@ -275,9 +277,12 @@ design page of the bandgap, section Results on the schematic.
        bench also runs in a second simulation with a linear copy of the
        kit's model, and all rows must hold in both. The defect stands as a
        ``tool:`` row.
-     - The test of the copy against 4kTR and the kit's resistance and
-       slope, and the second simulation of each bench at five corners. Not
-       built yet, tracked by ``zebkit:sim:linear``.
+     - ``tests/test_linear_model.py`` tests the copy through every
+       fixed-width wrapper against 4kTR, the kit's resistance at 25 C and
+       the slope that the kit's coefficients give, and ``make linear``
+       checks the same unit before it runs ``op``, ``tc``, ``loop`` and
+       ``gate`` at five corners with the copy (run by CI). The defect
+       stands as ``zebkit:tool:res_xhigh_po``.
    * - DR-20
      - With R1 to R4 in xhigh_po the PTAT current follows T in signoff's
        simulation and T / R(T) in the linear copy, which shifts the slope
@@ -288,9 +293,8 @@ design page of the bandgap, section Results on the schematic.
      - R1 to R4 are res_high_po, which both simulations model alike. Rc
        stays xhigh_po.
      - The ``rstring`` schematic draws R1 to R4 in res_high_po, and
-       ``tc/schematic`` passes at five corners in signoff's simulation.
-       ``tc`` in the second simulation is not built yet, tracked by
-       ``zebkit:sim:linear``.
+       ``tc`` passes at five corners in signoff's simulation
+       (``tc/schematic``) and in the second simulation (``make linear``).
    * - DR-21
      - A linear copy with its own .param block aborted ngspice 45 with a
        parameter-count mismatch, placed before or after the kit's library.
@@ -300,9 +304,12 @@ design page of the bandgap, section Results on the schematic.
      - serious
      - The copy has inline expressions and stands ahead of all kit
        includes, and its test runs through the fixed-width wrappers.
-     - The test of the copy through the wrappers, against 4kTR and
-       R(125)/R(25) of about 0.78. Not built yet, tracked by
-       ``zebkit:sim:linear``.
+     - ``tests/test_linear_model.py`` runs the copy through every
+       fixed-width wrapper against 4kTR and R(125)/R(25) of about 0.78,
+       holds the copy free of .param cards, and shows that the copy read
+       behind the kit's files makes ngspice abort with undefined
+       parameters. ``make linear`` repeats the unit check in the same
+       header as its benches.
    * - DR-22
      - Pole code that applies Rc's temperature coefficient differs from
        signoff's AC run by +29 % at 125 C and -15 % at -40 C, so the pole
@@ -311,7 +318,8 @@ design page of the bandgap, section Results on the schematic.
      - The pole is computed for each simulation as that simulation applies
        the model, and compared with the AC run of the same simulation.
      - The pole test in both simulations at five corners. Not built yet,
-       tracked by ``zebkit:study:pole`` and ``zebkit:sim:linear``.
+       tracked by ``zebkit:study:pole``. ``make linear`` will run the
+       filter's AC bench with the copy once it exists.
    * - DR-23
      - The settling budget was given for one corner only. With a gap of
        66 mV the final approach at ss and 125 C takes 1.7 tau, not 1.4 tau.
@@ -319,7 +327,8 @@ design page of the bandgap, section Results on the schematic.
      - The settling budget is given for ss at -40 C and at 125 C, in both
        simulations.
      - ``tran.t_settle_us`` at five corners in both simulations. Not built
-       yet, tracked by ``zebkit:bench:tran`` and ``zebkit:sim:linear``.
+       yet, tracked by ``zebkit:bench:tran``. ``make linear`` runs every
+       bench of the configuration, so ``tran`` joins it when it is built.
    * - DR-24
      - The overshoot rule named ff and 125 C and a fixed 25 mV. The rise
        during the delay of A2 is fastest there, but the gap is 66 mV, while
@@ -334,8 +343,9 @@ design page of the bandgap, section Results on the schematic.
        correct copy reads 0.49 % below the kit and a test at 27 C fails it.
      - minor
      - The copy is compared with the kit at 25 C.
-     - The test of the copy. Not built yet, tracked by
-       ``zebkit:sim:linear``.
+     - ``tests/test_linear_model.py`` compares the copy with the kit at
+       25 C through every wrapper, and checks that at 27 C the copy reads
+       2 K times tc1 below the kit.
    * - DR-26
      - The tc1 of xhigh_po is -2.62e-3 with high and -2.32e-3 with low
        passives, which moves Rc at ff and 125 C from 0.66 to 0.68 of its tt
@@ -343,8 +353,11 @@ design page of the bandgap, section Results on the schematic.
      - minor
      - The copy and the pole code take tc1 from the sheet resistance of
        each corner, and the filter table of the plan uses it.
-     - The pole test at five corners. Not built yet, tracked by
-       ``zebkit:study:pole`` and ``zebkit:sim:linear``.
+     - The copy's tc1 is the kit's expression of the sheet resistance,
+       and ``tests/test_linear_model.py`` checks R(-40 C) / R(25 C) and
+       R(125 C) / R(25 C) at nominal, high and low passives against the
+       tc1 of each. The pole test is not built yet, tracked by
+       ``zebkit:study:pole``.
    * - DR-27
      - With Rc in res_high_po the highest filter pole moves to ff and
        -40 C, where the filter gives only 4.6 dB at 10 kHz.
@@ -360,8 +373,8 @@ design page of the bandgap, section Results on the schematic.
      - None. The specification allows no release while a row stands, and
        a figure that the sign-off cannot simulate stays open with its
        reason.
-     - The ``tool:`` row itself, printed by CI. Not built yet (the plan,
-       section Resistor model).
+     - The row ``zebkit:tool:res_xhigh_po`` in ``signoff/pending``,
+       printed by CI.
    * - DR-29
      - With res_high_po the best gain gives 28.5 ppm/C at tt and 33.9 and
        32.6 ppm/C at the ss and ff corners. The row holds at all corners
@@ -372,8 +385,8 @@ design page of the bandgap, section Results on the schematic.
        most 1 %, and the TC study lowers the curvature first.
      - ``tc.tc_ppm`` at five corners. R1 to R4 are 28, 112, 26 and 3 units
        of res_high_po 1.41/7.5, so R2/R1 = 4, and the design page gives the
-       gain step as about 0.9 % per unit of R2. ``tc`` in the second
-       simulation is not built yet, tracked by ``zebkit:sim:linear``.
+       gain step as about 0.9 % per unit of R2. ``tc`` passes at five
+       corners in the second simulation too (``make linear``).
    * - DR-30
      - At ff and 125 C an ideal-op-amp core at 6 uA gives 31.5 uV at VREF
        against the 25 uV of the budget. A1's share falls to 24.5 uV, and

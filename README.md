@@ -35,6 +35,13 @@ sources and writes the bench tables of the design page. `make picture` redraws
 whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
+`make linear`, run after signoff, simulates every bench again with a linear
+copy of the kit's res_xhigh_po model, whose body signoff's ngspice simulates
+without thermal noise and without temperature coefficients. It prints every
+row beside signoff's figure and fails where a row misses there without its own
+row in `signoff/pending`. `make copy` writes the copy again from the kit's
+model files.
+
 ## Tools
 
 | Tool | Used for |
@@ -44,7 +51,7 @@ everything that failed is listed in `signoff/pending`.
 | Netgen | LVS, run by signoff |
 | KLayout | the kit's DRC deck, run by signoff, and the layout pictures in `doc/` |
 | xschem | the schematics and the benches |
-| ngspice | the benches, run by signoff |
+| ngspice | the benches, run by signoff and by the second simulation |
 
 The kit is sky130A under `$PDK_ROOT`.
 
@@ -52,7 +59,8 @@ The kit is sky130A under `$PDK_ROOT`.
 
 | Path | Contents |
 | --- | --- |
-| `zebkit/` | the library, with `loop.py`, the command that runs the loop-gain bench on a split netlist |
+| `zebkit/` | the library, with `loop.py`, the command that runs the loop-gain bench on a split netlist, and `linear_sim.py`, the second simulation |
+| `design/models/` | the linear copy of res_xhigh_po and the script that writes it |
 | `design/bandgap/` | the bandgap's xschem cell schematics and symbols, the testbenches `tb_*.sch`, `sizes.py` with every device size, `schematics.py`, which writes the cell schematics from it, and `cells.py`, which builds the layouts |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | unit tests; test inputs written here are in `tests/cases/` |
