@@ -250,14 +250,20 @@ made from other netlists, a row that misses without a row
 met. CI runs it after signoff.
 
 Every row that ``op``, ``tc`` and ``loop`` measure is met in both simulations
-at every corner, as the first table below shows. VREF, the TC and the supply
-current agree to within 0.2 ppm/C and 0.1 mV, because Rc carries no DC
+at every corner, as the first table below shows. VREF and the supply current
+agree to six digits and the TC to 0.001 ppm/C, because Rc carries no DC
 current. The phase margin moves by up to 0.6 degrees, because Rc sets how much
-of C0 the loop sees at VBG. ``vref_sigma`` reads 3.0 mV in the second
-simulation against 4.0 mV in signoff's. Rc carries no DC current there either,
-but the copy draws its mismatch terms inline, in another order than the kit's
-.param block, so the two runs draw different sets of 30 samples from the same
-distribution. Both figures are well under the stretch row's 8 mV.
+of C0 the loop sees at VBG. With an empty file in place of the copy, the same
+command gives signoff's figures exactly, which a test checks for ``tc`` and
+``loop`` at one corner each.
+
+``vref_sigma`` reads 3.0 mV in the second simulation against 4.0 mV in
+signoff's. Rc carries no DC current there either, but the copy draws its
+mismatch terms inline, in another order than the kit's .param block, so the
+two runs draw different sets of 30 samples from the same distribution. With
+the kit's model in place of the copy, the 30 samples of the second simulation
+are signoff's, with the same 3.995 mV (a design run, not committed). Both
+figures are well under the stretch row's 8 mV.
 
 The second table shows the defect that the copy works around. Through the
 ``_0p69`` wrapper the kit's model gives 1.75 nV/rtHz where 4kTR gives

@@ -213,16 +213,24 @@ def test_header_of_an_unknown_kit_fails(kit):
 
 # the second simulation's decks against signoff's own run
 
-@pytest.mark.parametrize("bench, corner, names", [
-    ("tc", "ss_cold", ["vref_min", "vref_max", "tc_ppm", "idd_max_ua"]),
-    ("loop", "tt", ["pm_deg", "ugf_khz", "gain_lf_db"]),
+@pytest.mark.parametrize("bench, corner, model, names, tolerance", [
+    ("tc", "ss_cold", "kit", ["vref_min", "vref_max", "tc_ppm", "idd_max_ua"], 1e-9),
+    ("tc", "ss_cold", "linear", ["vref_min", "vref_max", "tc_ppm", "idd_max_ua"], 2e-4),
+    ("loop", "tt", "kit", ["pm_deg", "ugf_khz", "gain_lf_db"], 1e-9),
+    ("loop", "tt", "linear", ["pm_deg", "ugf_khz", "gain_lf_db"], 0.01),
 ])
-def test_second_simulation_against_signoff_at_one_corner(tmp_path, monkeypatch, bench, corner, names):
-    # Rc carries no DC current, so the DC figures agree; at 27 C the copy's Rc is 0.5 % under the kit's
+def test_second_simulation_against_signoff_at_one_corner(tmp_path, monkeypatch, bench, corner, model, names,
+                                                         tolerance):
+    # with the kit's model in place of the copy the decks are signoff's, so the figures are equal;
+    # Rc carries no DC current, and at 27 C the copy's Rc is only 0.5 % under the kit's
     monkeypatch.chdir(ROOT)
     corners, _, benches, library = linear_sim.read_config("signoff/bandgap.toml")
     where = next(c for c in corners if c.name == corner)
-    ours = linear_sim.execute(linear_sim.Run(bench, where), benches, library, PDK_ROOT, COPY,
+    copy = COPY
+    if model == "kit":
+        copy = tmp_path / "no_copy.spice"
+        copy.write_text("* no copy, so the kit's model stands\n")
+    ours = linear_sim.execute(linear_sim.Run(bench, where), benches, library, PDK_ROOT, copy,
                               tmp_path / "linear", 600)
     assert not ours.error, ours.error
     done = subprocess.run(["signoff", "sim", "signoff/bandgap.toml", bench, "--schematic", "--corner", corner,
@@ -233,5 +241,4 @@ def test_second_simulation_against_signoff_at_one_corner(tmp_path, monkeypatch, 
     theirs = linear_sim.parse_figures("\n".join(log.read_text() for log in logs))
     for name in names:
         assert name in theirs and name in ours.figures, f"{name} is missing"
-        tolerance = 2e-4 if bench == "tc" else 0.01
         assert ours.figures[name][0] == pytest.approx(theirs[name][0], rel=tolerance), name

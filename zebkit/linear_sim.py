@@ -724,7 +724,8 @@ def main(argv=None):
     print(f"\n{len(units) + len(runs)} runs on {args.jobs} cores in {took:.0f} s")
     if args.rst:
         revision = f" of {args.revision}" if args.revision else ""
-        text = [".. Written by zebkit/linear_sim.py (make linear); do not edit.", ""]
+        text = [".. Written by zebkit/linear_sim.py (make figures) from the run named in each caption; "
+                "do not edit.", ""]
         text += rst(f"Every row on the schematic{revision}, in signoff run and in the second "
                     f"simulation ({len(units) + len(runs)} runs in {took:.0f} s on {args.jobs} cores)",
                     ROW_HEADINGS, records)
