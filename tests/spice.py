@@ -6,11 +6,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from zebkit.linear_sim import SPICEINIT
+
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$", re.MULTILINE)
-# the start-up file that signoff gives ngspice for sky130
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-             "set ngbehavior=hsa"]
 
 
 def figures(output):

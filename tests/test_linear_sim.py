@@ -230,6 +230,9 @@ include = "limits.toml"
 [library]
 schematic = "build/schematic/{cell}.spice"
 
+[[cell]]
+name = "bandgap"
+
 [[bench]]
 name = "op"
 deck = "build/bench/tb_op.spice"
@@ -252,7 +255,7 @@ def test_read_config(tmp_path, monkeypatch):
     assert corners == [Corner("tt", "tt", 1.8, 27.0)]
     assert rows == [Row("vref", "op", "vref", "V", least=1.15)]
     assert benches == {"op": {"name": "op", "deck": "build/bench/tb_op.spice"}}
-    assert library == {"schematic": "build/schematic/{cell}.spice", "kit": "sky130"}
+    assert library == {"schematic": "build/schematic/{cell}.spice", "kit": "sky130", "cells": ["bandgap"]}
 
 
 def test_unknown_kit_fails_in_the_header(tmp_path, monkeypatch):
@@ -272,6 +275,29 @@ def test_configuration_that_cannot_be_simulated_fails(tmp_path, monkeypatch, lim
     monkeypatch.chdir(tmp_path)
     with raises(message):
         linear_sim.read_config(write_config(tmp_path, limits))
+
+
+def test_bench_with_a_key_that_is_not_applied_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    path = write_config(tmp_path, KIT + CORNER + SPEC)
+    path.write_text(path.read_text() + 'post = "python3 benches/fft.py"\n')
+    with raises("bench op sets post, which the second simulation does not apply"):
+        linear_sim.read_config(path)
+
+
+@pytest.mark.parametrize("body, found", [
+    ("xdut VDD GND VREF bandgap\n", "bandgap"),
+    ("xdut VDD GND VREF bandgap_split L=1\n", None),
+    ("xdut VDD GND VREF bandgap\nxref E1 E2 GND pnp_core\n", None),
+    (".subckt top a\nx1 a 0 0 bandgap\n.ends\nxdut VDD GND VREF pnp_core\n", "pnp_core")])
+def test_deck_cell(tmp_path, body, found):
+    deck = tmp_path / "tb.spice"
+    deck.write_text("* tb\n" + body)
+    if found:
+        assert linear_sim.deck_cell(deck, ["pnp_core", "bandgap"]) == found
+    else:
+        with raises("cells of the configuration, not one"):
+            linear_sim.deck_cell(deck, ["pnp_core", "bandgap"])
 
 
 # decks

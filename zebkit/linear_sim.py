@@ -40,6 +40,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s+=\s+(\S+)\s*$")
 ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 PROJECT = "zebkit"
 KITS = {"sky130": "sky130A"}
+BENCH_KEYS = {"name", "deck", "command", "cell"}
 
 # one unit of the copy against 4kTR, the kit at 25 C and the kit's coefficients
 WRAPPERS = ["0p35", "0p69", "1p41", "2p85", "5p73"]
@@ -126,7 +127,11 @@ def configuration(parts):
             corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
                                   float(entry["temp"]), entry.get("res", "nom"), entry.get("cap", "nom")))
         for entry in part.get("bench", []):
+            extra = sorted(set(entry) - BENCH_KEYS)
+            if extra:
+                raise SimError(f"bench {entry['name']} sets {extra[0]}, which the second simulation does not apply")
             benches[entry["name"]] = entry
+        library.setdefault("cells", []).extend(entry["name"] for entry in part.get("cell", []))
         for entry in part.get("spec", []):
             bench, _, figure = entry["figure"].partition(".")
             if "at" in entry:
@@ -272,6 +277,25 @@ def bench_deck(bench_text, header_text, cells_name, cells_text):
             + without_subcircuits(body, subcircuit_names(cells_text)))
 
 
+def deck_cell(deck, cells):
+    """The one cell of the configuration that a bench deck instantiates outside its subcircuits."""
+    found, inside = set(), False
+    for line in deck.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif not inside and keyword.startswith("x"):
+            found |= {w for w in words[1:] if "=" not in w} & set(cells)
+    if len(found) != 1:
+        raise SimError(f"bench deck {deck} instantiates {len(found)} cells of the configuration, not one")
+    return found.pop()
+
+
 def parse_figures(output):
     """name = number lines of a run's output; fails on an ngspice error or an unreadable figure."""
     errors = [line.strip() for line in output.splitlines() if ERROR.match(line)]
@@ -313,7 +337,7 @@ def execute(run, benches, library, pdk_root, copy, out, timeout):
     (run.folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(run.folder.resolve()))
     try:
-        cell = spec.get("cell", "bandgap")
+        cell = spec.get("cell") or deck_cell(Path(spec.get("deck", "")), library.get("cells", []))
         netlist = Path(library["schematic"].format(cell=cell))
         cells_text = netlist.read_text()
         head = header(run.corner, pdk_root, copy, run.sample, library.get("kit", "sky130"))
