@@ -277,9 +277,45 @@ Open
 ----
 
 PSRR, noise and settling have no bench yet, and their rows stand in
-``signoff/pending``. A draft noise deck run with ngspice on this schematic (not
-committed) gave about 42 uVrms from 100 Hz to 10 MHz at ff_hot in signoff's
-simulation, against the specification's 40 uV. That figure leaves out the
-thermal noise of Rc, which signoff's model of res_xhigh_po does not give. The
-second simulation will run the noise bench as soon as it exists. The noise
-study therefore starts at or above the limit, as the plan expects.
+``signoff/pending``. A draft noise deck, with VREF loaded by 1 pF and run in
+both simulations with the header of ``zebkit/linear_sim.py`` on this schematic
+(a design run, not committed), gave the integrated noise at VREF below,
+against the specification's 40 uV and 30 uV. signoff's figures leave out the
+thermal noise of Rc, and the second simulation adds up to 5.7 uV of it at
+ff_hot, where both exceed 40 uV. At ss_hot the second simulation also exceeds
+it. The noise study therefore starts above the limit, as the plan expects, and
+the hot corners bind.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 100 Hz to 10 MHz, signoff's simulation (uV)
+     - 32.6
+     - 27.0
+     - 36.3
+     - 30.7
+     - 41.8
+   * - 100 Hz to 10 MHz, second simulation (uV)
+     - 33.6
+     - 26.0
+     - 41.9
+     - 29.7
+     - 47.5
+   * - 100 kHz to 10 MHz, signoff's simulation (uV)
+     - 5.6
+     - 3.8
+     - 5.7
+     - 5.9
+     - 8.6
+   * - 100 kHz to 10 MHz, second simulation (uV)
+     - 5.8
+     - 3.4
+     - 7.5
+     - 5.3
+     - 11.0
