@@ -281,9 +281,11 @@ PSRR, noise and settling have no bench yet, and their rows stand in
 both simulations with the header of ``zebkit/linear_sim.py`` on this schematic
 (a design run, not committed), gave the integrated noise at VREF below,
 against the specification's 40 uV and 30 uV. signoff's figures leave out the
-thermal noise of Rc, and the second simulation adds up to 5.7 uV of it at
-ff_hot, where both exceed 40 uV. At ss_hot the second simulation also exceeds
-it. The noise study therefore starts above the limit, as the plan expects, and
+thermal noise of Rc. With it, the second simulation reads up to 5.7 uV more
+at the hot corners, and both simulations exceed 40 uV at ff_hot. At ss_hot
+the second simulation exceeds it too. At the cold corners the second
+simulation reads slightly less, because Rc is larger there and lowers the
+filter pole. The noise study therefore starts above the limit, as the plan expects, and
 the hot corners bind.
 
 .. list-table::
