@@ -253,9 +253,9 @@ Every row that ``op``, ``tc`` and ``loop`` measure is met in both simulations
 at every corner, as the first table below shows. VREF and the supply current
 agree to six digits and the TC to 0.001 ppm/C, because Rc carries no DC
 current. The phase margin moves by up to 0.6 degrees, because Rc sets how much
-of C0 the loop sees at VBG. With an empty file in place of the copy, the same
-command gives signoff's figures exactly, which a test checks for ``tc`` and
-``loop`` at one corner each.
+of C0 the loop sees at VBG. With an empty file in place of the copy, the
+decks of the second simulation give signoff's figures exactly, which a test
+checks for ``tc`` and ``loop`` at one corner each.
 
 ``vref_sigma`` reads 3.0 mV in the second simulation against 4.0 mV in
 signoff's. Rc carries no DC current there either, but the copy draws its
