@@ -9,8 +9,9 @@ the specification and simulated nothing, and both cases hold for the plan as
 written. Rows DR-10 to DR-33 come from three later reviews of the plan's
 changes, as recorded in the design review of the plan, and the plan was fixed
 for each of them except DR-28, which has no fix. DR-19 was found by simulating
-the plan rather than by a reviewer. Rows D-1 and D-2 come from the design runs
-of the transistor-level schematic, not from a review.
+the plan rather than by a reviewer. Rows D-1 to D-4 come from the design runs
+of the transistor-level schematic and of the second simulation, not from a
+review.
 
 The PNP core cell is laid out, and the top cell is drawn at transistor level
 in xschem with the ``op``, ``tc`` and ``loop`` benches. signoff holds this
@@ -468,6 +469,29 @@ design page of the bandgap, section Results on the schematic.
        corners and over 30 mismatch samples of ``op``, the failed-point
        cases in ``tests/test_benches.py``, and the guard cases in
        ``tests/test_guard_cases.py``.
+   * - D-3
+     - The inline copy of res_xhigh_po read behind the kit's files does not
+       stand in silently. ngspice 45 keeps the kit's subcircuit, loses its
+       .param block and aborts with undefined parameters (``rbody0``,
+       ``weff``).
+     - minor
+     - The copy stays ahead of every kit file, and a run that aborts fails
+       the second simulation.
+     - ``tests/test_linear_model.py``, the copy read behind the kit's
+       files.
+   * - D-4
+     - The 30 mismatch samples of ``op`` in the second simulation are not
+       signoff's samples. The copy evaluates its mismatch terms inline, in
+       another order than the kit's .param block, so ``vref_sigma`` reads
+       3.0 mV there against 4.0 mV in signoff's run, although Rc carries no
+       DC current.
+     - minor
+     - None. Both are samples of the same distribution, both are under the
+       stretch row's 8 mV, and with an empty file in place of the copy the
+       same decks give signoff's 30 samples exactly (a design run, not
+       committed).
+     - ``make linear``, which prints both figures, and the design page,
+       section Second simulation.
    * - R2-1
      - At ff and 125 C the PSRR budget asks for about 50 dB of loop gain at
        10 kHz, which puts unity gain near 2 to 3 MHz. About 3.5 pF of input

@@ -432,3 +432,20 @@ def test_unit_that_did_not_run_fails():
     units[0].error = "exit status 1"
     failure = "unit 0p35 at tt 25 C did not run: exit status 1"
     assert linear_sim.unit_checks(units, COEFFICIENTS) == ([], [failure])
+
+
+# the command
+
+@pytest.mark.parametrize("missing, message", [
+    ("copy", "the linear copy"), ("signoff", "cannot read signoff's figures")])
+def test_command_without_an_input_fails(tmp_path, capsys, missing, message):
+    copy = tmp_path / "copy.spice"
+    copy.write_text("* copy\n")
+    values = tmp_path / "spec" / "values.csv"
+    values.parent.mkdir()
+    values.write_text("row,where,value,unit,netlist\nvref_min,tt,1.222,V,schematic\n")
+    (copy if missing == "copy" else values).unlink()
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    status = linear_sim.main([os.path.join(root, "signoff", "bandgap.toml"), "--copy", str(copy),
+                              "--signoff", str(values), "--out", str(tmp_path / "runs")])
+    assert status == 1 and message in capsys.readouterr().err
