@@ -253,7 +253,8 @@ Every row that ``op``, ``tc`` and ``loop`` measure is met in both simulations
 at every corner, as the first table below shows. VREF and the supply current
 agree to six digits and the TC to 0.001 ppm/C, because Rc carries no DC
 current. The phase margin moves by up to 0.6 degrees, because Rc sets how much
-of C0 the loop sees at VBG. With an empty file in place of the copy, the
+of C0 the loop sees at VBG, and the unity-gain frequency spans 195 to
+284 kHz there (loop table of the second simulation). With an empty file in place of the copy, the
 decks of the second simulation give signoff's figures exactly, which a test
 checks for ``tc`` and ``loop`` at one corner each.
 
@@ -269,7 +270,10 @@ The second table shows the defect that the copy works around. Through the
 ``_0p69`` wrapper the kit's model gives 1.75 nV/rtHz where 4kTR gives
 51.0 nV/rtHz, and R(125 C) / R(25 C) of 0.9997 where its coefficients give
 0.780. The defect stands in ``signoff/pending`` as ``zebkit:tool:res_xhigh_po``,
-with the second simulation as the check that stands in for signoff's.
+with the second simulation as the check that stands in for signoff's. The
+tables after these two give every figure of each bench in the second
+simulation, as the tables of section Results on the schematic give them for
+signoff's.
 
 .. include:: bandgap_linear.rst
 

@@ -449,3 +449,12 @@ def test_command_without_an_input_fails(tmp_path, capsys, missing, message):
     status = linear_sim.main([os.path.join(root, "signoff", "bandgap.toml"), "--copy", str(copy),
                               "--signoff", str(values), "--out", str(tmp_path / "runs")])
     assert status == 1 and message in capsys.readouterr().err
+
+
+def test_bench_figures():
+    runs = [Run("loop", TT, figures={"pm_deg": [62.4], "ugf_khz": [241.5]}),
+            Run("loop", SS, figures={"pm_deg": [59.6]}),
+            Run("op", TT, 1, figures={"vref": [1.2277]})]
+    assert linear_sim.bench_figures(runs, [TT, SS]) == [
+        ("loop", ["Figure", "tt", "ss_hot"], [["``pm_deg``", "62.4", "59.6"], ["``ugf_khz``", "241.5", "none"]]),
+        ("op", ["Figure", "tt", "ss_hot"], [])]

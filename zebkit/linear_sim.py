@@ -683,6 +683,19 @@ def table(rows, runs, corners, signoff, pending, project=PROJECT):
     return records, summary, failures
 
 
+def bench_figures(runs, corners):
+    """Every figure of each bench's corner runs, as (bench, headings, records) for the design page."""
+    tables = []
+    for bench in dict.fromkeys(run.bench for run in runs):
+        nominal = {run.corner.name: run for run in runs if run.bench == bench and not run.sample}
+        names = list(dict.fromkeys(name for run in nominal.values() for name in run.figures))
+        records = [[f"``{name}``"] + [f"{nominal[c.name].figures[name][0]:.4g}"
+                                      if c.name in nominal and name in nominal[c.name].figures else "none"
+                                      for c in corners] for name in names]
+        tables.append((bench, ["Figure"] + [c.name for c in corners], records))
+    return tables
+
+
 UNIT_HEADINGS = ["Check", "Wrapper", "Corner", "Temp (C)", "Kit's model", "Linear copy", "Expected", "Status"]
 ROW_HEADINGS = ["Row", "Limit", "Corner", "signoff run", "Second simulation", "Unit", "Status"]
 
@@ -755,6 +768,8 @@ def main(argv=None):
                     ROW_HEADINGS, records)
         text += rst(f"One res_xhigh_po unit of l = {UNIT_LENGTH} um in the kit's model and in the "
                     f"linear copy, from the same run{revision}", UNIT_HEADINGS, unit_records)
+        for bench, headings, records in bench_figures(runs, corners):
+            text += rst(f"{bench} in the second simulation, from the same run{revision}", headings, records)
         Path(args.rst).write_text("\n".join(text))
     failures = unit_failures + failures
     for failure in failures:
