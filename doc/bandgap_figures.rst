@@ -1,6 +1,6 @@
 .. Written by doc/figures.py from the runs named in each caption; do not edit.
 
-.. list-table:: tc, from signoff run on the schematic of d78b66e
+.. list-table:: tc, from signoff run on the schematic of 63f534b
    :header-rows: 1
 
    * - Figure
@@ -34,7 +34,7 @@
      - 24.03
      - 24.03
 
-.. list-table:: loop, from signoff run on the schematic of d78b66e
+.. list-table:: loop, from signoff run on the schematic of 63f534b
    :header-rows: 1
 
    * - Figure
@@ -62,7 +62,7 @@
      - 42.97
      - 45.74
 
-.. list-table:: op, from signoff sim op on the schematic of d78b66e
+.. list-table:: op, from signoff sim op on the schematic of 63f534b
    :header-rows: 1
 
    * - Figure
@@ -180,7 +180,7 @@
      - 1.779
      - 1.777
 
-.. list-table:: gate, from signoff sim gate on the schematic of d78b66e
+.. list-table:: gate, from signoff sim gate on the schematic of 63f534b
    :header-rows: 1
 
    * - Figure

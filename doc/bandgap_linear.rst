@@ -1,6 +1,6 @@
 .. Written by zebkit/linear_sim.py (make figures) from the run named in each caption; do not edit.
 
-.. list-table:: Every row on the schematic of d78b66e, in signoff run and in the second simulation (86 runs in 6 s on 8 cores)
+.. list-table:: Every row on the schematic of 63f534b, in signoff run and in the second simulation (86 runs in 6 s on 8 cores)
    :header-rows: 1
 
    * - Row
@@ -193,7 +193,7 @@
      - deg
      - met
 
-.. list-table:: One res_xhigh_po unit of l = 50 um in the kit's model and in the linear copy, from the same run of d78b66e
+.. list-table:: One res_xhigh_po unit of l = 50 um in the kit's model and in the linear copy, from the same run of 63f534b
    :header-rows: 1
 
    * - Check
@@ -348,3 +348,211 @@
      - 0.79506
      - 0.795 within 1%
      - met
+
+.. list-table:: op in the second simulation, from the same run of 63f534b
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``vref``
+     - 1.228
+     - 1.222
+     - 1.222
+     - 1.222
+     - 1.227
+   * - ``idd_ua``
+     - 16.4
+     - 11.56
+     - 18.14
+     - 15.21
+     - 24.03
+   * - ``i_core_ua``
+     - 9.183
+     - 6.425
+     - 10.27
+     - 8.44
+     - 13.57
+   * - ``i_tailref_ua``
+     - 1.154
+     - 0.8076
+     - 1.291
+     - 1.06
+     - 1.705
+   * - ``i_a1_ua``
+     - 4.429
+     - 3.065
+     - 4.907
+     - 4.063
+     - 6.524
+   * - ``i_a2ref_ua``
+     - 0.3525
+     - 0.2644
+     - 0.3712
+     - 0.3476
+     - 0.4942
+   * - ``i_a2_ua``
+     - 0.7015
+     - 0.5206
+     - 0.7424
+     - 0.6864
+     - 0.9906
+   * - ``i_sense_ua``
+     - 0.3525
+     - 0.2644
+     - 0.3712
+     - 0.3476
+     - 0.4942
+   * - ``i_startup_ua``
+     - 0.2261
+     - 0.2152
+     - 0.1908
+     - 0.2638
+     - 0.2513
+   * - ``i_turnon_ua``
+     - 4.001e-11
+     - 1.678e-10
+     - 8.131e-09
+     - 1.668e-11
+     - 1.481e-08
+   * - ``i_branches_ua``
+     - 16.4
+     - 11.56
+     - 18.14
+     - 15.21
+     - 24.03
+   * - ``gate_v``
+     - 0.7128
+     - 0.6114
+     - 0.8556
+     - 0.6184
+     - 0.8541
+   * - ``tail_v``
+     - 0.2859
+     - 0.3269
+     - 0.1856
+     - 0.3485
+     - 0.2037
+   * - ``vbg``
+     - 1.228
+     - 1.222
+     - 1.222
+     - 1.222
+     - 1.227
+   * - ``va``
+     - 1.172
+     - 1.18
+     - 1.149
+     - 1.179
+     - 1.153
+   * - ``x``
+     - 0.7597
+     - 0.8624
+     - 0.5997
+     - 0.861
+     - 0.599
+   * - ``y``
+     - 0.7605
+     - 0.8631
+     - 0.6006
+     - 0.8617
+     - 0.5999
+   * - ``a2out_v``
+     - 1.78
+     - 1.781
+     - 1.779
+     - 1.78
+     - 1.777
+
+.. list-table:: tc in the second simulation, from the same run of 63f534b
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``vref_min``
+     - 1.222
+     - 1.222
+     - 1.222
+     - 1.222
+     - 1.222
+   * - ``vref_max``
+     - 1.228
+     - 1.228
+     - 1.228
+     - 1.229
+     - 1.229
+   * - ``tc_ppm``
+     - 28.64
+     - 25.3
+     - 25.3
+     - 34.1
+     - 34.1
+   * - ``idd_max_ua``
+     - 20.58
+     - 18.14
+     - 18.14
+     - 24.03
+     - 24.03
+
+.. list-table:: gate in the second simulation, from the same run of 63f534b
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``gate_stable_v``
+     - 0.7133
+     - 0.6118
+     - 0.856
+     - 0.6187
+     - 0.8545
+   * - ``stable_points``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``unstable_points``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+.. list-table:: loop in the second simulation, from the same run of 63f534b
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``pm_deg``
+     - 62.39
+     - 63.31
+     - 59.57
+     - 63.92
+     - 61.43
+   * - ``ugf_khz``
+     - 241.5
+     - 195
+     - 239
+     - 234
+     - 283.5
+   * - ``gain_lf_db``
+     - 44.6
+     - 43.13
+     - 45.8
+     - 42.97
+     - 45.74
