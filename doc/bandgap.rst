@@ -53,15 +53,16 @@ oxide gives 1.31 pF each: at a source-gate voltage of 1.09 V the device sits
 near threshold (an AC run of one unit at tt, not committed). Above that pole
 the gates follow VDD, as the plan's PSRR argument needs.
 
-The filter is Rc, six res_xhigh_po units of 1.41 by 46 um (about 410 kohm at
-tt), and C0, 49 cap_mim_m3_1 units of 25 by 25 um with the top plate on VREF.
-An AC run of the filter alone gave the poles below (a design run of the
-``rc_filter`` netlist driven from VBG in both simulations, not committed). In
-signoff's simulation Rc has no temperature coefficient, so the ss and ff poles
-do not move with temperature. The linear copy of the model (section Second
-simulation) gives the spread of the plan's filter table. No row reads the pole
-yet. The pole code, still to be built, will compute it per corner in both
-simulations.
+The filter is Rc, six res_xhigh_po units of 1.41 by 46 um (408 kohm at tt and
+27 C in signoff's simulation and 406 kohm in the second, an operating point of
+the ``rc_filter`` netlist in both, not committed), and C0, 49 cap_mim_m3_1
+units of 25 by 25 um with the top plate on VREF. An AC run of the filter alone
+gave the poles below (a design run of the ``rc_filter`` netlist driven from VBG
+in both simulations, not committed). In signoff's simulation Rc has no
+temperature coefficient, so the ss and ff poles do not move with temperature.
+The linear copy of the model (section Second simulation) gives the spread of
+the plan's filter table. No row reads the pole yet. The pole code, still to be
+built, will compute it per corner in both simulations.
 
 .. list-table::
    :header-rows: 1
@@ -195,8 +196,10 @@ At every corner the rows that these benches measure are met on the schematic:
 VREF stays between 1.222 and 1.229 V, the TC is 25 to 34 ppm/C, the supply
 current is at most 24.0 uA (ff corners), and the loop has 59 to 64 degrees of
 phase margin with a unity-gain frequency of 190 to 290 kHz, above the 100 kHz
-that the plan asks at ff_hot. The tables below give each corner. The gate bus
-sits 0.28 V above A1's tail node at ss_cold (op table), above the 0.15 V of
+that the plan asks at ff_hot. The loop sees Rc as a load at VBG, so its figures
+move a little in the second simulation, to 59.6 to 63.9 degrees and 195 to 284
+kHz (section Second simulation). The tables below give each corner. The gate
+bus sits 0.28 V above A1's tail node at ss_cold (op table), above the 0.15 V of
 DR-31. A1's tail node is lowest at ss_hot, 0.186 V, where the model gives the
 tail devices a saturation voltage of 0.098 V (a design run of the op deck that
 also printed vdsat, not committed). ss_cold and ss_hot give the same tc
@@ -253,10 +256,10 @@ Every row that ``op``, ``tc`` and ``loop`` measure is met in both simulations
 at every corner, as the first table below shows. VREF and the supply current
 agree to six digits and the TC to 0.001 ppm/C, because Rc carries no DC
 current. The phase margin moves by up to 0.6 degrees, because Rc sets how much
-of C0 the loop sees at VBG, and the unity-gain frequency spans 195 to
-284 kHz there (loop table of the second simulation). With an empty file in place of the copy, the
-decks of the second simulation give signoff's figures exactly, which a test
-checks for ``tc`` and ``loop`` at one corner each.
+of C0 the loop sees at VBG, and the unity-gain frequency spans 195 to 284 kHz
+there (loop table of the second simulation). With an empty file in place of the
+copy, the decks of the second simulation give signoff's figures exactly, which
+a test checks for ``tc`` and ``loop`` at one corner each.
 
 ``vref_sigma`` reads 3.0 mV in the second simulation against 4.0 mV in
 signoff's. Rc carries no DC current there either, but the copy draws its
@@ -283,14 +286,14 @@ Open
 PSRR, noise and settling have no bench yet, and their rows stand in
 ``signoff/pending``. A draft noise deck, with VREF loaded by 1 pF and run in
 both simulations with the header of ``zebkit/linear_sim.py`` on this schematic
-(a design run, not committed), gave the integrated noise at VREF below,
-against the specification's 40 uV and 30 uV. signoff's figures leave out the
-thermal noise of Rc. With it, the second simulation reads up to 5.7 uV more
-at the hot corners, and both simulations exceed 40 uV at ff_hot. At ss_hot
-the second simulation exceeds it too. At the cold corners the second
-simulation reads slightly less, because Rc is larger there and lowers the
-filter pole. The noise study therefore starts above the limit, as the plan expects, and
-the hot corners bind.
+(a design run, not committed), gave the integrated noise at VREF below, against
+the specification's 40 uV and 30 uV. signoff's figures leave out the thermal
+noise of Rc. With it, the second simulation reads up to 5.7 uV more at the hot
+corners, and both simulations exceed 40 uV at ff_hot. At ss_hot the second
+simulation exceeds it too. At the cold corners the second simulation reads
+slightly less, because Rc is larger there and lowers the filter pole. The noise
+study therefore starts above the limit, as the plan expects, and the hot
+corners bind.
 
 .. list-table::
    :header-rows: 1
