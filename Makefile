@@ -3,7 +3,7 @@ BUILD := build
 VENV := .venv
 CELLS := pnp_core
 SCHEMATICS := pnp_core rstring rc_filter pmos_mirror input_quad turnon bandgap
-BENCHES := tb_op tb_tc tb_loop tb_gate
+BENCHES := tb_op tb_tc tb_loop tb_gate tb_psrr tb_noise
 LIBRARY := $(wildcard zebkit/*.py)
 BANDGAP := design/bandgap
 COPY := design/models/res_xhigh_po_linear.spice
@@ -64,6 +64,11 @@ figures: all
 	$(PYTHON) -m zebkit.linear_sim signoff/bandgap.toml --copy $(COPY) --signoff $(SIGNOFF_FIGURES) --out $(BUILD)/linear \
 		--rst doc/bandgap_linear.rst --revision $$(git rev-parse --short HEAD)
 
+# the noise study of A1, the core current and the filter, with its tables
+study: all
+	git diff --quiet HEAD -- design zebkit signoff || { echo "error: commit the sources first, the tables name the commit" >&2; exit 1; }
+	$(PYTHON) design/bandgap/noise_study.py --rst doc/noise_study_tables.rst --revision $$(git rev-parse --short HEAD)
+
 picture: doc/pnp_core.png
 
 doc/pnp_core.png: $(BUILD)/gds/pnp_core.gds doc/render_layout.py
@@ -72,4 +77,4 @@ doc/pnp_core.png: $(BUILD)/gds/pnp_core.gds doc/render_layout.py
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all layouts schematics benches drawn test signoff linear copy figures picture clean
+.PHONY: all layouts schematics benches drawn test signoff linear copy figures study picture clean

@@ -1,6 +1,6 @@
 """Tabulates the bandgap's devices and the bench figures of its signoff runs for the design page.
 
-tc and loop come from the whole run (signoff run, build/signoff/bandgap), op and
+tc, loop, psrr and noise come from the whole run (signoff run, build/signoff/bandgap), op and
 gate from one `signoff sim` per corner, because the whole run simulates op only
 for the mismatch row and gate for no row. Run `make figures`.
 """
@@ -15,12 +15,16 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 SOURCES = {
     "tc": ("build/signoff/bandgap/spec/tc/{corner}/run.log", "signoff run"),
     "loop": ("build/signoff/bandgap/spec/loop/{corner}/command.log", "signoff run"),
+    "psrr": ("build/signoff/bandgap/spec/psrr/{corner}/run.log", "signoff run"),
+    "noise": ("build/signoff/bandgap/spec/noise/{corner}/run.log", "signoff run"),
     "op": ("build/signoff/bandgap.sim.op/spec/op/{corner}/run.log", "signoff sim op"),
     "gate": ("build/signoff/bandgap.sim.gate/spec/gate/{corner}/run.log", "signoff sim gate"),
 }
 TABLES = {
     "tc": ["vref_min", "vref_max", "tc_ppm", "idd_max_ua"],
-    "loop": ["pm_deg", "ugf_khz", "gain_lf_db"],
+    "loop": ["pm_deg", "ugf_khz", "gain_lf_db", "loop_10k_db"],
+    "psrr": ["psrr_db", "psrr_vbg_db", "gate_follow"],
+    "noise": ["vn_uv", "vn_hf_uv"],
     "op": ["vref", "idd_ua", "i_core_ua", "i_tailref_ua", "i_a1_ua", "i_a2ref_ua", "i_a2_ua",
            "i_sense_ua", "i_startup_ua", "i_turnon_ua", "i_branches_ua",
            "vbg", "va", "x", "y", "gate_v", "tail_v", "a2out_v"],
@@ -87,7 +91,8 @@ def devices():
         ("rc_filter", "C0", sizes.C0_UNIT["model"], sizes.C0_UNIT["w"], sizes.C0_UNIT["l"],
          f"{sizes.C0_UNITS} in parallel"),
         ("pmos_mirror", "M1", "pfet_01v8", sizes.MIRROR_UNIT["w"], sizes.MIRROR_UNIT["l"], sizes.M1_UNITS),
-        ("pmos_mirror", "M2", "pfet_01v8", sizes.MIRROR_UNIT["w"], sizes.MIRROR_UNIT["l"], 1),
+        ("pmos_mirror", "M2 (A1 tail reference)", "pfet_01v8", sizes.TAIL_REFERENCE["w"],
+         sizes.TAIL_REFERENCE["l"], 1),
         ("pmos_mirror", "M3, M4", "pfet_01v8", sizes.QUARTER_UNIT["w"], sizes.QUARTER_UNIT["l"], "1 each"),
         ("pmos_mirror", "ML1, ML2 (A1 load)", "pfet_01v8", sizes.A1_LOAD["w"], sizes.A1_LOAD["l"], "1 each"),
         ("pmos_mirror", "ML3, ML4 (A2 load)", "pfet_01v8", sizes.A2_LOAD["w"], sizes.A2_LOAD["l"], "1 each"),
@@ -95,7 +100,7 @@ def devices():
          sizes.CDOM_UNITS),
         ("input_quad", "MA1, MA2 (Y), MB1, MB2 (X)", "nfet_01v8_lvt", sizes.A1_INPUT["w"], sizes.A1_INPUT["l"],
          "4"),
-        ("input_quad", "MT0 (diode), MT1 to MT4 (tail)", "nfet_01v8", sizes.A1_TAIL_UNIT["w"],
+        ("input_quad", f"MT0 (diode), MT1 to MT{sizes.A1_TAIL_UNITS} (tail)", "nfet_01v8", sizes.A1_TAIL_UNIT["w"],
          sizes.A1_TAIL_UNIT["l"], f"1 and {sizes.A1_TAIL_UNITS}"),
         ("input_quad", "MLIM (tail limiter)", "nfet_01v8", sizes.A1_LIMIT["w"], sizes.A1_LIMIT["l"], 1),
         ("turnon", "MP1, MP2 (VREF), MN1, MN2 (VA)", "nfet_01v8", sizes.A2_INPUT["w"], sizes.A2_INPUT["l"], "4"),

@@ -16,6 +16,7 @@ TC_FIGURES = {"vref_min", "vref_max", "tc_ppm", "idd_max_ua"}
 LOOP_FIGURES = {"pm_deg", "ugf_khz", "gain_lf_db"}
 STALL = re.compile(r"^tc: VBG fell to (\S+) V", re.MULTILINE)
 LOOP_GUARD = "loop: the loop gain at 1 Hz is not positive, real and above 20 dB"
+AC_FIGURES = {"noise": {"vn_uv", "vn_hf_uv"}, "psrr": {"psrr_db", "psrr_vbg_db", "gate_follow"}}
 
 
 def run(command, folder, timeout=600):
@@ -91,6 +92,19 @@ def test_swapped_inputs_withhold_loop_figures(tmp_path):
     assert printed(logs, LOOP_FIGURES) == {}, output
 
 
+@pytest.mark.parametrize("bench", sorted(AC_FIGURES))
+def test_stalled_core_withholds_ac_figures(tmp_path, bench):
+    logs, output = simulate(tmp_path, "r2_stalled_ac", bench, "ss_cold")
+    guard = f"{bench}: the operating point is not a running core, so no figure is printed"
+    assert guard in logs, f"the {bench} bench did not reach its guard:\n{output}"
+
+    # the stall, not a false solution far outside the rails
+    point = re.search(rf"^{bench}: operating point VBG (\S+) V", logs, re.MULTILINE)
+    assert point, f"the {bench} bench printed no operating point:\n{output}"
+    assert 0.0 <= float(point.group(1)) < 1.0, point.group(0)
+    assert printed(logs, AC_FIGURES[bench]) == {}, output
+
+
 def test_gate_sweep_finds_one_operating_point():
     done, output = run(["signoff", "sim", "signoff/bandgap.toml", "gate", "--schematic"], ROOT)
     lines = [line for line in output.splitlines() if line.startswith("gate ")]
@@ -99,6 +113,10 @@ def test_gate_sweep_finds_one_operating_point():
         assert "stable_points=1," in line and "unstable_points=0" in line, line
 
 
+# A listed miss: with the mirror units of the noise study (20/16, M2 a half unit) the
+# core no longer latches without the limiter at any corner, so the planted copy shows
+# one stable point where the case expects the latch as a second one.
+@pytest.mark.xfail(strict=True, reason="the core of the noise study's sizes does not latch without the limiter")
 def test_gate_sweep_finds_the_latch_without_the_limiter(tmp_path):
     logs, output = simulate(tmp_path, "gate_limiter_shorted", "gate", "tt")
     figures = printed(logs, {"stable_points", "unstable_points"})

@@ -61,7 +61,7 @@ KIT = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spic
        "continuous/models_resistors.spice", "continuous/models_capacitors.spice", "corners/tt.spice",
        "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
        "rescap/res_typical__cap_typical__lin.spice"]
-FIGURES = ["gain_lf_db", "pm_deg", "ugf_khz"]
+FIGURES = ["gain_lf_db", "loop_10k_db", "pm_deg", "ugf_khz"]
 
 
 def test_hierarchy_flattens_with_inner_nets_renamed():
@@ -221,6 +221,7 @@ Rload GATE_B VSS {load}
     assert found["ugf_khz"] == pytest.approx(unity / 1e3, rel=0.01)
     assert found["pm_deg"] == pytest.approx(180 + math.degrees(cmath.phase(loop(unity))), abs=0.5)
     assert found["gain_lf_db"] == pytest.approx(20 * math.log10(abs(loop(1))), abs=0.01)
+    assert found["loop_10k_db"] == pytest.approx(20 * math.log10(abs(1 + loop(10e3))), abs=0.05)
 
 
 @pytest.mark.parametrize("gain_db, printed", [(19.9, False), (20.1, True)])

@@ -6,67 +6,67 @@ S {}
 E {}
 T {pmos_mirror: M1 to M4, the loads of A1 and A2 and the dominant-pole capacitor} 0 -160 0 0 0.5 0.5 {}
 T {written by design/bandgap/schematics.py from sizes.py; edit those, not this file} 0 -110 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1_1 L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1_1 L=16 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l_M1_1_D sig_type=std_logic lab=VBG}
 C {lab_pin.sym} -20 0 0 0 {name=l_M1_1_G sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 20 -30 0 1 {name=l_M1_1_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l_M1_1_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 160 0 0 0 {name=M1_2 L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 0 0 0 {name=M1_2 L=16 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 30 0 1 {name=l_M1_2_D sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 140 0 0 0 {name=l_M1_2_G sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 180 -30 0 1 {name=l_M1_2_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 0 0 1 {name=l_M1_2_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=M1_3 L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=M1_3 L=16 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 30 0 1 {name=l_M1_3_D sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 300 0 0 0 {name=l_M1_3_G sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 340 -30 0 1 {name=l_M1_3_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 0 0 1 {name=l_M1_3_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=M1_4 L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=M1_4 L=16 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 30 0 1 {name=l_M1_4_D sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 460 0 0 0 {name=l_M1_4_G sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 500 -30 0 1 {name=l_M1_4_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 0 0 1 {name=l_M1_4_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=M1_5 L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=M1_5 L=16 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 30 0 1 {name=l_M1_5_D sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 620 0 0 0 {name=l_M1_5_G sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 660 -30 0 1 {name=l_M1_5_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 0 0 1 {name=l_M1_5_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M1_6 L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M1_6 L=16 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l_M1_6_D sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 780 0 0 0 {name=l_M1_6_G sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 820 -30 0 1 {name=l_M1_6_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l_M1_6_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M1_7 L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M1_7 L=16 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 30 0 1 {name=l_M1_7_D sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 940 0 0 0 {name=l_M1_7_G sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 980 -30 0 1 {name=l_M1_7_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 0 0 1 {name=l_M1_7_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 0 0 0 {name=M1_8 L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 0 0 0 {name=M1_8 L=16 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 30 0 1 {name=l_M1_8_D sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 1100 0 0 0 {name=l_M1_8_G sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1140 -30 0 1 {name=l_M1_8_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1140 0 0 1 {name=l_M1_8_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M2 L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M2 L=16 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 30 0 1 {name=l_M2_D sig_type=std_logic lab=TREF}
 C {lab_pin.sym} 1260 0 0 0 {name=l_M2_G sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1300 -30 0 1 {name=l_M2_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 0 0 1 {name=l_M2_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=M3 L=4 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=M3 L=16 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 30 0 1 {name=l_M3_D sig_type=std_logic lab=A2REF}
 C {lab_pin.sym} 1420 0 0 0 {name=l_M3_G sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1460 -30 0 1 {name=l_M3_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1460 0 0 1 {name=l_M3_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M4 L=4 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M4 L=16 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=l_M4_D sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 1580 0 0 0 {name=l_M4_G sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1620 -30 0 1 {name=l_M4_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 0 0 1 {name=l_M4_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 0 0 0 {name=ML1 L=8 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 0 0 0 {name=ML1 L=8 W=35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 30 0 1 {name=l_ML1_D sig_type=std_logic lab=LD}
 C {lab_pin.sym} 1740 0 0 0 {name=l_ML1_G sig_type=std_logic lab=LD}
 C {lab_pin.sym} 1780 -30 0 1 {name=l_ML1_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 0 0 1 {name=l_ML1_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=ML2 L=8 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=ML2 L=8 W=35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l_ML2_D sig_type=std_logic lab=GATE}
 C {lab_pin.sym} -20 200 0 0 {name=l_ML2_G sig_type=std_logic lab=LD}
 C {lab_pin.sym} 20 170 0 1 {name=l_ML2_S sig_type=std_logic lab=VDD}

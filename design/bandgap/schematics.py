@@ -175,7 +175,7 @@ def pmos_mirror():
     sheet = Sheet("pmos_mirror: M1 to M4, the loads of A1 and A2 and the dominant-pole capacitor")
     for i in range(1, sizes.M1_UNITS + 1):
         sheet.mos(f"M1_{i}", *PFET, sizes.MIRROR_UNIT, "VBG", "GATE", "VDD", "VDD")
-    sheet.mos("M2", *PFET, sizes.MIRROR_UNIT, "TREF", "GATE", "VDD", "VDD")
+    sheet.mos("M2", *PFET, sizes.TAIL_REFERENCE, "TREF", "GATE", "VDD", "VDD")
     sheet.mos("M3", *PFET, sizes.QUARTER_UNIT, "A2REF", "GATE", "VDD", "VDD")
     sheet.mos("M4", *PFET, sizes.QUARTER_UNIT, "SENSE", "GATE", "VDD", "VDD")
     sheet.mos("ML1", *PFET, sizes.A1_LOAD, "LD", "LD", "VDD", "VDD")
@@ -189,7 +189,7 @@ def pmos_mirror():
 
 def input_quad():
     ports = ["X", "Y", "LD", "GATE", "TREF", "TAIL", "VDD", "VSS"]
-    sheet = Sheet("input_quad: A1's nfet_01v8_lvt quad and its 1 : 4 tail mirror")
+    sheet = Sheet("input_quad: A1's nfet_01v8_lvt quad and its 1 : 14 tail mirror")
     # ABBA: the Y side drains into the load's diode, the X side into the gate bus
     sheet.mos("MA1", *NFET_LVT, sizes.A1_INPUT, "LD", "Y", "TAIL", "VSS")
     sheet.mos("MB1", *NFET_LVT, sizes.A1_INPUT, "GATE", "X", "TAIL", "VSS")

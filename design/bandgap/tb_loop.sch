@@ -51,9 +51,16 @@ if (t_low_re > 10) & (abs(t_low_im) < 0.0875 * t_low_re)
   let pm_deg = 180 + phase_at_ugf
   let ugf_khz = ugf / 1000
   let gain_lf_db = t_db[0]
+  * |1 + T| at 10 kHz, the loop's share of the rejection of VDD at VBG
+  let t_re = real(t)
+  let t_im = imag(t)
+  meas ac t_re_10k find t_re at=10k
+  meas ac t_im_10k find t_im at=10k
+  let loop_10k_db = db(sqrt((1 + t_re_10k)^2 + t_im_10k^2))
   echo \\"pm_deg = $&pm_deg\\"
   echo \\"ugf_khz = $&ugf_khz\\"
   echo \\"gain_lf_db = $&gain_lf_db\\"
+  echo \\"loop_10k_db = $&loop_10k_db\\"
 else
   echo \\"loop: the loop gain at 1 Hz is not positive, real and above 20 dB, so no figure is printed\\"
 end

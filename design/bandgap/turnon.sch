@@ -41,27 +41,27 @@ C {lab_pin.sym} 980 -30 0 1 {name=l_MB2_D sig_type=std_logic lab=A2T}
 C {lab_pin.sym} 940 0 0 0 {name=l_MB2_G sig_type=std_logic lab=A2REF}
 C {lab_pin.sym} 980 30 0 1 {name=l_MB2_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 0 0 1 {name=l_MB2_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 0 0 0 {name=M10_1 L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 0 0 0 {name=M10_1 L=16 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 30 0 1 {name=l_M10_1_D sig_type=std_logic lab=ON}
 C {lab_pin.sym} 1100 0 0 0 {name=l_M10_1_G sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1140 -30 0 1 {name=l_M10_1_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1140 0 0 1 {name=l_M10_1_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M10_2 L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M10_2 L=16 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 30 0 1 {name=l_M10_2_D sig_type=std_logic lab=ON}
 C {lab_pin.sym} 1260 0 0 0 {name=l_M10_2_G sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1300 -30 0 1 {name=l_M10_2_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 0 0 1 {name=l_M10_2_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=M10_3 L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=M10_3 L=16 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 30 0 1 {name=l_M10_3_D sig_type=std_logic lab=ON}
 C {lab_pin.sym} 1420 0 0 0 {name=l_M10_3_G sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1460 -30 0 1 {name=l_M10_3_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1460 0 0 1 {name=l_M10_3_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M10_4 L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M10_4 L=16 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=l_M10_4_D sig_type=std_logic lab=ON}
 C {lab_pin.sym} 1580 0 0 0 {name=l_M10_4_G sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1620 -30 0 1 {name=l_M10_4_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 0 0 1 {name=l_M10_4_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 0 0 0 {name=M10_5 L=4 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 0 0 0 {name=M10_5 L=16 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 30 0 1 {name=l_M10_5_D sig_type=std_logic lab=ON}
 C {lab_pin.sym} 1740 0 0 0 {name=l_M10_5_G sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1780 -30 0 1 {name=l_M10_5_S sig_type=std_logic lab=VDD}
