@@ -13,7 +13,7 @@ sources.
 Circuit
 -------
 
-M1 (eight 20/4 pfet_01v8 units) feeds VBG. R4 drops from VBG to VA, and from
+M1 (eight 20/16 pfet_01v8 units) feeds VBG. R4 drops from VBG to VA, and from
 VA one branch runs through R1 into Q1 (four pnp_05v5 units of 0.68 um, at node
 X) and the other through R2 and R3 into Q2 (thirty-two units, Y is between R2
 and R3). A1 holds X equal to Y, so I1 R1 = I2 R2 and I2 R3 = VT ln(8 R2/R1).
@@ -37,28 +37,30 @@ earlier sizing had put it 10 ppm/C above 112 units at ss_cold, so it was not
 taken.
 
 A1 is a single-stage amplifier. Its input is an nfet_01v8_lvt quad of four
-40/8 devices (640 um2 of gate per side) in ABBA order, the Y side draining into
-the diode of a 20/8 pfet load and the X side into the load's output, which is
+60/8 devices (960 um2 of gate per side) in ABBA order, the Y side draining into
+the diode of a 35/8 pfet load and the X side into the load's output, which is
 the gate bus GATE of M1 to M4. A rise at Y therefore raises the gates and cuts
-the core current, which closes the negative loop (finding DR-10 of the design review of the
-plan).
-The tail is a 1 : 4 nfet_01v8 mirror fed by M2, one mirror unit, and
-carries 4.4 uA at tt, 2.2 uA per side (op table, ``i_a1_ua``), a little under
-the plan's 2.5 uA per side. The noise study, still to be built, can raise it
-within the 6 uA that the supply row leaves at the ff corners. The gate bus
-carries 32 pfet_01v8 MOS capacitors of 20/8 returned to VDD, which set the
-dominant pole. The kit's model gives one of them 0.88 pF at the bus level of
-tt (0.713 V), about 28 pF for the 32, where Cox W L with the model's 4.23 nm
-oxide gives 1.31 pF each: at a source-gate voltage of 1.09 V the device sits
-near threshold (an AC run of one unit at tt, not committed). Above that pole
-the gates follow VDD, as the plan's PSRR argument needs.
+the core current, which closes the negative loop (finding DR-10 of the design
+review of the plan). The tail is a 1 : 14 nfet_01v8 mirror fed by M2, a half
+mirror unit of 10/16, and carries 8.0 uA at tt, 4.0 uA per side (op table,
+``i_a1_ua``). The noise study (its own page) chose these sizes, the 20/16
+mirror units and the seventh unit of Rc. The mirror units run near the current
+density of A1's load, so the load's diode and the gate bus sit at nearly the
+same level and the two halves of the pair see the same drain-source voltage,
+which the PSRR needs at the cold corners. The gate bus carries 32 pfet_01v8 MOS
+capacitors of 20/8 returned to VDD, which set the dominant pole together with
+the gates of the mirror. Above that pole the gates follow VDD, as the plan's
+PSRR argument needs (section PSRR below).
 
-The filter is Rc, six res_xhigh_po units of 1.41 by 46 um (408 kohm at tt and
-27 C in signoff's simulation and 406 kohm in the second, an operating point of
-the ``rc_filter`` netlist in both, not committed), and C0, 49 cap_mim_m3_1
+The filter is Rc, seven res_xhigh_po units of 1.41 by 46 um (476 kohm at tt
+and 27 C in signoff's simulation and 474 kohm in the second, an operating point
+of the ``rc_filter`` netlist in both, not committed), and C0, 49 cap_mim_m3_1
 units of 25 by 25 um with the top plate on VREF. An AC run of the filter alone
-gave the poles below (a design run of the ``rc_filter`` netlist driven from VBG
-in both simulations, not committed). In signoff's simulation Rc has no
+with the benches' 1 pF on VREF gave the poles below (a design run of the
+``rc_filter`` netlist driven from VBG in both simulations, not committed). The
+seventh unit raises tau at ss_cold in the second simulation to about 46 us,
+above the 39 us of the plan's settling budget, which the settling bench still
+to be built must show to be enough. In signoff's simulation Rc has no
 temperature coefficient, so the ss and ff poles do not move with temperature.
 The linear copy of the model (section Second simulation) gives the spread of
 the plan's filter table. No row reads the pole yet. The pole code, still to be
@@ -74,17 +76,17 @@ built, will compute it per corner in both simulations.
      - ff_cold
      - ff_hot
    * - Pole in signoff's simulation (kHz)
-     - 6.30
-     - 4.87
-     - 4.88
-     - 8.39
-     - 8.39
-   * - Pole in the second simulation (kHz)
-     - 6.32
+     - 5.31
      - 4.12
-     - 6.37
-     - 7.21
-     - 10.5
+     - 4.12
+     - 7.06
+     - 7.06
+   * - Pole in the second simulation (kHz)
+     - 5.33
+     - 3.48
+     - 5.38
+     - 6.07
+     - 8.87
 
 The turn-on path follows the plan's section Fast turn-on. A2 is an nfet_01v8
 quad of 2/2 devices with VREF on the side of its load's diode and VA on the
@@ -99,7 +101,7 @@ bus, feeds the diode MS0, which MS1 to MS4 mirror four times onto the node ST.
 Three 0.42/16 pfets in series with their gates on VSS pull ST up with a weak
 fixed current. While the mirror current is small, ST is high and MPD pulls the
 gate bus down. Once four times M4's current exceeds the reference, ST falls and
-MPD lets go. At ss_cold the reference is 0.22 uA against 1.06 uA of mirrored
+MPD lets go. At ss_cold the reference is 0.22 uA against 0.96 uA of mirrored
 sense current, so the start-up releases at about a fifth of the working
 current (op table, i_startup_ua and four times i_sense_ua). Once released it
 leaves only the reference current, at most 0.26 uA over the corners, and it
@@ -124,9 +126,14 @@ load cannot carry. The pair falls into triode and holds the gates low, so about
 nfet_01v8 of 1/4 with its gate on VDD, now sits between M2 and the tail
 mirror's diode and caps that branch at a few times its working current, so A1
 keeps pushing the gates up below the working point. ``tb_gate`` finds one
-stable point at each corner (gate table). The guard case with MLIM shorted in a
-copy finds two again, the second with the gate bus near 0.11 V, which shows
-that the bench tells the states apart. Both are tests in ``make test``.
+stable point at each corner (gate table), a test in ``make test``. With the
+sizes of the earlier sizing, the guard case with MLIM shorted in a copy found
+two again, the second with the gate bus near 0.11 V. With the noise study's
+sizes (20/16 mirror units, M2 a half unit) the copy no longer latches at any
+corner, so that case now stands as a listed miss in ``make test`` (an expected
+failure). The bench's ability to tell the states apart has no passing case
+with the present sizes, and MLIM may no longer be needed. We keep it until the
+power-up bench shows the start-up without it.
 
 Simulation hazard of res_xhigh_po
 ---------------------------------
@@ -174,13 +181,24 @@ Benches
        or lies more than 0.5 V outside the rails
    * - ``tb_loop``
      - two AC runs, Tian's method at the gate bus
-     - ``pm_deg``, ``ugf_khz``, ``gain_lf_db``
+     - ``pm_deg``, ``ugf_khz``, ``gain_lf_db``, and ``loop_10k_db``, the
+       magnitude of 1 + T at 10 kHz
      - nothing unless the loop gain at 1 Hz is positive, real within
        5 degrees and above 20 dB
    * - ``tb_gate``
      - DC sweep of a source on the gate bus
      - ``stable_points``, ``unstable_points``, ``gate_stable_v``
      - none
+   * - ``tb_psrr``
+     - operating point, then AC from VDD at 10 kHz, VREF loaded by 1 pF
+     - ``psrr_db`` at VREF, ``psrr_vbg_db`` at VBG, and ``gate_follow``,
+       the gate bus over VDD
+     - nothing unless the operating point is a running core: VBG above
+       1.0 V, M1's current above 1 uA and A2's output within 0.1 V of VDD
+   * - ``tb_noise``
+     - operating point, then output noise at VREF, VREF loaded by 1 pF
+     - ``vn_uv`` (100 Hz to 10 MHz), ``vn_hf_uv`` (100 kHz to 10 MHz)
+     - the same as ``tb_psrr``
 
 The loop bench runs as a signoff command, ``python3 -m zebkit.loop``. It
 flattens the top cell's netlist and moves every MOS gate on GATE onto a second
@@ -193,18 +211,19 @@ Results on the schematic
 ------------------------
 
 At every corner the rows that these benches measure are met on the schematic:
-VREF stays between 1.222 and 1.229 V, the TC is 25 to 34 ppm/C, the supply
-current is at most 24.0 uA (ff corners), and the loop has 59 to 64 degrees of
-phase margin with a unity-gain frequency of 190 to 290 kHz, above the 100 kHz
-that the plan asks at ff_hot. The loop sees Rc as a load at VBG, so its figures
-move a little in the second simulation, to 59.6 to 63.9 degrees and 195 to 284
-kHz (section Second simulation). The tables below give each corner. The gate
-bus sits 0.28 V above A1's tail node at ss_cold (op table), above the 0.15 V of
-DR-31. A1's tail node is lowest at ss_hot, 0.186 V, where the model gives the
-tail devices a saturation voltage of 0.098 V (a design run of the op deck that
-also printed vdsat, not committed). ss_cold and ss_hot give the same tc
-figures, and so do ff_cold and ff_hot, because each sweep spans both
-temperatures at its process.
+VREF stays between 1.216 and 1.224 V, the TC is 26 to 31 ppm/C, the supply
+current is at most 28.1 uA (ff corners), the PSRR at 10 kHz is at least
+56.4 dB (ff_cold), the noise from 100 Hz to 10 MHz at most 33.5 uV and from
+100 kHz to 10 MHz at most 6.3 uV (both ff_hot), and the loop has 59 to 64
+degrees of phase margin with a unity-gain frequency of 146 to 195 kHz, above
+the 100 kHz that the plan asks at ff_hot. In the second simulation the noise
+reads up to 38.5 uV and the PSRR at least 57.4 dB, and the loop, which sees Rc
+as a load at VBG, 60 to 64 degrees and 148 to 190 kHz (section Second
+simulation). The tables below give each corner. The gate bus sits 0.21 V above
+A1's tail node at ss_cold (op table), above the 0.15 V of DR-31. A1's tail node
+is lowest at ss_hot, 0.177 V. ss_cold and ss_hot give the same tc figures, and
+so do ff_cold and ff_hot, because each sweep spans both temperatures at its
+process.
 
 .. include:: bandgap_figures.rst
 
@@ -252,22 +271,26 @@ made from other netlists, a row that misses without a row
 ``zebkit:linear:ROW`` in ``signoff/pending``, and such a row while the row is
 met. CI runs it after signoff.
 
-Every row that ``op``, ``tc`` and ``loop`` measure is met in both simulations
-at every corner, as the first table below shows. VREF and the supply current
-agree to six digits and the TC to 0.001 ppm/C, because Rc carries no DC
-current. The phase margin moves by up to 0.6 degrees, because Rc sets how much
-of C0 the loop sees at VBG, and the unity-gain frequency spans 195 to 284 kHz
-there (loop table of the second simulation). With an empty file in place of the
+Every row that the benches measure is met in both simulations at every corner,
+as the first table below shows. VREF and the supply current agree to six digits
+and the TC to 0.001 ppm/C, because Rc carries no DC current. The phase margin
+moves by up to 0.6 degrees, because Rc sets how much of C0 the loop sees at
+VBG, and the unity-gain frequency spans 148 to 190 kHz there (loop table of
+the second simulation). The noise rows read more in the second simulation at
+the hot corners, where Rc's thermal noise and its fall with temperature both
+count, up to 38.5 uV against 33.5 uV at ff_hot, and slightly less at the cold
+corners, where Rc is larger and lowers the filter pole. With an empty file in place of the
 copy, the decks of the second simulation give signoff's figures exactly, which
 a test checks for ``tc`` and ``loop`` at one corner each.
 
-``vref_sigma`` reads 3.0 mV in the second simulation against 4.0 mV in
+``vref_sigma`` reads 3.26 mV in the second simulation against 3.04 mV in
 signoff's. Rc carries no DC current there either, but the copy draws its
 mismatch terms inline, in another order than the kit's .param block, so the
 two runs draw different sets of 30 samples from the same distribution. With
 the kit's model in place of the copy, the 30 samples of the second simulation
-are signoff's, with the same 3.995 mV (a design run, not committed). Both
-figures are well under the stretch row's 8 mV.
+were signoff's, with the same 3.995 mV (a design run on the sizes before the
+noise study, not committed). Both figures are well under the stretch row's
+8 mV.
 
 The second table shows the defect that the copy works around. Through the
 ``_0p69`` wrapper the kit's model gives 1.75 nV/rtHz where 4kTR gives
@@ -280,20 +303,38 @@ signoff's.
 
 .. include:: bandgap_linear.rst
 
-Open
-----
+Noise and PSRR
+--------------
 
-PSRR, noise and settling have no bench yet, and their rows stand in
-``signoff/pending``. A draft noise deck, with VREF loaded by 1 pF and run in
-both simulations with the header of ``zebkit/linear_sim.py`` on this schematic
-(a design run, not committed), gave the integrated noise at VREF below, against
-the specification's 40 uV and 30 uV. signoff's figures leave out the thermal
-noise of Rc. With it, the second simulation reads up to 5.7 uV more at the hot
-corners, and both simulations exceed 40 uV at ff_hot. At ss_hot the second
-simulation exceeds it too. At the cold corners the second simulation reads
-slightly less, because Rc is larger there and lowers the filter pole. The noise
-study therefore starts above the limit, as the plan expects, and the hot
-corners bind.
+The noise study (its own page) sized A1, the tail reference, the mirror units
+and Rc against the noise and supply rows together. Before it, the schematic
+read 47.5 uV of noise at ff_hot in the second simulation and missed the PSRR row
+at ff_cold (43.4 dB). The chosen sizes meet both rows in both simulations, with
+1.5 uV of margin to the noise row at ff_hot in the second simulation. The
+study's page gives the contribution of each device group, A1 alone, and the
+check of Rc's noise against 4kTR.
+
+At ff_hot the filter gives only 7.3 dB at 10 kHz in signoff's simulation and
+5.6 dB in the second, so the core must give most of the rejection. The study's
+split at that corner shows 36.2 dB from M1's output conductance alone (the
+gates held exactly on VDD), 26.1 dB of loop gain, and 77.0 dB for the closed
+loop at VBG, 14.7 dB more than the two together. The gates in the closed loop
+move 3159 ppm more than VDD, 99.3 % of the gds / gm of M1 that cancels its
+output conductance. By an estimate from the magnitudes, most of that excess
+comes from A1's own path from VDD to the gate bus rather than from an error at
+VBG. That path rests on the
+balance of the pair's two halves, which set the worst PSRR, 56.4 dB at ff_cold.
+
+The fault ``rc_shorted_noise_hf`` shorts Rc in a copy of the ``rc_filter``
+schematic, and ``rc_shorted_noise`` uses the same patch against the noise row.
+signoff's faults check catches both. With the patch, the noise bench gave the
+figures below (``signoff sim noise`` on a copy with the patch, a design run of
+these sources, not committed), at least 2.1 times the noise_hf limit at every
+corner. With C0 directly on VBG the loop itself carries the fault's noise.
+With the sizes before the study, the spectrum with the patch peaked between 100
+and 141 kHz (a run of the patch's copy, not committed), near the loop's
+unity-gain frequency, which is 146 to 195 kHz here, above the 80 to 100 kHz
+where DR-14 puts the edge of the catch.
 
 .. list-table::
    :header-rows: 1
@@ -304,27 +345,23 @@ corners bind.
      - ss_hot
      - ff_cold
      - ff_hot
-   * - 100 Hz to 10 MHz, signoff's simulation (uV)
-     - 32.6
-     - 27.0
-     - 36.3
-     - 30.7
-     - 41.8
-   * - 100 Hz to 10 MHz, second simulation (uV)
-     - 33.6
-     - 26.0
-     - 41.9
-     - 29.7
-     - 47.5
-   * - 100 kHz to 10 MHz, signoff's simulation (uV)
-     - 5.6
-     - 3.8
-     - 5.7
-     - 5.9
-     - 8.6
-   * - 100 kHz to 10 MHz, second simulation (uV)
-     - 5.8
-     - 3.4
-     - 7.5
-     - 5.3
-     - 11.0
+   * - vn_uv with Rc shorted (uV)
+     - 228.2
+     - 192.1
+     - 311.1
+     - 176.8
+     - 273.6
+   * - vn_hf_uv with Rc shorted (uV)
+     - 151.1
+     - 64.4
+     - 112.0
+     - 142.4
+     - 233.9
+
+Open
+----
+
+The settling row has no bench yet and stands in ``signoff/pending``. The
+power-up bench, the filter pole computed in code and the turn-on fault belong
+to the next issue. The seventh unit of Rc raised tau at ss_cold above the
+plan's settling budget, so that bench must show the settling time there.

@@ -1,6 +1,6 @@
 .. Written by doc/figures.py from the runs named in each caption; do not edit.
 
-.. list-table:: tc, from signoff run on the schematic of 63f534b
+.. list-table:: tc, from signoff run on the schematic of 2908d42
    :header-rows: 1
 
    * - Figure
@@ -10,31 +10,31 @@
      - ff_cold
      - ff_hot
    * - ``vref_min``
-     - 1.222
-     - 1.222
-     - 1.222
-     - 1.222
-     - 1.222
+     - 1.218
+     - 1.216
+     - 1.216
+     - 1.217
+     - 1.217
    * - ``vref_max``
-     - 1.228
-     - 1.228
-     - 1.228
-     - 1.229
-     - 1.229
+     - 1.223
+     - 1.223
+     - 1.223
+     - 1.224
+     - 1.224
    * - ``tc_ppm``
-     - 28.64
-     - 25.3
-     - 25.3
-     - 34.1
-     - 34.1
+     - 25.7
+     - 30.34
+     - 30.34
+     - 30.8
+     - 30.8
    * - ``idd_max_ua``
-     - 20.58
-     - 18.14
-     - 18.14
-     - 24.03
-     - 24.03
+     - 24.07
+     - 21.19
+     - 21.19
+     - 28.13
+     - 28.13
 
-.. list-table:: loop, from signoff run on the schematic of 63f534b
+.. list-table:: loop, from signoff run on the schematic of 2908d42
    :header-rows: 1
 
    * - Figure
@@ -44,25 +44,81 @@
      - ff_cold
      - ff_hot
    * - ``pm_deg``
-     - 62.38
-     - 63.56
-     - 58.93
-     - 64.13
-     - 60.92
+     - 62.26
+     - 62.24
+     - 59.46
+     - 64.12
+     - 62.48
    * - ``ugf_khz``
-     - 241.6
-     - 191.7
-     - 247.5
-     - 230.1
-     - 292.7
+     - 172.5
+     - 145.7
+     - 172.5
+     - 166.5
+     - 195.1
    * - ``gain_lf_db``
-     - 44.6
-     - 43.13
-     - 45.8
-     - 42.97
-     - 45.74
+     - 40.93
+     - 39.18
+     - 42.5
+     - 37.95
+     - 41.94
+   * - ``loop_10k_db``
+     - 24.88
+     - 23.34
+     - 24.86
+     - 24.58
+     - 26.06
 
-.. list-table:: op, from signoff sim op on the schematic of 63f534b
+.. list-table:: psrr, from signoff run on the schematic of 2908d42
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``psrr_db``
+     - 72.56
+     - 62.44
+     - 88.32
+     - 56.4
+     - 84.26
+   * - ``psrr_vbg_db``
+     - 64.55
+     - 53.46
+     - 76.46
+     - 51.21
+     - 77.01
+   * - ``gate_follow``
+     - 1.003
+     - 1.003
+     - 1.003
+     - 1.003
+     - 1.003
+
+.. list-table:: noise, from signoff run on the schematic of 2908d42
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``vn_uv``
+     - 26.1
+     - 21.52
+     - 29.11
+     - 24.5
+     - 33.5
+   * - ``vn_hf_uv``
+     - 4.205
+     - 2.951
+     - 4.295
+     - 4.405
+     - 6.323
+
+.. list-table:: op, from signoff sim op on the schematic of 2908d42
    :header-rows: 1
 
    * - Figure
@@ -72,53 +128,53 @@
      - ff_cold
      - ff_hot
    * - ``vref``
-     - 1.228
-     - 1.222
-     - 1.222
-     - 1.222
-     - 1.227
+     - 1.223
+     - 1.218
+     - 1.216
+     - 1.217
+     - 1.221
    * - ``idd_ua``
-     - 16.4
-     - 11.56
-     - 18.14
-     - 15.21
-     - 24.03
+     - 19.2
+     - 13.52
+     - 21.19
+     - 17.8
+     - 28.13
    * - ``i_core_ua``
-     - 9.183
-     - 6.425
-     - 10.27
-     - 8.44
-     - 13.57
+     - 9.093
+     - 6.354
+     - 10.18
+     - 8.339
+     - 13.45
    * - ``i_tailref_ua``
-     - 1.154
-     - 0.8076
-     - 1.291
-     - 1.06
-     - 1.705
+     - 0.5969
+     - 0.4214
+     - 0.6609
+     - 0.5538
+     - 0.8751
    * - ``i_a1_ua``
-     - 4.429
-     - 3.065
-     - 4.907
-     - 4.063
-     - 6.524
+     - 7.996
+     - 5.572
+     - 8.787
+     - 7.399
+     - 11.73
    * - ``i_a2ref_ua``
-     - 0.3525
-     - 0.2644
-     - 0.3712
-     - 0.3476
-     - 0.4942
+     - 0.3226
+     - 0.2399
+     - 0.3433
+     - 0.3133
+     - 0.4579
    * - ``i_a2_ua``
-     - 0.7015
-     - 0.5206
-     - 0.7424
-     - 0.6875
-     - 0.9906
+     - 0.6419
+     - 0.4722
+     - 0.6868
+     - 0.6196
+     - 0.9181
    * - ``i_sense_ua``
-     - 0.3525
-     - 0.2644
-     - 0.3712
-     - 0.3476
-     - 0.4942
+     - 0.3226
+     - 0.2399
+     - 0.3433
+     - 0.3133
+     - 0.4579
    * - ``i_startup_ua``
      - 0.2261
      - 0.2152
@@ -126,61 +182,61 @@
      - 0.2638
      - 0.2513
    * - ``i_turnon_ua``
-     - 3.074e-11
-     - 2.313e-11
-     - 8.168e-09
-     - 1.105e-10
-     - 1.473e-08
+     - 6.235e-11
+     - 4.95e-11
+     - 8.176e-09
+     - 1.27e-11
+     - 1.447e-08
    * - ``i_branches_ua``
-     - 16.4
-     - 11.56
-     - 18.14
-     - 15.21
-     - 24.03
+     - 19.2
+     - 13.52
+     - 21.19
+     - 17.8
+     - 28.13
    * - ``vbg``
-     - 1.228
-     - 1.222
-     - 1.222
-     - 1.222
-     - 1.227
+     - 1.223
+     - 1.218
+     - 1.216
+     - 1.217
+     - 1.221
    * - ``va``
-     - 1.172
-     - 1.18
-     - 1.149
-     - 1.179
-     - 1.153
+     - 1.168
+     - 1.176
+     - 1.144
+     - 1.175
+     - 1.147
    * - ``x``
-     - 0.7597
-     - 0.8624
-     - 0.5997
-     - 0.861
-     - 0.599
+     - 0.7594
+     - 0.8622
+     - 0.5994
+     - 0.8607
+     - 0.5987
    * - ``y``
-     - 0.7605
-     - 0.8631
-     - 0.6006
-     - 0.8617
-     - 0.5999
+     - 0.7594
+     - 0.8622
+     - 0.5993
+     - 0.8607
+     - 0.5987
    * - ``gate_v``
-     - 0.7128
-     - 0.6114
-     - 0.8556
-     - 0.6184
-     - 0.8541
+     - 0.6028
+     - 0.5316
+     - 0.7135
+     - 0.5319
+     - 0.7005
    * - ``tail_v``
-     - 0.2859
-     - 0.3269
-     - 0.1856
-     - 0.3485
-     - 0.2037
+     - 0.2782
+     - 0.3202
+     - 0.1768
+     - 0.3414
+     - 0.1943
    * - ``a2out_v``
      - 1.78
-     - 1.781
+     - 1.782
      - 1.779
-     - 1.779
+     - 1.78
      - 1.777
 
-.. list-table:: gate, from signoff sim gate on the schematic of 63f534b
+.. list-table:: gate, from signoff sim gate on the schematic of 2908d42
    :header-rows: 1
 
    * - Figure
@@ -202,11 +258,11 @@
      - 0
      - 0
    * - ``gate_stable_v``
-     - 0.7133
-     - 0.6118
-     - 0.856
-     - 0.6187
-     - 0.8545
+     - 0.6031
+     - 0.5319
+     - 0.7137
+     - 0.5321
+     - 0.7006
 
 .. list-table:: Devices, from design/bandgap/sizes.py
    :header-rows: 1
@@ -234,7 +290,7 @@
      - res_xhigh_po_1p41
      - 1.41
      - 46.0
-     - 6 in series
+     - 7 in series
    * - rc_filter
      - C0
      - cap_mim_m3_1
@@ -245,24 +301,24 @@
      - M1
      - pfet_01v8
      - 20.0
-     - 4.0
+     - 16.0
      - 8
    * - pmos_mirror
-     - M2
+     - M2 (A1 tail reference)
      - pfet_01v8
-     - 20.0
-     - 4.0
+     - 10.0
+     - 16.0
      - 1
    * - pmos_mirror
      - M3, M4
      - pfet_01v8
      - 5.0
-     - 4.0
+     - 16.0
      - 1 each
    * - pmos_mirror
      - ML1, ML2 (A1 load)
      - pfet_01v8
-     - 20.0
+     - 35.0
      - 8.0
      - 1 each
    * - pmos_mirror
@@ -280,15 +336,15 @@
    * - input_quad
      - MA1, MA2 (Y), MB1, MB2 (X)
      - nfet_01v8_lvt
-     - 40.0
+     - 60.0
      - 8.0
      - 4
    * - input_quad
-     - MT0 (diode), MT1 to MT4 (tail)
+     - MT0 (diode), MT1 to MT14 (tail)
      - nfet_01v8
      - 5.0
      - 2.0
-     - 1 and 4
+     - 1 and 14
    * - input_quad
      - MLIM (tail limiter)
      - nfet_01v8
@@ -311,7 +367,7 @@
      - M10
      - pfet_01v8
      - 20.0
-     - 4.0
+     - 16.0
      - 5
    * - turnon
      - M11

@@ -1,6 +1,6 @@
 .. Written by zebkit/linear_sim.py (make figures) from the run named in each caption; do not edit.
 
-.. list-table:: Every row on the schematic of 63f534b, in signoff run and in the second simulation (86 runs in 6 s on 8 cores)
+.. list-table:: Every row on the schematic of 2908d42, in signoff run and in the second simulation (96 runs in 6 s on 8 cores)
    :header-rows: 1
 
    * - Row
@@ -13,187 +13,292 @@
    * - vref_min
      - at least 1.15
      - tt
-     - 1.222
-     - 1.222
+     - 1.21751
+     - 1.21751
      - V
      - met
    * - vref_min
      - at least 1.15
      - ss_cold
-     - 1.22239
-     - 1.22239
+     - 1.21643
+     - 1.21643
      - V
      - met
    * - vref_min
      - at least 1.15
      - ss_hot
-     - 1.22239
-     - 1.22239
+     - 1.21643
+     - 1.21643
      - V
      - met
    * - vref_min
      - at least 1.15
      - ff_cold
-     - 1.22204
-     - 1.22204
+     - 1.21732
+     - 1.21732
      - V
      - met
    * - vref_min
      - at least 1.15
      - ff_hot
-     - 1.22204
-     - 1.22204
+     - 1.21732
+     - 1.21732
      - V
      - met
    * - vref_max
      - at most 1.3
      - tt
-     - 1.2278
-     - 1.2278
+     - 1.22268
+     - 1.22268
      - V
      - met
    * - vref_max
      - at most 1.3
      - ss_cold
-     - 1.22751
-     - 1.22751
+     - 1.22254
+     - 1.22254
      - V
      - met
    * - vref_max
      - at most 1.3
      - ss_hot
-     - 1.22751
-     - 1.22751
+     - 1.22254
+     - 1.22254
      - V
      - met
    * - vref_max
      - at most 1.3
      - ff_cold
-     - 1.22894
-     - 1.22894
+     - 1.22353
+     - 1.22353
      - V
      - met
    * - vref_max
      - at most 1.3
      - ff_hot
-     - 1.22894
-     - 1.22894
+     - 1.22353
+     - 1.22353
      - V
      - met
    * - tc
      - at most 50
      - tt
-     - 28.6422
-     - 28.642
+     - 25.7047
+     - 25.7044
      - ppm/C
      - met
    * - tc
      - at most 50
      - ss_cold
-     - 25.302
-     - 25.3018
+     - 30.3439
+     - 30.3443
      - ppm/C
      - met
    * - tc
      - at most 50
      - ss_hot
-     - 25.302
-     - 25.3018
+     - 30.3439
+     - 30.3443
      - ppm/C
      - met
    * - tc
      - at most 50
      - ff_cold
-     - 34.1043
-     - 34.1041
+     - 30.798
+     - 30.7978
      - ppm/C
      - met
    * - tc
      - at most 50
      - ff_hot
-     - 34.1043
-     - 34.1041
+     - 30.798
+     - 30.7978
      - ppm/C
+     - met
+   * - psrr
+     - at least 50
+     - tt
+     - 72.5551
+     - 72.5192
+     - dB
+     - met
+   * - psrr
+     - at least 50
+     - ss_cold
+     - 62.4355
+     - 63.8214
+     - dB
+     - met
+   * - psrr
+     - at least 50
+     - ss_hot
+     - 88.3242
+     - 85.6528
+     - dB
+     - met
+   * - psrr
+     - at least 50
+     - ff_cold
+     - 56.4028
+     - 57.3921
+     - dB
+     - met
+   * - psrr
+     - at least 50
+     - ff_hot
+     - 84.2626
+     - 82.6047
+     - dB
+     - met
+   * - noise
+     - at most 40
+     - tt
+     - 26.1035
+     - 27.361
+     - uV
+     - met
+   * - noise
+     - at most 40
+     - ss_cold
+     - 21.5163
+     - 21.0966
+     - uV
+     - met
+   * - noise
+     - at most 40
+     - ss_hot
+     - 29.1052
+     - 34.0421
+     - uV
+     - met
+   * - noise
+     - at most 40
+     - ff_cold
+     - 24.4973
+     - 24.1437
+     - uV
+     - met
+   * - noise
+     - at most 40
+     - ff_hot
+     - 33.5004
+     - 38.5014
+     - uV
+     - met
+   * - noise_hf
+     - at most 30
+     - tt
+     - 4.20513
+     - 4.44515
+     - uV
+     - met
+   * - noise_hf
+     - at most 30
+     - ss_cold
+     - 2.95138
+     - 2.68997
+     - uV
+     - met
+   * - noise_hf
+     - at most 30
+     - ss_hot
+     - 4.29509
+     - 5.71367
+     - uV
+     - met
+   * - noise_hf
+     - at most 30
+     - ff_cold
+     - 4.40543
+     - 4.06732
+     - uV
+     - met
+   * - noise_hf
+     - at most 30
+     - ff_hot
+     - 6.32286
+     - 8.14522
+     - uV
      - met
    * - supply_current
      - at most 30
      - tt
-     - 20.5758
-     - 20.5758
+     - 24.0695
+     - 24.0695
      - uA
      - met
    * - supply_current
      - at most 30
      - ss_cold
-     - 18.1423
-     - 18.1423
+     - 21.1929
+     - 21.1929
      - uA
      - met
    * - supply_current
      - at most 30
      - ss_hot
-     - 18.1423
-     - 18.1423
+     - 21.1929
+     - 21.1929
      - uA
      - met
    * - supply_current
      - at most 30
      - ff_cold
-     - 24.0273
-     - 24.0273
+     - 28.1293
+     - 28.1293
      - uA
      - met
    * - supply_current
      - at most 30
      - ff_hot
-     - 24.0273
-     - 24.0273
+     - 28.1293
+     - 28.1293
      - uA
      - met
    * - vref_sigma
      - at most 0.008
      - tt, sigma of 30 samples
-     - 0.00399498
-     - 0.0030085
+     - 0.00304392
+     - 0.00326241
      - V
      - met
    * - phase_margin
      - at least 45
      - tt
-     - 62.3811
-     - 62.3886
+     - 62.2585
+     - 62.2649
      - deg
      - met
    * - phase_margin
      - at least 45
      - ss_cold
-     - 63.5575
-     - 63.3129
+     - 62.2407
+     - 62.0118
      - deg
      - met
    * - phase_margin
      - at least 45
      - ss_hot
-     - 58.9277
-     - 59.5716
+     - 59.459
+     - 60.015
      - deg
      - met
    * - phase_margin
      - at least 45
      - ff_cold
-     - 64.131
-     - 63.9225
+     - 64.1229
+     - 63.9418
      - deg
      - met
    * - phase_margin
      - at least 45
      - ff_hot
-     - 60.9189
-     - 61.4258
+     - 62.4791
+     - 62.8448
      - deg
      - met
 
-.. list-table:: One res_xhigh_po unit of l = 50 um in the kit's model and in the linear copy, from the same run of 63f534b
+.. list-table:: One res_xhigh_po unit of l = 50 um in the kit's model and in the linear copy, from the same run of 2908d42
    :header-rows: 1
 
    * - Check
@@ -349,7 +454,7 @@
      - 0.795 within 1%
      - met
 
-.. list-table:: op in the second simulation, from the same run of 63f534b
+.. list-table:: op in the second simulation, from the same run of 2908d42
    :header-rows: 1
 
    * - Figure
@@ -359,53 +464,53 @@
      - ff_cold
      - ff_hot
    * - ``vref``
-     - 1.228
-     - 1.222
-     - 1.222
-     - 1.222
-     - 1.227
+     - 1.223
+     - 1.218
+     - 1.216
+     - 1.217
+     - 1.221
    * - ``idd_ua``
-     - 16.4
-     - 11.56
-     - 18.14
-     - 15.21
-     - 24.03
+     - 19.2
+     - 13.52
+     - 21.19
+     - 17.8
+     - 28.13
    * - ``i_core_ua``
-     - 9.183
-     - 6.425
-     - 10.27
-     - 8.44
-     - 13.57
+     - 9.093
+     - 6.354
+     - 10.18
+     - 8.339
+     - 13.45
    * - ``i_tailref_ua``
-     - 1.154
-     - 0.8076
-     - 1.291
-     - 1.06
-     - 1.705
+     - 0.5969
+     - 0.4214
+     - 0.6609
+     - 0.5538
+     - 0.8751
    * - ``i_a1_ua``
-     - 4.429
-     - 3.065
-     - 4.907
-     - 4.063
-     - 6.524
+     - 7.996
+     - 5.572
+     - 8.787
+     - 7.399
+     - 11.73
    * - ``i_a2ref_ua``
-     - 0.3525
-     - 0.2644
-     - 0.3712
-     - 0.3476
-     - 0.4942
+     - 0.3226
+     - 0.2399
+     - 0.3433
+     - 0.3133
+     - 0.4579
    * - ``i_a2_ua``
-     - 0.7015
-     - 0.5206
-     - 0.7424
-     - 0.6864
-     - 0.9906
+     - 0.6419
+     - 0.4722
+     - 0.6868
+     - 0.6196
+     - 0.9181
    * - ``i_sense_ua``
-     - 0.3525
-     - 0.2644
-     - 0.3712
-     - 0.3476
-     - 0.4942
+     - 0.3226
+     - 0.2399
+     - 0.3433
+     - 0.3133
+     - 0.4579
    * - ``i_startup_ua``
      - 0.2261
      - 0.2152
@@ -413,61 +518,61 @@
      - 0.2638
      - 0.2513
    * - ``i_turnon_ua``
-     - 4.001e-11
-     - 1.678e-10
-     - 8.131e-09
-     - 1.668e-11
-     - 1.481e-08
+     - 7.44e-12
+     - 4.852e-11
+     - 8.115e-09
+     - 1.117e-10
+     - 1.455e-08
    * - ``i_branches_ua``
-     - 16.4
-     - 11.56
-     - 18.14
-     - 15.21
-     - 24.03
+     - 19.2
+     - 13.52
+     - 21.19
+     - 17.8
+     - 28.13
    * - ``gate_v``
-     - 0.7128
-     - 0.6114
-     - 0.8556
-     - 0.6184
-     - 0.8541
+     - 0.6028
+     - 0.5316
+     - 0.7135
+     - 0.5319
+     - 0.7005
    * - ``tail_v``
-     - 0.2859
-     - 0.3269
-     - 0.1856
-     - 0.3485
-     - 0.2037
+     - 0.2782
+     - 0.3202
+     - 0.1768
+     - 0.3414
+     - 0.1943
    * - ``vbg``
-     - 1.228
-     - 1.222
-     - 1.222
-     - 1.222
-     - 1.227
+     - 1.223
+     - 1.218
+     - 1.216
+     - 1.217
+     - 1.221
    * - ``va``
-     - 1.172
-     - 1.18
-     - 1.149
-     - 1.179
-     - 1.153
+     - 1.168
+     - 1.176
+     - 1.144
+     - 1.175
+     - 1.147
    * - ``x``
-     - 0.7597
-     - 0.8624
-     - 0.5997
-     - 0.861
-     - 0.599
+     - 0.7594
+     - 0.8622
+     - 0.5994
+     - 0.8607
+     - 0.5987
    * - ``y``
-     - 0.7605
-     - 0.8631
-     - 0.6006
-     - 0.8617
-     - 0.5999
+     - 0.7594
+     - 0.8622
+     - 0.5993
+     - 0.8607
+     - 0.5987
    * - ``a2out_v``
      - 1.78
-     - 1.781
+     - 1.782
      - 1.779
      - 1.78
      - 1.777
 
-.. list-table:: tc in the second simulation, from the same run of 63f534b
+.. list-table:: tc in the second simulation, from the same run of 2908d42
    :header-rows: 1
 
    * - Figure
@@ -477,31 +582,31 @@
      - ff_cold
      - ff_hot
    * - ``vref_min``
-     - 1.222
-     - 1.222
-     - 1.222
-     - 1.222
-     - 1.222
+     - 1.218
+     - 1.216
+     - 1.216
+     - 1.217
+     - 1.217
    * - ``vref_max``
-     - 1.228
-     - 1.228
-     - 1.228
-     - 1.229
-     - 1.229
+     - 1.223
+     - 1.223
+     - 1.223
+     - 1.224
+     - 1.224
    * - ``tc_ppm``
-     - 28.64
-     - 25.3
-     - 25.3
-     - 34.1
-     - 34.1
+     - 25.7
+     - 30.34
+     - 30.34
+     - 30.8
+     - 30.8
    * - ``idd_max_ua``
-     - 20.58
-     - 18.14
-     - 18.14
-     - 24.03
-     - 24.03
+     - 24.07
+     - 21.19
+     - 21.19
+     - 28.13
+     - 28.13
 
-.. list-table:: gate in the second simulation, from the same run of 63f534b
+.. list-table:: gate in the second simulation, from the same run of 2908d42
    :header-rows: 1
 
    * - Figure
@@ -511,11 +616,11 @@
      - ff_cold
      - ff_hot
    * - ``gate_stable_v``
-     - 0.7133
-     - 0.6118
-     - 0.856
-     - 0.6187
-     - 0.8545
+     - 0.6031
+     - 0.5319
+     - 0.7137
+     - 0.5321
+     - 0.7006
    * - ``stable_points``
      - 1
      - 1
@@ -529,7 +634,7 @@
      - 0
      - 0
 
-.. list-table:: loop in the second simulation, from the same run of 63f534b
+.. list-table:: loop in the second simulation, from the same run of 2908d42
    :header-rows: 1
 
    * - Figure
@@ -539,20 +644,76 @@
      - ff_cold
      - ff_hot
    * - ``pm_deg``
-     - 62.39
-     - 63.31
-     - 59.57
-     - 63.92
-     - 61.43
+     - 62.26
+     - 62.01
+     - 60.02
+     - 63.94
+     - 62.84
    * - ``ugf_khz``
-     - 241.5
-     - 195
-     - 239
-     - 234
-     - 283.5
+     - 172.5
+     - 148
+     - 167.3
+     - 168.9
+     - 190.1
    * - ``gain_lf_db``
-     - 44.6
-     - 43.13
-     - 45.8
-     - 42.97
-     - 45.74
+     - 40.93
+     - 39.18
+     - 42.5
+     - 37.95
+     - 41.94
+   * - ``loop_10k_db``
+     - 24.88
+     - 23.43
+     - 24.7
+     - 24.62
+     - 26.01
+
+.. list-table:: psrr in the second simulation, from the same run of 2908d42
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``psrr_db``
+     - 72.52
+     - 63.82
+     - 85.65
+     - 57.39
+     - 82.6
+   * - ``psrr_vbg_db``
+     - 64.55
+     - 53.46
+     - 76.45
+     - 51.21
+     - 77
+   * - ``gate_follow``
+     - 1.003
+     - 1.003
+     - 1.003
+     - 1.003
+     - 1.003
+
+.. list-table:: noise in the second simulation, from the same run of 2908d42
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``vn_uv``
+     - 27.36
+     - 21.1
+     - 34.04
+     - 24.14
+     - 38.5
+   * - ``vn_hf_uv``
+     - 4.445
+     - 2.69
+     - 5.714
+     - 4.067
+     - 8.145

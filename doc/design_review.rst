@@ -9,12 +9,14 @@ the specification and simulated nothing, and both cases hold for the plan as
 written. Rows DR-10 to DR-33 come from three later reviews of the plan's
 changes, as recorded in the design review of the plan, and the plan was fixed
 for each of them except DR-28, which has no fix. DR-19 was found by simulating
-the plan rather than by a reviewer. Rows D-1 to D-4 come from the design runs
-of the transistor-level schematic and of the second simulation, not from a
-review.
+the plan rather than by a reviewer. Rows D-1 to D-8 come from the design runs
+of the transistor-level schematic, of the second simulation and of the noise
+study, and D-7 and D-8 were also found by the review of the study's change,
+which saw only the requirements and the plan.
 
 The PNP core cell is laid out, and the top cell is drawn at transistor level
-in xschem with the ``op``, ``tc`` and ``loop`` benches. signoff holds this
+in xschem with the ``op``, ``tc``, ``loop``, ``gate``, ``psrr`` and ``noise``
+benches. signoff holds this
 schematic to each row as ``ROW/schematic`` at five corners, and ``make linear``
 holds it to the same rows in the second simulation, with a linear copy of
 res_xhigh_po. Where a test or
@@ -55,10 +57,12 @@ design page of the bandgap, section Results on the schematic.
        and 125 C and a shorted Rc about 300 uV. The fault has one entry on
        ``spec:noise_hf`` and one on ``spec:noise``, which stays pending until
        that row passes.
-     - The ``noise`` bench printing ``vn_hf_uv`` and both fault entries, run
-       at each landing once the filter exists. Not built yet, tracked by
-       ``zebkit:bench:noise``, ``zebkit:fault:rc_shorted_noise_hf`` and
-       ``zebkit:fault:rc_shorted_noise``.
+     - The ``noise`` bench printing ``vn_hf_uv`` and ``vn_uv``, and the
+       fault entries ``rc_shorted_noise_hf`` and ``rc_shorted_noise``
+       (``tests/cases/rc_shorted_noise_hf.patch``), which signoff's faults
+       check catches on the schematic in every CI run. The noise row passes
+       on the schematic, so both entries stand. They move into the layout
+       script once the top cell is laid out.
    * - DR-3
      - A MiM array of 62 pF in 20 um units laid over the circuits crosses
        n-well, tap, poly and metal1 at each unit edge, which rule capm.10
@@ -96,10 +100,11 @@ design page of the bandgap, section Results on the schematic.
        about 640 um2 of gate and 2.5 uA per input device, a long-channel
        load, R2/R1 = 4 and possibly a temperature-flat Rc, and the row is
        recorded as at the edge of feasibility.
-     - ``noise`` on the schematic at ff and 125 C and at ss and -40 C with
-       the contribution of each device printed, and A1 alone in a
-       unity-gain noise bench, both in the study that sizes A1. Not built
-       yet, tracked by ``zebkit:study:noise`` and ``zebkit:bench:noise``.
+     - The noise study (``make study``, ``doc/noise_study.rst``) with the
+       contribution of each device group at ff_hot and ss_cold and A1 alone
+       in a unity-gain follower, in both simulations. ``noise`` at five
+       corners gives ``noise/schematic``, met in both simulations (at most
+       33.5 and 38.5 uV).
    * - DR-6
      - Sizing the tail of A1 for its thermal noise takes about 14 uA at ff
        and 125 C, and with a 1 : 1 reference mirror the static current comes
@@ -111,9 +116,11 @@ design page of the bandgap, section Results on the schematic.
        closes noise and current together, and if no sizing meets both, the
        noise row stays open with its best figure.
      - ``tc.idd_max_ua`` at five corners with all bias branches drawn, in
-       the design page. A1 is not sized for noise yet, and the study that
-       does it is tracked by ``zebkit:study:noise`` and
-       ``zebkit:bench:noise``.
+       the design page, and the noise study, which ran each lever with the
+       supply current beside the noise. The chosen sizing takes 28.1 uA at
+       the ff corners and meets the noise row in both simulations. The bias
+       that grows less than PTAT was run with an ideal source and bought
+       nothing at ff_hot, where the supply row binds.
    * - DR-7
      - The plan gave tau at ff and 125 C as 17 us. Scaling the 39 us of ss
        and -40 C by the Rc and C0 factors of the two corners gives 15.1 us,
@@ -206,9 +213,9 @@ design page of the bandgap, section Results on the schematic.
      - minor
      - A term of 3 uV for M1 and the mirror, and a lower bound of 100 kHz
        on the unity-gain frequency of the loop at ff and 125 C.
-     - ``loop.ugf_khz`` is 293 kHz at ff_hot in the signoff run of the
-       transistor-level schematic, above the 100 kHz bound. The noise of each device at
-       ff and 125 C is not built yet, tracked by ``zebkit:study:noise``.
+     - ``loop.ugf_khz`` is 195 kHz at ff_hot in the signoff run of the
+       transistor-level schematic, above the 100 kHz bound. The noise study
+       gives M1's share at ff_hot, under 0.5 % of the noise power.
    * - DR-14
      - With Rc shorted, C0 sits on VBG inside the loop. With a unity-gain
        frequency near 50 kHz at ff and 125 C the fault gives about 24 uV of
@@ -217,9 +224,10 @@ design page of the bandgap, section Results on the schematic.
      - minor
      - The same 100 kHz bound as DR-13, and a recorded run of the fault's
        patch at each corner shows its margin.
-     - ``loop.ugf_khz`` at ff_hot, as for DR-13. The fault entry on
-       ``spec:noise_hf`` and the run of its patch are not built yet,
-       tracked by ``zebkit:fault:rc_shorted_noise_hf``.
+     - ``loop.ugf_khz`` at ff_hot, as for DR-13, the fault entry
+       ``rc_shorted_noise_hf`` caught in CI, and the fault's ``vn_hf_uv`` at
+       each corner on the design page (64 to 234 uV, section Noise and
+       PSRR).
    * - DR-15
      - The PSRR split was not budgeted. Without loop gain M1 alone would
        need about 12.6 Mohm at 12 uA (an Early voltage near 150 V) to give
@@ -228,8 +236,10 @@ design page of the bandgap, section Results on the schematic.
      - The 47.2 dB is split between the loop (about 30 dB at 10 kHz) and
        the output resistance of M1, and the design page shows the split
        from one run.
-     - ``psrr`` at ff and 125 C with the split. Not built yet, tracked by
-       ``zebkit:bench:psrr``.
+     - ``psrr`` at five corners, and the split at ff_hot from one run of the
+       noise study (M1's output conductance alone 36.2 dB, loop 26.1 dB,
+       closed loop at VBG 77.0 dB), on the design page, section Noise and
+       PSRR.
    * - DR-16
      - The guards reused the VREF limits. A core that runs but misses the
        VREF row at one corner would lose its PSRR, noise and settling
@@ -240,9 +250,9 @@ design page of the bandgap, section Results on the schematic.
        and ``tran`` also needs VREF within 2 mV of VBG at the end.
      - The guard of ``tc`` is tested at 0.999 V and 1.001 V in
        ``tests/test_benches.py`` and by the case ``tc_startup_removed``.
-       The guards of ``psrr``, ``noise`` and ``tran`` are not built yet,
-       tracked by ``zebkit:bench:psrr``, ``zebkit:bench:noise`` and
-       ``zebkit:bench:tran``.
+       The guards of ``psrr`` and ``noise`` use no limit of the
+       specification and are tested by the case ``r2_stalled_ac``. The guard
+       of ``tran`` is not built yet, tracked by ``zebkit:bench:tran``.
    * - DR-17
      - The gain from A1's input to VBG was overstated. G =
        (1.19 - 0.74)/0.0717 is 6.3, not 8.2, and a source at A1's input
@@ -253,9 +263,9 @@ design page of the bandgap, section Results on the schematic.
      - The case ``tc_startup_offset`` in ``tests/test_guard_cases.py`` puts
        1 mV at A1's Y input and lowers ``vref_min`` at ss_cold from 1.2224 V
        (signoff run) to 1.2155 V (the case's run), a gain of about 6.9, with
-       R2/R1 = 4 (the design page, section Circuit). The noise study, which
-       prints each contribution at VREF, is not built yet, tracked by
-       ``zebkit:study:noise``.
+       R2/R1 = 4 (the design page, section Circuit), with the sizes before
+       the noise study. The noise study gives each device group's
+       contribution at VREF.
    * - DR-18
      - Tian's method needs a break in the mirror gate bus, which is one
        node in the extracted netlist, so the loop bench could not run there
@@ -281,8 +291,9 @@ design page of the bandgap, section Results on the schematic.
      - ``tests/test_linear_model.py`` tests the copy through every
        fixed-width wrapper against 4kTR, the kit's resistance at 25 C and
        the slope that the kit's coefficients give, and ``make linear``
-       checks the same unit before it runs ``op``, ``tc``, ``loop`` and
-       ``gate`` at five corners with the copy (run by CI). The defect
+       checks the same unit before it runs every bench at five corners with
+       the copy (run by CI). The noise study compares Rc's noise at VREF
+       with 4kTR in both simulations. The defect
        stands as ``zebkit:tool:res_xhigh_po``.
    * - DR-20
      - With R1 to R4 in xhigh_po the PTAT current follows T in signoff's
@@ -365,8 +376,8 @@ design page of the bandgap, section Results on the schematic.
      - minor
      - Moot, because Rc stays xhigh_po. The PSRR split covers both ff
        corners.
-     - ``psrr`` at five corners. Not built yet, tracked by
-       ``zebkit:bench:psrr``.
+     - ``psrr`` at five corners, at least 56.4 dB in signoff's simulation
+       and 57.4 dB in the second, both at ff_cold.
    * - DR-28
      - The kit's defect does not clear by itself, so a ``tool:`` row would
        stand at each release.
@@ -396,8 +407,11 @@ design page of the bandgap, section Results on the schematic.
      - The budget uses 30 uV for the core at 6 uA, and the core current
        must rise (about 24 uV at 9 uA) within the 9 uA left at ff and
        125 C.
-     - The noise study with the contribution of each device in both
-       simulations. Not built yet, tracked by ``zebkit:study:noise``.
+     - The noise study with the contribution of each device group in both
+       simulations. The core current stayed, because 1.25 times the current
+       lowered the noise only from 47.5 to 44.5 uV for 5.2 uA more at
+       ff_hot. A1's tail, its tail reference, its devices and Rc carried the
+       rest (``doc/noise_study.rst``).
    * - DR-31
      - M1 carries 4.6 uA at ss and -40 C, and at 4/4 it needs 1.47 V of
        VSG. The gate bus then sits at 0.33 V, below A1's tail node
@@ -406,10 +420,10 @@ design page of the bandgap, section Results on the schematic.
      - serious
      - M1 is at least six 20/4 units, and the gate bus stays at least
        0.15 V above A1's tail node at ss and -40 C.
-     - M1 is eight 20/4 units. ``op`` at ss_cold gives ``gate_v`` 0.611 V
-       and ``tail_v`` 0.327 V, and a test in ``tests/test_benches.py``
-       holds the 0.15 V at ss_cold. ``psrr`` with the split is not built
-       yet, tracked by ``zebkit:bench:psrr``.
+     - M1 is eight 20/16 units. ``op`` at ss_cold gives ``gate_v`` 0.532 V
+       and ``tail_v`` 0.320 V, and a test in ``tests/test_benches.py``
+       holds the 0.15 V at ss_cold. ``psrr`` with the split is on the design
+       page, section Noise and PSRR.
    * - DR-32
      - Charging 69.4 pF to 1.184 V in 25 us needs 3.29 uA at ss and -40 C,
        which is 4.7 uA at tt. With the plan's 4.5 uA the charge takes
@@ -492,6 +506,53 @@ design page of the bandgap, section Results on the schematic.
        committed).
      - ``make linear``, which prints both figures, and the design page,
        section Second simulation.
+   * - D-5
+     - The schematic missed the PSRR row at the cold corners, 43.4 dB at
+       ff_cold and 51.1 dB at ss_cold. The A1 load ran at four times the
+       current density of the 20/4 mirror units, so the two halves of the
+       pair sat at 0.19 and 0.27 V of drain-source voltage at ff_cold, and
+       their output conductances differed by 0.083 uS. Against the pair's
+       54 uS that is an input offset of 1.5 mV per volt of VDD.
+     - serious
+     - Mirror units of 20/16 bring M1 to the load's current density. The
+       PSRR is at least 56.4 dB with the chosen sizes.
+     - ``psrr`` at five corners in both simulations, and the sizing
+       ``mirror16`` in the noise study.
+   * - D-6
+     - With the noise study's sizes, the core no longer latches with MLIM
+       shorted, so the guard case ``gate_limiter_shorted`` no longer shows
+       the gate bench finding a second stable point.
+     - minor
+     - None yet. The case stays in ``tests/test_guard_cases.py`` as a
+       listed miss (an expected failure), and MLIM stays until the power-up
+       bench shows the start-up without it.
+     - The case, marked as an expected failure that must fail.
+   * - D-7
+     - The seventh unit of Rc, which the noise row needs, raises every tau
+       of the plan's filter table by 7/6, to about 46 us at ss_cold in the
+       second simulation, above the 39 us of the plan's settling budget.
+       With the plan's other allotments the budget closes at about 88 us
+       there and at about 92 us at ss_hot in signoff's simulation (1.7 tau
+       of 38.3 us), 8 us under the row (review of the change by a helper
+       that read only the requirements and the plan).
+     - serious
+     - None yet. The budget still closes under 100 us on paper, and the
+       power-up bench decides.
+     - ``tran`` at five corners in both simulations, not built yet, tracked
+       by ``zebkit:bench:tran``.
+   * - D-8
+     - The 20/16 mirror units put about 4.2 times the gate capacitance of
+       the 20/4 units on the gate bus (14 pF of M1 to M4 against 3.4 pF in
+       the review's runs), so the start-up must pull about 10 to 15 pC off
+       the bus, about 1 to 1.5 uA on average over the 10 us of the settling
+       budget. The drawn gate area grows by about 4700 um2, which moves the
+       area stretch row further out of reach.
+     - minor
+     - None yet. MPD, an nfet_01v8 of 1/1 with its gate near VDD, sinks a
+       few hundred uA by a square-law estimate, and the area row is a
+       stretch row.
+     - ``tran`` at ss_cold, not built yet, tracked by ``zebkit:bench:tran``.
+       The area row waits for the top cell's layout.
    * - R2-1
      - At ff and 125 C the PSRR budget asks for about 50 dB of loop gain at
        10 kHz, which puts unity gain near 2 to 3 MHz. About 3.5 pF of input
@@ -521,6 +582,10 @@ design page of the bandgap, section Results on the schematic.
        is a running core: VBG above 1.0 V, M1's current above 1 uA and the
        output of A2 within 0.1 V of VDD. The guard uses no limit of the
        specification (DR-16).
-     - The operating-point guard in ``noise`` and ``psrr``. Not built yet,
-       tracked by ``zebkit:bench:noise``, ``zebkit:bench:psrr`` and
-       ``zebkit:case:r2_stalled_ac``.
+     - The operating-point guard in ``noise`` and ``psrr``, and the case
+       ``r2_stalled_ac`` in ``tests/test_guard_cases.py``, which holds the
+       core stalled at ss_cold in a copy (VBG 0.66 V) and checks that both
+       benches print no figure. With the guard forced open, the stalled core
+       printed 119.6 uV and 0.41 uV of noise and 72.9 dB of PSRR (a run of
+       the case's copy with the sizes before the noise study, not
+       committed), so noise_hf and psrr would have passed.

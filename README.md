@@ -10,10 +10,11 @@ The first block built from these primitives is a low-noise 1.8 V bandgap
 reference with an RC output filter and a fast turn-on path. Its first cell,
 the common-centroid PNP core `pnp_core`, is laid out and signed off for DRC,
 LVS and extraction. The whole block is drawn at transistor level in xschem,
-and signoff holds that schematic to the rows that the `op`, `tc` and `loop`
-benches measure (`doc/bandgap.rst` is the design page). The other layouts,
-the remaining benches and the rows they measure are open items in
-`signoff/pending`. A capless LDO fed by this reference follows.
+and signoff holds that schematic to the rows that the `tc`, `psrr`, `noise`
+and `loop` benches measure (`doc/bandgap.rst` is the design page, and
+`doc/noise_study.rst` the study that sized A1, the mirror and the filter for
+noise and supply current). The other layouts, the power-up bench and its
+settling row are open items in `signoff/pending`. A capless LDO fed by this reference follows.
 
 ## Install and use
 
@@ -28,7 +29,8 @@ tests and the guard cases simulate the built netlists.
 
 `make drawn` rewrites the generated cell schematics after a change of
 `design/bandgap/sizes.py`. `make figures` runs signoff on the committed
-sources and writes the bench tables of the design page. `make picture` redraws
+sources and writes the bench tables of the design page, and `make study` runs
+the noise study on them and writes its tables. `make picture` redraws
 `doc/pnp_core.png` from the built GDS with KLayout.
 
 `signoff run signoff/bandgap.toml` then signs off what `make` built. Only a run
@@ -61,7 +63,7 @@ The kit is sky130A under `$PDK_ROOT`.
 | --- | --- |
 | `zebkit/` | the library, with `loop.py`, the command that runs the loop-gain bench on a split netlist, and `linear_sim.py`, the second simulation |
 | `design/models/` | the linear copy of res_xhigh_po and the script that writes it |
-| `design/bandgap/` | the bandgap's xschem cell schematics and symbols, the testbenches `tb_*.sch`, `sizes.py` with every device size, `schematics.py`, which writes the cell schematics from it, and `cells.py`, which builds the layouts |
+| `design/bandgap/` | the bandgap's xschem cell schematics and symbols, the testbenches `tb_*.sch`, `sizes.py` with every device size, `schematics.py`, which writes the cell schematics from it, `cells.py`, which builds the layouts, and `noise_study.py`, the noise study |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | unit tests; test inputs written here are in `tests/cases/` |
-| `doc/` | the design page, the primitive pages, the layout pictures with the script that draws them, and the design review |
+| `doc/` | the design page, the noise study, the primitive pages, the layout pictures with the script that draws them, and the design review |
