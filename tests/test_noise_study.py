@@ -286,6 +286,57 @@ def test_block_run_that_does_not_start_at_100_hz_fails():
         study.hand_check(block_result(frequency=1000.0), TEMPERATURES)
 
 
+def test_raw_file_of_another_plot_fails(tmp_path):
+    path = write_raw(tmp_path / "density.raw", SPECTRUM)
+    assert study.read_raw(path, study.DENSITY)["frequency"] == [100.0, 200.0]
+    with raises("does not hold the plot Integrated Noise"):
+        study.read_raw(path, study.INTEGRATED)
+
+
+def test_noise_gain_by_hand():
+    # VT ln(32) at 125 C is 0.11891 V, so 0.6 V over it is 5.0458, plus 1 and 3/28
+    units = {"R1": 28, "R2": 112, "R3": 26, "R4": 3}
+    thermal_voltage = BOLTZMANN * 398.15 / 1.602176634e-19
+    expected = 0.6 / (thermal_voltage * math.log(32)) + 1 + 3 / 28
+    assert study.noise_gain(1.2, 0.6, 125.0, units) == pytest.approx(expected, rel=1e-12)
+    assert expected == pytest.approx(6.153, abs=1e-3)
+
+    # R2/R1 = 2 lowers the PTAT voltage and raises the gain
+    assert study.noise_gain(1.2, 0.6, 125.0, dict(units, R1=56)) > expected
+
+
+def gain_result(ratios, frequency=100.0):
+    """Group runs whose quad noise is RATIO times A1 alone's pair noise, with a hand gain of 7."""
+    return {"groups": {"second": {corner: {"frequency": frequency, "quad_density": ratio * 50e-9}
+                                  for corner, ratio in ratios.items()}},
+            "a1": {"second": {corner: {"pair_density": {"100.0": 50e-9}, "gain": 7.0}
+                              for corner in ratios}}}
+
+
+@pytest.mark.parametrize("ratio, fails", [(7 * 1.149, False), (7 * 0.851, False),
+                                          (7 * 1.151, True), (7 * 0.849, True), (3.5, True), (14, True)])
+def test_check_gain(ratio, fails):
+    rows = study.gain_check(gain_result({"ff_hot": ratio, "ss_cold": 7.0}))
+    assert [row[0] for row in rows] == ["ff_hot", "ss_cold"]
+    if fails:
+        with raises("at ff_hot the quad reaches VREF with"):
+            study.check_gain(rows)
+    else:
+        study.check_gain(rows)
+
+
+def test_gain_check_takes_the_corner_that_misses():
+    # the passing corner first and the missing one second, then the other way round
+    for ratios in ({"ff_hot": 7.0, "ss_cold": 9.0}, {"ss_cold": 9.0, "ff_hot": 7.0}):
+        with raises("at ss_cold the quad reaches VREF with 9 times"):
+            study.check_gain(study.gain_check(gain_result(ratios)))
+
+
+def test_gain_check_needs_100_hz():
+    with raises("the block's noise starts at 1000.0 Hz, not 100 Hz"):
+        study.gain_check(gain_result({"ff_hot": 7.0}, frequency=1000.0))
+
+
 # decks
 
 FULL_BAND = "noise v(vref) vdd dec 20 100 10meg"

@@ -29,6 +29,8 @@ CONFIG = "signoff/bandgap.toml"
 PARTS = ("design", "zebkit", "signoff", "Makefile")
 BENCHES = ("tc", "psrr", "noise", "loop")
 GROUP_CORNERS = ("ff_hot", "ss_cold")
+DENSITY = "Noise Spectral Density Curves"
+INTEGRATED = "Integrated Noise"
 A1_FREQUENCIES = (100.0, 10e3)
 # the corner where the filter gives least at 10 kHz
 SPLIT_CORNER = "ff_hot"
@@ -46,6 +48,10 @@ SPLIT_ROWS = (
 )
 # Rc's noise at VREF at 100 Hz, far below the filter pole, against 4kTR
 HAND_CHECK_TOLERANCE = 0.05
+# The quad's noise in the block against A1 alone times G + 1 + R4/R1. The hand gain
+# leaves out the change of VEB with the branch currents, about 10 % low.
+GAIN_TOLERANCE = 0.15
+CHARGE = 1.602176634e-19
 SIMULATIONS = {"signoff": None, "second": COPY}
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -140,10 +146,12 @@ class StudyError(RuntimeError):
 
 # raw files
 
-def read_raw(path):
+def read_raw(path, plot=None):
     """Vectors of an ASCII ngspice raw file, real values only, by name."""
     text = Path(path).read_text()
     head, _, values = text.partition("Values:")
+    if plot and not re.search(rf"^Plotname: {plot}$", head, re.MULTILINE):
+        raise StudyError(f"{path} does not hold the plot {plot}")
     names = [re.sub(r"^v\((.*)\)$", r"\1", name)
              for name in re.findall(r"^\t\d+\t(\S+)\t\S+", head, re.MULTILINE)]
     points = re.search(r"^No\. Points:\s*(\d+)", head, re.MULTILINE)
@@ -341,13 +349,15 @@ def worker(name, jobs, timeout):
             figures = run_deck(folder, deck, timeout)
             if "vn_uv" not in figures:
                 raise StudyError(f"{folder}: the noise bench printed no figure")
-            power, total = groups(read_raw(folder / "block.integrated.raw"))
-            density = read_raw(folder / "block.density.raw")
-            rc = device_totals(density, "onoise")
-            rc_density = math.sqrt(sum(v[0] ** 2 for d, v in rc.items() if group_of(d) == "Rc"))
+            power, total = groups(read_raw(folder / "block.integrated.raw", INTEGRATED))
+            density = read_raw(folder / "block.density.raw", DENSITY)
+            devices = device_totals(density, "onoise")
+            rc_density = math.sqrt(sum(v[0] ** 2 for d, v in devices.items() if group_of(d) == "Rc"))
+            quad_density = math.sqrt(sum(v[0] ** 2 for d, v in devices.items()
+                                         if group_of(d) == "A1 input quad"))
             return kind, simulation, corner_name, {"power": power, "total": total,
                                                    "frequency": density["frequency"][0],
-                                                   "rc_density": rc_density}
+                                                   "rc_density": rc_density, "quad_density": quad_density}
         if kind == "split":
             from zebkit.loop import LoopError, split_netlist
 
@@ -370,9 +380,11 @@ def worker(name, jobs, timeout):
                   and r.corner.name == corner_name)
         point = a1_point(op.figures, SIZINGS_BY_NAME[name].ideal_tail_ua)
         figures = run_deck(folder, a1_deck(quad, head, sizes, point), timeout)
-        density = read_raw(folder / "a1.density.raw")
+        density = read_raw(folder / "a1.density.raw", DENSITY)
         frequencies = density["frequency"]
-        entry = {"gate_v": figures["gate_v"][0], "density": {}, "shares": {}}
+        entry = {"gate_v": figures["gate_v"][0], "density": {}, "shares": {},
+                 "gain": noise_gain(op.figures["vbg"][0], op.figures["x"][0], corner[corner_name].temp,
+                                    sizes["R_UNITS"])}
         for wanted in A1_FREQUENCIES:
             index = min(range(len(frequencies)), key=lambda i: abs(math.log(frequencies[i] / wanted)))
             total = density["onoise_spectrum"][index] ** 2
@@ -384,6 +396,7 @@ def worker(name, jobs, timeout):
             if not math.isclose(sum(power.values()), total, rel_tol=1e-3):
                 raise StudyError(f"{folder}: A1's groups do not add up to its noise")
             entry["shares"][str(wanted)] = {g: p / total for g, p in power.items()}
+            entry.setdefault("pair_density", {})[str(wanted)] = math.sqrt(power.get("pair", 0.0))
         return kind, simulation, corner_name, entry
 
     op_runs = [(simulation, copy, sim.Run("op_point", corner[n])) for simulation, copy in SIMULATIONS.items()
@@ -494,6 +507,31 @@ def hand_check(result, corners):
     return rows
 
 
+def noise_gain(vbg, x, temp, units):
+    """G + 1 + R4/R1, the gain from a source at A1's input to VBG, by hand from the operating point."""
+    thermal = BOLTZMANN * (temp + KELVIN) / CHARGE
+    ptat = thermal * math.log(8 * units["R2"] / units["R1"])
+    return (vbg - x) / ptat + 1 + units["R4"] / units["R1"]
+
+
+def gain_check(result):
+    """The quad's noise at VREF over A1 alone's pair noise at 100 Hz, against the hand gain, per corner."""
+    rows = []
+    for corner_name, entry in result["groups"]["second"].items():
+        a1 = result["a1"]["second"][corner_name]
+        if entry["frequency"] != 100.0:
+            raise StudyError(f"the block's noise starts at {entry['frequency']} Hz, not 100 Hz")
+        rows.append((corner_name, entry["quad_density"], a1["pair_density"]["100.0"], a1["gain"]))
+    return rows
+
+
+def check_gain(rows):
+    for corner, block, alone, gain in rows:
+        if abs(block / alone / gain - 1) > GAIN_TOLERANCE:
+            raise StudyError(f"at {corner} the quad reaches VREF with {block / alone:.3g} times A1 alone's "
+                             f"pair noise, where G + 1 + R4/R1 gives {gain:.3g}")
+
+
 def check_hand(rows):
     """The second simulation must give 4kTR within the tolerance; signoff's leaves the body out."""
     for simulation, corner, _, expected, simulated in rows:
@@ -583,6 +621,13 @@ def tables(results, revision):
         text += rst_table(f"Rejection of VDD at {SPLIT_CORNER} split between M1's output conductance, the "
                           f"loop and the filter, sizing {name}, study run{source}", headings, rows)
 
+        headings = ["Corner", "Quad at VREF (nV/rtHz)", "A1 alone, pair (nV/rtHz)", "Ratio",
+                    "G + 1 + R4/R1 by hand"]
+        rows = [[corner, f"{block * 1e9:.1f}", f"{alone * 1e9:.2f}", f"{block / alone:.2f}", f"{gain:.2f}"]
+                for corner, block, alone, gain in result["gain_check"]]
+        text += rst_table(f"The quad's noise at VREF at 100 Hz against A1 alone times the noise gain, second "
+                          f"simulation, sizing {name}, study run{source}", headings, rows)
+
         headings = ["Simulation", "Corner", "Rc (kohm)", "sqrt(4kTR) (nV/rtHz)", "Simulated (nV/rtHz)"]
         rows = [[simulation, corner, f"{resistance / 1e3:.1f}", f"{expected * 1e9:.2f}", f"{simulated * 1e9:.2f}"]
                 for simulation, corner, resistance, expected, simulated in result["hand"]]
@@ -632,6 +677,8 @@ def main(argv=None):
             try:
                 result["hand"] = hand_check(result, corners)
                 check_hand(result["hand"])
+                result["gain_check"] = gain_check(result)
+                check_gain(result["gain_check"])
             except (StudyError, KeyError) as error:
                 print(f"error: {sizing.name}: {error}", file=sys.stderr)
                 status = 1
