@@ -32,7 +32,11 @@ this study and the chosen one, the script also
   loop gain and the filter, and
 - compares Rc's noise density at VREF at 100 Hz, far below the filter pole,
   with sqrt(4kTR) of Rc's DC resistance. The check fails the study if the
-  second simulation is more than 5 % off.
+  second simulation is more than 5 % off, and
+- compares the quad's noise density at VREF at 100 Hz with A1 alone's pair
+  noise times the gain G + 1 + R4/R1, worked out by hand from the operating
+  point (VBG, X and VT ln(8 R2/R1)). The hand gain leaves out the change of
+  VEB with the branch currents, so this check allows 15 %.
 
 A sizing whose netlists or runs fail keeps its row in the table with the reason.
 A bench that withholds its figures (its guard found no running core) is such a
@@ -151,6 +155,12 @@ In the second simulation Rc's noise at VREF at 100 Hz equals sqrt(4kTR) of its
 DC resistance within 0.1 % at both corners (84.1 nV/rtHz for 321.7 kohm at
 ff_hot). signoff's simulation gives 3.9 nV/rtHz there, the defect that
 ``zebkit:tool:res_xhigh_po`` records.
+
+The quad's noise at VREF at 100 Hz is 7.02 times A1 alone's pair noise at
+ff_hot and 6.81 times at ss_cold, where the hand gain G + 1 + R4/R1 gives 6.34
+and 6.22. An AC run with a source in series with Y gave 6.97 and 6.78 (a design
+run on a copy with that source, not committed), so the hand gain is about 9 %
+low, as expected, and the A1 follower and the block agree.
 
 Not done
 --------

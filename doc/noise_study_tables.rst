@@ -1,6 +1,6 @@
 .. Written by design/bandgap/noise_study.py from the runs named in each caption; do not edit.
 
-.. list-table:: Worst corner of each sizing, study run of 2908d42
+.. list-table:: Worst corner of each sizing, study run of b5d1cd4
    :header-rows: 1
 
    * - Sizing
@@ -283,7 +283,7 @@
      - 57.5 (ss_cold)
      - 188 (ff_hot)
 
-.. list-table:: Share of the noise power from 100 Hz to 10 MHz by device group, sizing issue6, study run of 2908d42
+.. list-table:: Share of the noise power from 100 Hz to 10 MHz by device group, sizing issue6, study run of b5d1cd4
    :header-rows: 1
 
    * - Group
@@ -362,7 +362,7 @@
      - 47.5 uV
      - 26.0 uV
 
-.. list-table:: A1 alone as a unity-gain follower, input noise density and its shares, sizing issue6, study run of 2908d42
+.. list-table:: A1 alone as a unity-gain follower, input noise density and its shares, sizing issue6, study run of b5d1cd4
    :header-rows: 1
 
    * - Simulation, corner
@@ -416,7 +416,7 @@
      - 33 %
      - 0 %
 
-.. list-table:: Rejection of VDD at ff_hot split between M1's output conductance, the loop and the filter, sizing issue6, study run of 2908d42
+.. list-table:: Rejection of VDD at ff_hot split between M1's output conductance, the loop and the filter, sizing issue6, study run of b5d1cd4
    :header-rows: 1
 
    * - Figure at 10 kHz, ff_hot
@@ -453,7 +453,26 @@
      - 63.41
      - 62.31
 
-.. list-table:: Rc's noise at VREF at 100 Hz against 4kTR, sizing issue6, study run of 2908d42
+.. list-table:: The quad's noise at VREF at 100 Hz against A1 alone times the noise gain, second simulation, sizing issue6, study run of b5d1cd4
+   :header-rows: 1
+
+   * - Corner
+     - Quad at VREF (nV/rtHz)
+     - A1 alone, pair (nV/rtHz)
+     - Ratio
+     - G + 1 + R4/R1 by hand
+   * - ff_hot
+     - 476.2
+     - 67.83
+     - 7.02
+     - 6.39
+   * - ss_cold
+     - 371.1
+     - 54.33
+     - 6.83
+     - 6.28
+
+.. list-table:: Rc's noise at VREF at 100 Hz against 4kTR, sizing issue6, study run of b5d1cd4
    :header-rows: 1
 
    * - Simulation
@@ -482,7 +501,7 @@
      - 84.47
      - 84.45
 
-.. list-table:: Share of the noise power from 100 Hz to 10 MHz by device group, sizing chosen, study run of 2908d42
+.. list-table:: Share of the noise power from 100 Hz to 10 MHz by device group, sizing chosen, study run of b5d1cd4
    :header-rows: 1
 
    * - Group
@@ -561,7 +580,7 @@
      - 38.5 uV
      - 21.1 uV
 
-.. list-table:: A1 alone as a unity-gain follower, input noise density and its shares, sizing chosen, study run of 2908d42
+.. list-table:: A1 alone as a unity-gain follower, input noise density and its shares, sizing chosen, study run of b5d1cd4
    :header-rows: 1
 
    * - Simulation, corner
@@ -615,7 +634,7 @@
      - 33 %
      - 0 %
 
-.. list-table:: Rejection of VDD at ff_hot split between M1's output conductance, the loop and the filter, sizing chosen, study run of 2908d42
+.. list-table:: Rejection of VDD at ff_hot split between M1's output conductance, the loop and the filter, sizing chosen, study run of b5d1cd4
    :header-rows: 1
 
    * - Figure at 10 kHz, ff_hot
@@ -652,7 +671,26 @@
      - 84.26
      - 82.6
 
-.. list-table:: Rc's noise at VREF at 100 Hz against 4kTR, sizing chosen, study run of 2908d42
+.. list-table:: The quad's noise at VREF at 100 Hz against A1 alone times the noise gain, second simulation, sizing chosen, study run of b5d1cd4
+   :header-rows: 1
+
+   * - Corner
+     - Quad at VREF (nV/rtHz)
+     - A1 alone, pair (nV/rtHz)
+     - Ratio
+     - G + 1 + R4/R1 by hand
+   * - ff_hot
+     - 390.6
+     - 55.69
+     - 7.02
+     - 6.34
+   * - ss_cold
+     - 300.3
+     - 44.09
+     - 6.81
+     - 6.22
+
+.. list-table:: Rc's noise at VREF at 100 Hz against 4kTR, sizing chosen, study run of b5d1cd4
    :header-rows: 1
 
    * - Simulation
