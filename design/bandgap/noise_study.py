@@ -290,7 +290,6 @@ def open_split_deck(split_text, header_text, gate_v):
 # one sizing, run inside its own copy of the project
 
 def run_deck(folder, deck, timeout):
-    sys.path.insert(0, str(Path.cwd()))
     from zebkit.linear_sim import SPICEINIT, parse_figures
 
     folder.mkdir(parents=True, exist_ok=True)
@@ -337,6 +336,9 @@ def worker(name, jobs, timeout):
     filter_text = Path(library["schematic"].format(cell="rc_filter")).read_text()
     noise_text = Path(benches["noise"]["deck"]).read_text()
 
+    # the block's operating point at the group corners, for A1 alone
+    points = {}
+
     def extra_run(item):
         kind, simulation, copy, corner_name = item
         c = corner[corner_name]
@@ -376,8 +378,9 @@ def worker(name, jobs, timeout):
         if kind == "rc":
             figures = run_deck(folder, rc_deck(filter_text, head), timeout)
             return kind, simulation, corner_name, figures["rc_ohm"][0]
-        op = next(r for s, r in done if s == simulation and r.bench == "op_point"
-                  and r.corner.name == corner_name)
+        op = points[(simulation, corner_name)]
+        if op.error:
+            raise StudyError(f"{simulation} op at {corner_name}: {op.error}")
         point = a1_point(op.figures, SIZINGS_BY_NAME[name].ideal_tail_ua)
         figures = run_deck(folder, a1_deck(quad, head, sizes, point), timeout)
         density = read_raw(folder / "a1.density.raw", DENSITY)
@@ -404,6 +407,7 @@ def worker(name, jobs, timeout):
     benches = dict(benches, op_point={"deck": benches["op"]["deck"]})
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         done = list(pool.map(bench_run, runs + op_runs))
+        points.update({(s, r.corner.name): r for s, r in done if r.bench == "op_point"})
         extras = [(kind, simulation, copy, n) for kind in ("groups", "rc", "a1")
                   for simulation, copy in SIMULATIONS.items() for n in GROUP_CORNERS]
         extras += [("split", simulation, copy, SPLIT_CORNER) for simulation, copy in SIMULATIONS.items()]
@@ -571,8 +575,7 @@ def tables(results, revision):
             rows.append([name, simulation] + cells)
     text += rst_table(f"Worst corner of each sizing, study run{source}", headings, rows)
 
-    group_names = [group for _, group in GROUPS if group != "A2 and turn-on"] + ["A2 and turn-on"]
-    group_names = list(dict.fromkeys(group_names))
+    group_names = list(dict.fromkeys(group for _, group in GROUPS))
     for name, result in results.items():
         if "error" in result or not SIZINGS_BY_NAME[name].chosen and name != "issue6":
             continue
