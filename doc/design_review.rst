@@ -251,7 +251,10 @@ design page of the bandgap, section Results on the schematic.
      - The guard of ``tc`` is tested at 0.999 V and 1.001 V in
        ``tests/test_benches.py`` and by the case ``tc_startup_removed``.
        The guards of ``psrr`` and ``noise`` use no limit of the
-       specification and are tested by the case ``r2_stalled_ac``. The guard
+       specification. ``tests/test_benches.py`` runs both benches on a
+       stand-in core just past each of their three limits (VBG at 0.999
+       and 1.001 V, M1 at 0.999 and 1.001 uA, A2's output 99 and 101 mV
+       under VDD), and the case ``r2_stalled_ac`` holds a real core stalled. The guard
        of ``tran`` is not built yet, tracked by ``zebkit:bench:tran``.
    * - DR-17
      - The gain from A1's input to VBG was overstated. G =

@@ -207,3 +207,55 @@ def test_netlist_has_no_multiplier_above_one(netlist):
 def test_top_cell_port_order(netlist):
     subcircuits = [line.split() for line in netlist.splitlines() if line.startswith(".subckt")]
     assert subcircuits[0] == [".subckt", "bandgap", "VDD", "VSS", "VREF"]
+
+
+# the operating-point guard of psrr and noise
+
+AC_FIGURES = {"psrr": {"psrr_db", "psrr_vbg_db", "gate_follow"}, "noise": {"vn_uv", "vn_hf_uv"}}
+
+
+def running_core(vbg=1.2, m1_ua=8.0, a2out=1.78):
+    """A stand-in core whose M1 is eight square-law pfets that carry M1_UA together."""
+    # kp/2 * W/L = 1e-5 A/V^2, so each unit's overdrive is sqrt(I / 1e-5)
+    overdrive = (m1_ua * 1e-6 / 8 / 1e-5) ** 0.5
+    units = "\n".join(f"xm1_{i} VBG GATE VDD VDD sky130_fd_pr__pfet_01v8" for i in range(1, 9))
+    return f""".subckt bandgap VDD VSS VREF
+bvbg VBG 0 V={vbg} + 10m * (v(VDD) - 1.8)
+bvref VREF 0 V=1.2 + 1m * v(VDD)
+bgate GATE 0 V=v(VDD) - {0.5 + overdrive!r}
+ba2 A2OUT 0 V={a2out}
+xmir VDD GATE VBG pmos_mirror
+.ends
+.subckt pmos_mirror VDD GATE VBG
+{units}
+.ends
+.subckt sky130_fd_pr__pfet_01v8 d g s b
+msky130_fd_pr__pfet_01v8 d g s b standin_pfet w=1u l=1u
+.model standin_pfet pmos level=1 vto=-0.5 kp=2e-5 lambda=0
+.ends
+"""
+
+
+@pytest.mark.parametrize("bench", sorted(AC_FIGURES))
+@pytest.mark.parametrize("point, printed", [
+    ({"vbg": 0.999}, False), ({"vbg": 1.001}, True),
+    ({"m1_ua": 0.999}, False), ({"m1_ua": 1.001}, True),
+    ({"a2out": 1.699}, False), ({"a2out": 1.701}, True)])
+def test_ac_guard_needs_a_running_core(bench, point, printed, tmp_path):
+    figures, output, status = run_deck(bench_with(f"tb_{bench}", running_core(**point)), tmp_path)
+    assert status == 0, output
+    guard = f"{bench}: the operating point is not a running core, so no figure is printed"
+    if printed:
+        assert AC_FIGURES[bench] <= set(figures), output
+        assert guard not in output
+    else:
+        assert not AC_FIGURES[bench] & set(figures), output
+        assert guard in output
+
+
+def test_ac_guard_reads_m1_current_from_every_unit(tmp_path):
+    figures, output, _ = run_deck(bench_with("tb_psrr", running_core(m1_ua=5.0)), tmp_path)
+    reported = re.search(r"M1 (\S+) uA", output)
+    assert reported and float(reported.group(1)) == pytest.approx(5.0, rel=1e-3), output
+    assert figures["psrr_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["psrr_vbg_db"] == pytest.approx(40.0, abs=0.01)
