@@ -589,6 +589,9 @@ design page of the bandgap, section Results on the schematic.
        ``r2_stalled_ac`` in ``tests/test_guard_cases.py``, which holds the
        core stalled at ss_cold in a copy (VBG 0.66 V) and checks that both
        benches print no figure. With the guard forced open, the stalled core
-       printed 119.6 uV and 0.41 uV of noise and 72.9 dB of PSRR (a run of
-       the case's copy with the sizes before the noise study, not
-       committed), so noise_hf and psrr would have passed.
+       printed 108.0 uV and 0.43 uV of noise and 77.4 dB of PSRR in
+       signoff's simulation, and 1.56 uV, 0.89 uV and 58.0 dB in the second
+       (runs of the case's copy, not committed). The two simulations stall
+       at different points (VBG 0.67 and 0.43 V). Without the guard,
+       noise_hf and psrr would have passed in both, and noise too in the
+       second, as the case foresaw.
