@@ -6,8 +6,8 @@ row of the specification, and the supply row (at most 30 uA) bounds every lever
 that lowers it. This study sizes A1, the core current and the filter against
 both rows together. ``design/bandgap/noise_study.py`` runs it, and ``make
 study`` writes ``noise_study_tables.rst``, which is included at the end of this
-page, from the committed sources. Every figure on this page comes from that run,
-whose commit the captions name.
+page, from the committed sources. The figures on this page come from that run,
+whose commit the captions name, unless the text names another run.
 
 Method
 ------
