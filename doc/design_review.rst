@@ -214,7 +214,8 @@ design page of the bandgap, section Results on the schematic.
      - A term of 3 uV for M1 and the mirror, and a lower bound of 100 kHz
        on the unity-gain frequency of the loop at ff and 125 C.
      - ``loop.ugf_khz`` is 195 kHz at ff_hot in the signoff run of the
-       transistor-level schematic, above the 100 kHz bound. The noise study
+       transistor-level schematic and 190 kHz in the second simulation, above
+       the 100 kHz bound. The noise study
        gives M1's share at ff_hot, under 0.5 % of the noise power.
    * - DR-14
      - With Rc shorted, C0 sits on VBG inside the loop. With a unity-gain
@@ -511,7 +512,8 @@ design page of the bandgap, section Results on the schematic.
        section Second simulation.
    * - D-5
      - The schematic missed the PSRR row at the cold corners, 43.4 dB at
-       ff_cold and 51.1 dB at ss_cold. The A1 load ran at four times the
+       ff_cold and 51.1 dB at ss_cold in signoff's simulation (44.3 and
+       52.3 dB in the second). The A1 load ran at four times the
        current density of the 20/4 mirror units, so the two halves of the
        pair sat at 0.19 and 0.27 V of drain-source voltage at ff_cold, and
        their output conductances differed by 0.083 uS. Against the pair's
