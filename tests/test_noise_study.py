@@ -337,6 +337,27 @@ def test_gain_check_needs_100_hz():
         study.gain_check(gain_result({"ff_hot": 7.0}, frequency=1000.0))
 
 
+@pytest.mark.parametrize("offset, fails", [(4.9e-3, False), (-4.9e-3, False), (5.1e-3, True), (-5.1e-3, True)])
+def test_check_follower(offset, fails):
+    if fails:
+        with raises("A1 alone sits at"):
+            study.check_follower(0.6 + offset, 0.6)
+    else:
+        study.check_follower(0.6 + offset, 0.6)
+
+
+@pytest.mark.parametrize("closed, opened, message", [
+    (1.001, 1.001, None), (0.999, 0.999, "not a running core"),
+    (1.2, 1.2009, None), (1.2, 1.1991, None),
+    (1.2, 1.2011, "not at the closed loop's"), (1.2, 1.1989, "not at the closed loop's")])
+def test_check_split(closed, opened, message):
+    if message:
+        with raises(message):
+            study.check_split({"vbg_v": closed}, {"vbg_v": opened})
+    else:
+        study.check_split({"vbg_v": closed}, {"vbg_v": opened})
+
+
 # decks
 
 FULL_BAND = "noise v(vref) vdd dec 20 100 10meg"

@@ -34,6 +34,10 @@ INTEGRATED = "Integrated Noise"
 A1_FREQUENCIES = (100.0, 10e3)
 # the corner where the filter gives least at 10 kHz
 SPLIT_CORNER = "ff_hot"
+# the benches' guard for a running core, and how far the open loop may move VBG
+RUNNING_VBG = 1.0
+SPLIT_TOLERANCE = 1e-3
+FOLLOWER_TOLERANCE = 5e-3
 SPLIT_ROWS = (
     ("M1's output conductance gds (uS)", "gds_m1_us"),
     ("M1's transconductance gm (uS)", "gm_m1_us"),
@@ -206,8 +210,6 @@ def groups(vectors):
     return power, total
 
 
-# decks
-
 def a1_group(device):
     if re.search(r"\.xquad\.xm[ab]\d", device):
         return "pair"
@@ -217,6 +219,8 @@ def a1_group(device):
         return "tail"
     raise StudyError(f"device {device} is not part of A1")
 
+
+# decks
 
 def noise_groups_deck(bench_text, raw_name):
     """The noise bench with its full-band run summed per device and written to a raw file."""
@@ -234,6 +238,21 @@ def rc_deck(netlist_text, header_text):
     return (f"* resistance of Rc\n{header_text}{netlist_text}\n"
             "xfilt VBG VREF 0 rc_filter\nVbg VBG 0 dc 1\nVref VREF 0 dc 0\n"
             ".control\nop\nlet rc_ohm = -1 / i(vbg)\necho \"rc_ohm = $&rc_ohm\"\n.endc\n.end\n")
+
+
+def check_follower(gate_v, y):
+    """A1 alone must follow its input, or its noise is not A1's input noise."""
+    if abs(gate_v - y) > FOLLOWER_TOLERANCE:
+        raise StudyError(f"A1 alone sits at {gate_v:.4f} V, not on its input at {y:.4f} V")
+
+
+def check_split(closed, opened):
+    """Both halves of the PSRR split must sit at one running core."""
+    if closed["vbg_v"] <= RUNNING_VBG:
+        raise StudyError(f"the closed loop sits at VBG {closed['vbg_v']:.4f} V, not a running core")
+    if abs(opened["vbg_v"] - closed["vbg_v"]) > SPLIT_TOLERANCE:
+        raise StudyError(f"the open loop sits at VBG {opened['vbg_v']:.4f} V, "
+                         f"not at the closed loop's {closed['vbg_v']:.4f} V")
 
 
 def a1_point(op_figures, ideal_tail_ua):
@@ -369,9 +388,7 @@ def worker(name, jobs, timeout):
             except LoopError as error:
                 raise StudyError(str(error)) from None
             opened = run_deck(folder / "open", open_split_deck(split_text, head, closed["gate_v"][0]), timeout)
-            if abs(opened["vbg_v"][0] - closed["vbg_v"][0]) > 1e-3:
-                raise StudyError(f"{folder}: the open loop sits at VBG {opened['vbg_v'][0]:.4f} V, "
-                                 f"not at the closed loop's {closed['vbg_v'][0]:.4f} V")
+            check_split({k: v[0] for k, v in closed.items()}, {k: v[0] for k, v in opened.items()})
             entry = {k: v[0] for k, v in closed.items()}
             entry["open_db"] = opened["open_db"][0]
             return kind, simulation, corner_name, entry
@@ -383,6 +400,7 @@ def worker(name, jobs, timeout):
             raise StudyError(f"{simulation} op at {corner_name}: {op.error}")
         point = a1_point(op.figures, SIZINGS_BY_NAME[name].ideal_tail_ua)
         figures = run_deck(folder, a1_deck(quad, head, sizes, point), timeout)
+        check_follower(figures["gate_v"][0], point["y"])
         density = read_raw(folder / "a1.density.raw", DENSITY)
         frequencies = density["frequency"]
         entry = {"gate_v": figures["gate_v"][0], "density": {}, "shares": {},
