@@ -307,23 +307,26 @@ Noise and PSRR
 --------------
 
 The noise study (its own page) sized A1, the tail reference, the mirror units
-and Rc against the noise and supply rows together. Before it, the schematic
-read 47.5 uV of noise at ff_hot in the second simulation and missed the PSRR row
-at ff_cold (43.4 dB). The chosen sizes meet both rows in both simulations, with
-1.5 uV of margin to the noise row at ff_hot in the second simulation. The
+and Rc against the noise and supply rows together. Before it (sizing
+``issue6`` of the study's run of b5d1cd4), the schematic read 47.5 uV of noise
+at ff_hot in the second simulation and 41.8 uV in signoff's, and missed the
+PSRR row at ff_cold with 44.3 and 43.4 dB. The chosen sizes meet both rows in
+both simulations, with 1.5 uV of margin to the noise row at ff_hot in the
+second simulation (the tables above). The
 study's page gives the contribution of each device group, A1 alone, and the
 check of Rc's noise against 4kTR.
 
 At ff_hot the filter gives only 7.3 dB at 10 kHz in signoff's simulation and
 5.6 dB in the second, so the core must give most of the rejection. The study's
-split at that corner shows 36.2 dB from M1's output conductance alone (the
-gates held exactly on VDD), 26.1 dB of loop gain, and 77.0 dB for the closed
-loop at VBG, 14.7 dB more than the two together. The gates in the closed loop
+split at that corner (the same run, sizing ``chosen``) shows 36.2 dB from M1's
+output conductance alone (the gates held exactly on VDD), 26.1 dB of loop gain,
+and 77.0 dB for the closed loop at VBG, 14.7 dB more than the two together, in
+signoff's simulation. The second simulation gives 36.2, 26.0 and 77.0 dB. The gates in the closed loop
 move 3159 ppm more than VDD, 99.3 % of the gds / gm of M1 that cancels its
 output conductance. By an estimate from the magnitudes, most of that excess
 comes from A1's own path from VDD to the gate bus rather than from an error at
-VBG. That path rests on the
-balance of the pair's two halves, which set the worst PSRR, 56.4 dB at ff_cold.
+VBG. That path rests on the balance of the pair's two halves, which set the
+worst PSRR, 56.4 dB at ff_cold (57.4 dB in the second simulation).
 
 The fault ``rc_shorted_noise_hf`` shorts Rc in a copy of the ``rc_filter``
 schematic, and ``rc_shorted_noise`` uses the same patch against the noise row.
