@@ -6,7 +6,9 @@ S {}
 E {}
 T {tb_tran: power-up, VDD from 0 V to its corner value in 1 us, VREF loaded by 1 pF} -200 -260 0 0 0.5 0.5 {}
 T {t_settle_us is the last time that VREF lies more than 1 % from its value at the end of the 400 us run,
-and overshoot_mv how far VREF rises above that value. The run starts from every node at 0 V.
+and overshoot_mv how far VREF rises above that value. t_core_us (VBG first within 1 % of its end
+value) and t_release_us (VREF last rising through VA) split the time into the phases of the settling
+budget. The run starts from every node at 0 V.
 The guard prints no settling figure unless the run ends in a running core: VBG above 1.0 V, M1's
 current above 1 uA, A2's output within 0.1 V of VDD and VREF within 2 mV of VBG at the end, and
 VBG moving by less than 1 mV peak to peak over the last 50 us. A stalled core would otherwise settle
@@ -32,18 +34,23 @@ if $sim_status > 0
 end
 
 * end state
+* meas keeps seven digits, so the small differences are measured as vectors of their own
 meas tran vref_end find v(vref) at=400u
 meas tran vbg_end find v(xdut.vbg) at=400u
-meas tran va_end find v(xdut.va) at=400u
 meas tran a2out_end find v(xdut.a2out) at=400u
 meas tran vdd_end find v(vdd) at=400u
-meas tran vbg_top max v(xdut.vbg) from=350u to=400u
-meas tran vbg_bottom min v(xdut.vbg) from=350u to=400u
+let vbg_over_va = v(xdut.vbg) - v(xdut.va)
+meas tran gap_end find vbg_over_va at=400u
+let vref_over_vbg = v(vref) - v(xdut.vbg)
+meas tran vref_off_end find vref_over_vbg at=400u
+let vbg_moving = v(xdut.vbg) - vbg_end
+meas tran vbg_top max vbg_moving from=350u to=400u
+meas tran vbg_bottom min vbg_moving from=350u to=400u
 * M1's whole current flows through R4, three res_high_po units of 6.0 kohm at tt and 27 C
-let i_m1_end = (vbg_end - va_end) / 6.0e3
+let i_m1_end = gap_end / 6.0e3
 let i_m1_ua = i_m1_end * 1e6
 let vbg_pp_mv = (vbg_top - vbg_bottom) * 1e3
-let vref_off_mv = (vref_end - vbg_end) * 1e3
+let vref_off_mv = vref_off_end * 1e3
 echo \\"tran: end state VBG $&vbg_end V, VREF $&vref_end V, M1 $&i_m1_ua uA, A2 output $&a2out_end V, VBG $&vbg_pp_mv mV peak to peak over the last 50 us\\"
 
 * running core, settled and steady
@@ -54,10 +61,20 @@ if (vbg_end > 1.0) & (vbg_end < vdd_end + 0.5) & (i_m1_end > 1e-6) & (a2out_end 
   let t_settle_us = t_settle * 1e6
   meas tran vref_peak max v(vref)
   let overshoot_mv = (vref_peak - vref_end) * 1e3
-  let gap_mv = (vbg_end - va_end) * 1e3
+  let gap_mv = gap_end * 1e3
+
+  * phases of the settling budget: core up, A2 releasing the turn-on source
+  let vbg_up = 0.99 * vbg_end
+  meas tran t_core when v(xdut.vbg)=vbg_up rise=1
+  let vref_over_va = v(vref) - v(xdut.va)
+  meas tran t_release when vref_over_va=0 rise=last
+  let t_core_us = t_core * 1e6
+  let t_release_us = t_release * 1e6
   echo \\"t_settle_us = $&t_settle_us\\"
   echo \\"overshoot_mv = $&overshoot_mv\\"
   echo \\"gap_mv = $&gap_mv\\"
+  echo \\"t_core_us = $&t_core_us\\"
+  echo \\"t_release_us = $&t_release_us\\"
 else
   echo \\"tran: the run does not end in a running, steady core, so no settling figure is printed\\"
 end
