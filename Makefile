@@ -64,6 +64,10 @@ figures: all
 	$(PYTHON) -m zebkit.linear_sim signoff/bandgap.toml --copy $(COPY) --signoff $(SIGNOFF_FIGURES) --out $(BUILD)/linear \
 		--rst doc/bandgap_linear.rst --revision $$(git rev-parse --short HEAD)
 
+# the filter pole at every corner in both simulations, from sizes.py and the kit's models
+pole:
+	$(PYTHON) $(BANDGAP)/pole.py
+
 # the noise study of A1, the core current and the filter, with its tables
 study: all
 	git diff --quiet HEAD -- design zebkit signoff || { echo "error: commit the sources first, the tables name the commit" >&2; exit 1; }
@@ -77,4 +81,4 @@ doc/pnp_core.png: $(BUILD)/gds/pnp_core.gds doc/render_layout.py
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all layouts schematics benches drawn test signoff linear copy figures study picture clean
+.PHONY: all layouts schematics benches drawn test signoff linear copy figures study pole picture clean

@@ -1,0 +1,127 @@
+"""The filter pole of design/bandgap/pole.py against AC runs of the rc_filter cell."""
+
+import importlib.util
+import math
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from spice import run_deck
+from zebkit import linear_sim
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = ROOT / "build" / "schematic" / "rc_filter.spice"
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
+# Well inside 5 %: tc1 taken per corner moves the pole by about 1.9 % at ff_hot, and the
+# MiM's width extension by 1.2 to 2 %, so a looser limit would let either error pass.
+TOLERANCE = 0.005
+HALF_POWER_DB = 20 * math.log10(math.sqrt(0.5))
+
+
+def load_pole():
+    spec = importlib.util.spec_from_file_location("pole", ROOT / "design" / "bandgap" / "pole.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+pole = load_pole()
+CORNERS, KIT = pole.corners()
+
+
+def agrees(computed, measured, tolerance=TOLERANCE):
+    return abs(computed - measured) <= tolerance * measured
+
+
+def ac_deck(corner, simulation):
+    head = linear_sim.header(CORNERS[corner], PDK_ROOT, pole.SIMULATIONS[simulation], kit=KIT)
+    return (f"* rc_filter from an ideal source at VBG, {simulation} at {corner}\n"
+            f"{head}{CELL.read_text()}"
+            "V1 vbg 0 dc 0 ac 1\n"
+            "X1 vbg vref 0 rc_filter\n"
+            ".control\n"
+            "ac dec 200 100 100k\n"
+            "let ratio = db(v(vref) / v(vbg))\n"
+            f"meas ac f3db when ratio={HALF_POWER_DB:.4f} fall=1\n"
+            'echo "pole = $&f3db"\n'
+            ".endc\n.end\n")
+
+
+def parse_pole(output, status):
+    if status:
+        raise RuntimeError(f"ngspice stopped with status {status}:\n{output[-2000:]}")
+    found = linear_sim.parse_figures(output).get("pole")
+    if not found:
+        raise RuntimeError(f"the AC run prints no -3 dB frequency:\n{output[-2000:]}")
+    return found[0]
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pole")
+    found = {}
+
+    def run(corner, simulation):
+        if (corner, simulation) not in found:
+            _, output, status = run_deck(ac_deck(corner, simulation), folder / f"{simulation}_{corner}")
+            found[corner, simulation] = parse_pole(output, status)
+        return found[corner, simulation]
+    return run
+
+
+# computed against AC, each simulation against its own run
+
+@pytest.mark.parametrize("simulation", list(pole.SIMULATIONS))
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_pole_matches_the_ac_run(measured, corner, simulation):
+    computed = pole.filter_pole(corner, simulation).frequency
+    ac = measured(corner, simulation)
+    assert agrees(computed, ac), f"{computed:.1f} Hz computed, {ac:.1f} Hz in the AC run"
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_comparison_fails_just_past_the_limit(measured, direction):
+    ac = measured("tt", "signoff")
+    assert agrees(ac * (1 + direction * (TOLERANCE - 0.0001)), ac)
+    assert not agrees(ac * (1 + direction * (TOLERANCE + 0.0001)), ac)
+    assert not agrees(ac * (1 + direction * 0.051), ac)
+
+
+# failures
+
+def test_unparsed_ac_output_fails():
+    with pytest.raises(RuntimeError, match="no -3 dB frequency"):
+        parse_pole("pole = \n", 0)
+    with pytest.raises(linear_sim.SimError):
+        parse_pole("Error: measure  f3db  when(WHEN) : out of interval\n", 0)
+    with pytest.raises(RuntimeError, match="status 1"):
+        parse_pole("pole = 5.3e3\n", 1)
+
+
+def test_missing_model_file_fails(tmp_path):
+    with pytest.raises(pole.PoleError, match="absent.spice does not exist"):
+        pole.filter_pole("tt", "second", copy=tmp_path / "absent.spice")
+    (tmp_path / "sky130A").mkdir()
+    with pytest.raises(pole.PoleError, match="parameters_fet_tt.spice does not exist"):
+        pole.filter_pole("tt", "signoff", pdk_root=tmp_path)
+
+
+def test_garbled_model_line_fails(tmp_path):
+    text = pole.COPY.read_text()
+    assert "tc2=2.7e-6" in text
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(text.replace("tc2=2.7e-6", "tc2=2.7e-6*", 1))
+    with pytest.raises(pole.PoleError, match=re.escape("resbody.tc2")):
+        pole.filter_pole("ss_hot", "second", copy=garbled)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(pole.PoleError, match="no corner tt_hot"):
+        pole.filter_pole("tt_hot", "signoff")
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(pole.PoleError, match="kit nokit is unknown"):
+        pole.filter_pole("tt", "signoff", kit="nokit")
