@@ -17,6 +17,11 @@ LOOP_FIGURES = {"pm_deg", "ugf_khz", "gain_lf_db"}
 STALL = re.compile(r"^tc: VBG fell to (\S+) V", re.MULTILINE)
 LOOP_GUARD = "loop: the loop gain at 1 Hz is not positive, real and above 20 dB"
 AC_FIGURES = {"noise": {"vn_uv", "vn_hf_uv"}, "psrr": {"psrr_db", "psrr_vbg_db", "gate_follow"}}
+TRAN_FIGURES = {"t_settle_us", "overshoot_mv", "gap_mv", "t_core_us", "t_release_us"}
+TRAN_GUARD = "tran: the run does not end in a running, steady core, so no settling figure is printed"
+END_STATE = re.compile(r"^tran: end state VBG (\S+) V, VREF (\S+) V, M1 (\S+) uA, A2 output (\S+) V, "
+                       r"VBG (\S+) mV peak to peak over the last 50 us", re.MULTILINE)
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
 
 def run(command, folder, timeout=600):
@@ -61,6 +66,12 @@ def printed(logs, names):
     return {name: value for name, value in spice.figures(logs).items() if name in names}
 
 
+def end_state(logs, output):
+    state = END_STATE.search(logs)
+    assert state, f"the tran bench printed no end state:\n{output}"
+    return dict(zip(("vbg", "vref", "m1_ua", "a2out", "vbg_pp_mv"), map(float, state.groups())))
+
+
 @pytest.mark.parametrize("patch", sorted(CASES.glob("*.patch")), ids=lambda path: path.stem)
 def test_patch_says_it_is_a_test_bug(patch):
     assert patch.read_text().lower().startswith("# deliberate test bug")
@@ -103,6 +114,28 @@ def test_stalled_core_withholds_ac_figures(tmp_path, bench):
     assert point, f"the {bench} bench printed no operating point:\n{output}"
     assert 0.0 <= float(point.group(1)) < 1.0, point.group(0)
     assert printed(logs, AC_FIGURES[bench]) == {}, output
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tran_withholds_settling_of_a_ringing_loop(tmp_path, corner):
+    logs, output = simulate(tmp_path, "tran_oscillation", "tran", corner)
+    assert TRAN_GUARD in logs, f"the tran bench did not reach its guard:\n{output}"
+
+    # still ringing at the end of the run
+    state = end_state(logs, output)
+    assert state["vbg_pp_mv"] >= 1.0, state
+    assert printed(logs, TRAN_FIGURES) == {}, output
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tran_withholds_settling_of_a_stalled_core(tmp_path, corner):
+    logs, output = simulate(tmp_path, "tran_startup_removed", "tran", corner)
+    assert TRAN_GUARD in logs, f"the tran bench did not reach its guard:\n{output}"
+
+    # the stall, a few mV above VSS, not a false solution far outside the rails
+    state = end_state(logs, output)
+    assert -0.05 <= state["vbg"] < 1.0, state
+    assert printed(logs, TRAN_FIGURES) == {}, output
 
 
 def test_gate_sweep_finds_one_operating_point():
