@@ -65,13 +65,19 @@ figures: all
 		--rst doc/bandgap_linear.rst --revision $$(git rev-parse --short HEAD)
 
 # the filter pole at every corner in both simulations, from sizes.py and the kit's models
-pole:
-	$(PYTHON) $(BANDGAP)/pole.py
+pole: schematics
+	$(PYTHON) $(BANDGAP)/pole.py --ac $(BUILD)/pole
 
 # the noise study of A1, the core current and the filter, with its tables
 study: all
 	git diff --quiet HEAD -- design zebkit signoff || { echo "error: commit the sources first, the tables name the commit" >&2; exit 1; }
 	$(PYTHON) design/bandgap/noise_study.py --rst doc/noise_study_tables.rst --revision $$(git rev-parse --short HEAD)
+
+# the studies of the turn-on path and the start-up on the schematic, outside CI;
+# RST=FILE also writes their tables, whose captions name the commit
+turnon: all
+	$(PYTHON) $(BANDGAP)/turnon_study.py --out $(BUILD)/turnon --revision $$(git describe --always --dirty) \
+		$(if $(RST),--rst $(RST))
 
 picture: doc/pnp_core.png
 
@@ -81,4 +87,4 @@ doc/pnp_core.png: $(BUILD)/gds/pnp_core.gds doc/render_layout.py
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all layouts schematics benches drawn test signoff linear copy figures study pole picture clean
+.PHONY: all layouts schematics benches drawn test signoff linear copy figures study pole turnon picture clean

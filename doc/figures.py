@@ -1,6 +1,6 @@
 """Tabulates the bandgap's devices and the bench figures of its signoff runs for the design page.
 
-tc, loop, psrr and noise come from the whole run (signoff run, build/signoff/bandgap), op and
+tc, loop, psrr, noise and tran come from the whole run (signoff run, build/signoff/bandgap), op and
 gate from one `signoff sim` per corner, because the whole run simulates op only
 for the mismatch row and gate for no row. Run `make figures`.
 """
@@ -17,6 +17,7 @@ SOURCES = {
     "loop": ("build/signoff/bandgap/spec/loop/{corner}/command.log", "signoff run"),
     "psrr": ("build/signoff/bandgap/spec/psrr/{corner}/run.log", "signoff run"),
     "noise": ("build/signoff/bandgap/spec/noise/{corner}/run.log", "signoff run"),
+    "tran": ("build/signoff/bandgap/spec/tran/{corner}/run.log", "signoff run"),
     "op": ("build/signoff/bandgap.sim.op/spec/op/{corner}/run.log", "signoff sim op"),
     "gate": ("build/signoff/bandgap.sim.gate/spec/gate/{corner}/run.log", "signoff sim gate"),
 }
@@ -25,6 +26,7 @@ TABLES = {
     "loop": ["pm_deg", "ugf_khz", "gain_lf_db", "loop_10k_db"],
     "psrr": ["psrr_db", "psrr_vbg_db", "gate_follow"],
     "noise": ["vn_uv", "vn_hf_uv"],
+    "tran": ["t_settle_us", "overshoot_mv", "gap_mv", "t_core_us", "t_release_us"],
     "op": ["vref", "idd_ua", "i_core_ua", "i_tailref_ua", "i_a1_ua", "i_a2ref_ua", "i_a2_ua",
            "i_sense_ua", "i_startup_ua", "i_turnon_ua", "i_branches_ua",
            "vbg", "va", "x", "y", "gate_v", "tail_v", "a2out_v"],

@@ -1,23 +1,15 @@
 """The filter pole of design/bandgap/pole.py against AC runs of the rc_filter cell."""
 
 import importlib.util
-import math
-import os
 import re
 from pathlib import Path
 
 import pytest
 
-from spice import run_deck
-from zebkit import linear_sim
-
 ROOT = Path(__file__).resolve().parents[1]
-CELL = ROOT / "build" / "schematic" / "rc_filter.spice"
-PDK_ROOT = os.environ.get("PDK_ROOT", "")
 # Well inside 5 %: tc1 taken per corner moves the pole by about 1.9 % at ff_hot, and the
 # MiM's width extension by 1.2 to 2 %, so a looser limit would let either error pass.
 TOLERANCE = 0.005
-HALF_POWER_DB = 20 * math.log10(math.sqrt(0.5))
 
 
 def load_pole():
@@ -35,29 +27,6 @@ def agrees(computed, measured, tolerance=TOLERANCE):
     return abs(computed - measured) <= tolerance * measured
 
 
-def ac_deck(corner, simulation):
-    head = linear_sim.header(CORNERS[corner], PDK_ROOT, pole.SIMULATIONS[simulation], kit=KIT)
-    return (f"* rc_filter from an ideal source at VBG, {simulation} at {corner}\n"
-            f"{head}{CELL.read_text()}"
-            "V1 vbg 0 dc 0 ac 1\n"
-            "X1 vbg vref 0 rc_filter\n"
-            ".control\n"
-            "ac dec 200 100 100k\n"
-            "let ratio = db(v(vref) / v(vbg))\n"
-            f"meas ac f3db when ratio={HALF_POWER_DB:.4f} fall=1\n"
-            'echo "pole = $&f3db"\n'
-            ".endc\n.end\n")
-
-
-def parse_pole(output, status):
-    if status:
-        raise RuntimeError(f"ngspice stopped with status {status}:\n{output[-2000:]}")
-    found = linear_sim.parse_figures(output).get("pole")
-    if not found:
-        raise RuntimeError(f"the AC run prints no -3 dB frequency:\n{output[-2000:]}")
-    return found[0]
-
-
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pole")
@@ -65,8 +34,7 @@ def measured(tmp_path_factory):
 
     def run(corner, simulation):
         if (corner, simulation) not in found:
-            _, output, status = run_deck(ac_deck(corner, simulation), folder / f"{simulation}_{corner}")
-            found[corner, simulation] = parse_pole(output, status)
+            found[corner, simulation] = pole.ac_pole(corner, simulation, folder / f"{simulation}_{corner}")
         return found[corner, simulation]
     return run
 
@@ -92,12 +60,17 @@ def test_comparison_fails_just_past_the_limit(measured, direction):
 # failures
 
 def test_unparsed_ac_output_fails():
-    with pytest.raises(RuntimeError, match="no -3 dB frequency"):
-        parse_pole("pole = \n", 0)
-    with pytest.raises(linear_sim.SimError):
-        parse_pole("Error: measure  f3db  when(WHEN) : out of interval\n", 0)
-    with pytest.raises(RuntimeError, match="status 1"):
-        parse_pole("pole = 5.3e3\n", 1)
+    with pytest.raises(pole.PoleError, match="no -3 dB frequency"):
+        pole.parse_ac("pole = \n", 0)
+    with pytest.raises(pole.PoleError):
+        pole.parse_ac("Error: measure  f3db  when(WHEN) : out of interval\n", 0)
+    with pytest.raises(pole.PoleError, match="status 1"):
+        pole.parse_ac("pole = 5.3e3\n", 1)
+
+
+def test_missing_cell_netlist_fails(tmp_path):
+    with pytest.raises(pole.PoleError, match="no netlist"):
+        pole.ac_pole("tt", "signoff", tmp_path, cell=tmp_path / "rc_filter.spice")
 
 
 def test_missing_model_file_fails(tmp_path):

@@ -12,6 +12,8 @@ import ast
 import math
 import os
 import re
+import shutil
+import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -26,9 +28,12 @@ sys.path.insert(0, str(ROOT))
 
 import res_xhigh_po_linear as models  # noqa: E402
 import sizes  # noqa: E402
-from zebkit.linear_sim import KITS, Arithmetic, Corner, SimError, header, markdown  # noqa: E402
+from zebkit.linear_sim import (KITS, SPICEINIT, Arithmetic, Corner, SimError, header,  # noqa: E402
+                               markdown, parse_figures)
 
 LIMITS = ROOT / "signoff" / "bandgap.limits.toml"
+CELL = ROOT / "build" / "schematic" / "rc_filter.spice"
+HALF_POWER_DB = 20 * math.log10(math.sqrt(0.5))
 COPY = ROOT / "design" / "models" / "res_xhigh_po_linear.spice"
 SIMULATIONS = {"signoff": None, "second": COPY}
 PREFIX = "sky130_fd_pr__"
@@ -44,6 +49,7 @@ NUMBER = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)")
 VOLTAGE = re.compile(r"\bv\s*\(", re.IGNORECASE)
 ASSIGNMENT = re.compile(r"\w+\s*=")
 HEADINGS = ["Simulation", "Corner", "Rc (kohm)", "C0 (pF)", "tau (us)", "Pole (kHz)"]
+AC_HEADINGS = ["AC run (kHz)", "Difference (%)"]
 UNIT_HEADINGS = ["Simulation", "Corner", "Body (kohm)", "Body tc1", "Heads (ohm)",
                  "MiM area (fF/um2)", "MiM perimeter (fF/um)"]
 
@@ -395,6 +401,61 @@ def filter_pole(corner, simulation, zo=0.0, pdk_root=None, kit=None, copy=COPY, 
                 per_perimeter, float(zo))
 
 
+# AC run of the cell
+
+def ac_deck(corner, simulation, cell=CELL, pdk_root=None, limits=LIMITS):
+    """A deck that drives rc_filter from an ideal source at VBG and prints its -3 dB frequency."""
+    known, kit = corners(limits)
+    if corner not in known:
+        raise PoleError(f"no corner {corner} in {Path(limits).name}")
+    if not Path(cell).is_file():
+        raise PoleError(f"no netlist {cell}; run make schematics")
+    try:
+        head = header(known[corner], pdk_root or os.environ.get("PDK_ROOT", ""),
+                      SIMULATIONS[simulation], kit=kit)
+    except SimError as error:
+        raise PoleError(str(error)) from None
+    return (f"* rc_filter from an ideal source at VBG, {simulation} at {corner}\n"
+            f"{head}{Path(cell).read_text()}"
+            "V1 vbg 0 dc 0 ac 1\n"
+            "X1 vbg vref 0 rc_filter\n"
+            ".control\n"
+            "ac dec 200 100 100k\n"
+            "let ratio = db(v(vref) / v(vbg))\n"
+            f"meas ac f3db when ratio={HALF_POWER_DB:.4f} fall=1\n"
+            'echo "pole = $&f3db"\n'
+            ".endc\n.end\n")
+
+
+def parse_ac(output, status):
+    if status:
+        raise PoleError(f"ngspice stopped with status {status}:\n{output[-2000:]}")
+    try:
+        found = parse_figures(output).get("pole")
+    except SimError as error:
+        raise PoleError(str(error)) from None
+    if not found:
+        raise PoleError(f"the AC run prints no -3 dB frequency:\n{output[-2000:]}")
+    return found[0]
+
+
+def ac_pole(corner, simulation, folder, cell=CELL, timeout=300):
+    """The -3 dB frequency of an AC run of the cell, one ngspice thread, in folder."""
+    if shutil.which("ngspice") is None:
+        raise PoleError("ngspice is not installed")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / "run.sp").write_text(ac_deck(corner, simulation, cell))
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder),
+                                                        HOME=str(folder)))
+    except subprocess.TimeoutExpired:
+        raise PoleError(f"the AC run at {corner} took more than {timeout} s") from None
+    return parse_ac(done.stdout + done.stderr, done.returncode)
+
+
 # table
 
 def record(pole):
@@ -417,17 +478,27 @@ def main(argv=None):
                         help="output impedance at VBG in ohm, in series with Rc in tau")
     parser.add_argument("--units", action="store_true",
                         help="also print one unit of Rc and the MiM terms at each corner")
+    parser.add_argument("--ac", metavar="FOLDER",
+                        help="also run an AC run of the rc_filter netlist per pole, in FOLDER")
     args = parser.parse_args(argv)
 
     try:
         names = list(corners()[0])
         poles = [filter_pole(name, simulation, args.zo) for simulation in SIMULATIONS
                  for name in names]
+        records = [record(p) for p in poles]
+        headings = HEADINGS
+        if args.ac:
+            headings = HEADINGS + AC_HEADINGS
+            for pole, fields in zip(poles, records):
+                measured = ac_pole(pole.corner, pole.simulation,
+                                   Path(args.ac) / f"{pole.simulation}_{pole.corner}")
+                fields += [f"{measured / 1e3:.3f}", f"{(pole.frequency / measured - 1) * 100:+.3f}"]
     except PoleError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print("\n".join(markdown(HEADINGS, [record(p) for p in poles])))
+    print("\n".join(markdown(headings, records)))
     if args.units:
         print()
         print("\n".join(markdown(UNIT_HEADINGS, [unit_record(p) for p in poles])))
