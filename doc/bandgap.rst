@@ -52,41 +52,109 @@ capacitors of 20/8 returned to VDD, which set the dominant pole together with
 the gates of the mirror. Above that pole the gates follow VDD, as the plan's
 PSRR argument needs (section PSRR below).
 
-The filter is Rc, seven res_xhigh_po units of 1.41 by 46 um (476 kohm at tt
-and 27 C in signoff's simulation and 474 kohm in the second, an operating point
-of the ``rc_filter`` netlist in both, not committed), and C0, 49 cap_mim_m3_1
-units of 25 by 25 um with the top plate on VREF. An AC run of the filter alone
-with the benches' 1 pF on VREF gave the poles below (a design run of the
-``rc_filter`` netlist driven from VBG in both simulations, not committed). The
-seventh unit raises tau at ss_cold in the second simulation to about 46 us,
-above the 39 us of the plan's settling budget, which the settling bench still
-to be built must show to be enough. In signoff's simulation Rc has no
-temperature coefficient, so the ss and ff poles do not move with temperature.
-The linear copy of the model (section Second simulation) gives the spread of
-the plan's filter table. No row reads the pole yet. The pole code, still to be
-built, will compute it per corner in both simulations.
+The filter is Rc, seven res_xhigh_po units of 1.41 by 46 um, and C0, 49
+cap_mim_m3_1 units of 25 by 25 um with the top plate on VREF.
+``design/bandgap/pole.py`` (``make pole``) computes Rc, C0, tau and the pole at
+each corner from the unit counts in ``sizes.py`` and from the model files that a
+run at that corner reads: the sheet resistance and heads of the resistor, its
+temperature coefficients, the passives spreads, and the MiM capacitance per
+area and per perimeter. It applies Rc's model as each simulation does. In
+signoff's simulation ngspice 45 turns the body of the kit's res_xhigh_po into a
+behavioural source, so only the heads move with temperature and the ss and ff
+poles stay put from -40 to 125 C. In the second simulation the linear copy
+keeps tc1 of the corner's sheet resistance (section Second simulation).
+``tests/test_pole.py`` compares each computed pole with an AC run of the
+``rc_filter`` netlist in the same simulation, driven from an ideal source at
+VBG, and passes within 0.5 %. The table below is the output of ``make pole``,
+which runs the same AC runs beside the computed poles. It gives the filter
+alone, without the benches' 1 pF on VREF and without the output impedance at
+VBG. The largest difference is 0.028 %, the poly-to-substrate capacitance of
+Rc, which the code leaves out.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Simulation
+     - Corner
+     - Rc (kohm)
+     - C0 (pF)
+     - tau (us)
+     - Pole (kHz)
+     - AC run (kHz)
+   * - signoff's
      - tt
+     - 476.0
+     - 61.99
+     - 29.50
+     - 5.394
+     - 5.393
+   * - signoff's
      - ss_cold
+     - 547.3
+     - 69.64
+     - 38.11
+     - 4.176
+     - 4.175
+   * - signoff's
      - ss_hot
+     - 547.2
+     - 69.64
+     - 38.10
+     - 4.177
+     - 4.176
+   * - signoff's
      - ff_cold
+     - 404.6
+     - 54.75
+     - 22.15
+     - 7.185
+     - 7.183
+   * - signoff's
      - ff_hot
-   * - Pole in signoff's simulation (kHz)
-     - 5.31
-     - 4.12
-     - 4.12
-     - 7.06
-     - 7.06
-   * - Pole in the second simulation (kHz)
-     - 5.33
-     - 3.48
-     - 5.38
-     - 6.07
-     - 8.87
+     - 404.5
+     - 54.75
+     - 22.14
+     - 7.187
+     - 7.185
+   * - second
+     - tt
+     - 473.6
+     - 61.99
+     - 29.36
+     - 5.421
+     - 5.420
+   * - second
+     - ss_cold
+     - 646.6
+     - 69.64
+     - 45.03
+     - 3.535
+     - 3.534
+   * - second
+     - ss_hot
+     - 418.8
+     - 69.64
+     - 29.16
+     - 5.457
+     - 5.456
+   * - second
+     - ff_cold
+     - 470.1
+     - 54.75
+     - 25.74
+     - 6.184
+     - 6.182
+   * - second
+     - ff_hot
+     - 321.7
+     - 54.75
+     - 17.61
+     - 9.036
+     - 9.034
+
+The seventh unit of Rc raised tau at ss_cold in the second simulation to
+45 us, above the 39 us of the plan's settling budget. The power-up bench shows
+that the settling row still holds there (section Power-up and settling).
 
 The turn-on path follows the plan's section Fast turn-on. A2 is an nfet_01v8
 quad of 2/2 devices with VREF on the side of its load's diode and VA on the
@@ -360,6 +428,126 @@ where DR-14 puts the edge of the catch.
      - 112.0
      - 142.4
      - 233.9
+
+Power-up and settling
+---------------------
+
+``tb_tran`` ramps VDD from 0 V to its corner value in 1 us and runs for
+400 us with a maximum step of 20 ns, starting from every node at 0 V. VREF
+carries the benches' 1 pF. The settling time ``t_settle_us`` is the last time
+that VREF lies more than 1 % from its value at the end of the run, and
+``overshoot_mv`` is how far VREF rises above that value. ``t_core_us`` (VBG
+first within 1 % of its end value) and ``t_release_us`` (VREF last rising
+through VA, where A2 lets go of the turn-on source) split the time into the
+phases of the settling budget. The bench reads only labelled nets: M1's
+current is the voltage across R4 over R4's nominal 6.0 kohm.
+
+The bench prints no settling figure unless the run ends in a running, steady
+core: VBG above 1.0 V, M1's current above 1 uA, A2's output within 0.1 V of
+VDD and VREF within 2 mV of VBG at the end, and VBG moving by less than 1 mV
+peak to peak over the last 50 us. A stalled core would otherwise settle onto a
+wrong value, and a ringing loop would pass every DC, AC and noise bench.
+``tests/test_tran_bench.py`` runs the bench on stand-in cores just past each
+of these limits, checks its figures against hand calculations of a one-pole
+rise, and checks ``t_settle_us`` of the schematic at tt against the same
+figure computed from the written waveform. Two guard cases in
+``tests/test_guard_cases.py`` run it at all five corners on planted copies.
+``tran_startup_removed`` takes MPD off the gate bus, and the core then stays
+stalled at every corner with VBG a few mV above VSS. ``tran_oscillation``
+puts about 100 pF of MiM from Y to VSS, which drives the loop's phase margin
+to -25 to -46 degrees, and the core then rings at 55 to 86 kHz with about
+1 V peak to peak on VBG at every corner. That copy still prints every figure
+of ``op``, ``tc``, ``psrr`` and ``noise`` and meets their rows on the
+schematic, as the second review foresaw (R2-1). Only the guard of ``tran`` and
+the phase margin row catch it.
+
+The settling row holds at every corner in both simulations, with the worst
+at ss_hot in signoff's simulation (79.8 us) and at ss_cold in the second
+(68.8 us). A2 releases the source 7.9 to 18.1 us after the start, and VREF
+never rises above its end value (``overshoot_mv`` 0 at every corner). The
+tables of both simulations are in the included files.
+
+The budget below splits the two slow corners into the plan's phases, from
+the ``tran`` runs of the last ``signoff run`` and ``make linear`` at commit
+5b099f8 (the same figures as the tables) and the tau of ``make pole``. The
+core comes up within 1.7 us, far under the plan's 10 us, because the start-up
+pulls the gate bus down while VDD ramps. The approach is the time from the
+release to the end of settling, and its count of tau follows from the gap
+VBG - VA at the end, ln(gap / 12 mV), with the output impedance and the
+benches' 1 pF adding a little to tau.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - ss_cold, signoff's
+     - ss_cold, second
+     - ss_hot, signoff's
+     - ss_hot, second
+   * - Core and A1 up (``t_core_us``)
+     - 1.5 us
+     - 1.5 us
+     - 1.7 us
+     - 1.7 us
+   * - Charge of C0 to VA (``t_release_us`` - ``t_core_us``)
+     - 16.1 us
+     - 16.6 us
+     - 13.0 us
+     - 9.7 us
+   * - Approach to 1 % (``t_settle_us`` - ``t_release_us``)
+     - 45.5 us
+     - 50.7 us
+     - 65.1 us
+     - 53.9 us
+   * - tau of the filter alone (``make pole``)
+     - 38.1 us
+     - 45.0 us
+     - 38.1 us
+     - 29.2 us
+   * - Approach in tau
+     - 1.19
+     - 1.13
+     - 1.71
+     - 1.85
+   * - Gap VBG - VA (``gap_mv``)
+     - 42.0 mV
+     - 42.0 mV
+     - 72.9 mV
+     - 72.9 mV
+   * - Settling (``t_settle_us``)
+     - 63.0 us
+     - 68.8 us
+     - 79.8 us
+     - 65.3 us
+   * - Margin to the row's 100 us
+     - 37.0 us
+     - 31.2 us
+     - 20.2 us
+     - 34.7 us
+
+The binding corner is ss_hot in signoff's simulation, where Rc keeps its
+27 C value at 125 C and the gap is widest, so the approach takes 1.7 tau of
+38 us. In the second simulation Rc falls with temperature there and ss_cold
+binds, with the largest tau (45 us) and the longest charge. The seventh unit
+of Rc that the noise row needs (design review, D-7) therefore leaves at least
+20 us of margin in both simulations.
+
+The fault ``turnon_open`` (``tests/cases/turnon_open.patch``) takes M11's
+drain off VREF in a copy of the ``turnon`` schematic, so VREF reaches VBG
+through Rc alone. signoff's faults check catches it on ``spec:settling``. In
+the run of the fault by ``signoff run`` (its logs under
+``build/signoff/bandgap/faults/turnon_open``) the bench printed 138.3, 178.0,
+178.5, 103.3 and 104.5 us at tt, ss_cold, ss_hot, ff_cold and ff_hot. The
+catch rests on the ss corners and tt. At the ff corners the fault misses the
+row by only 3 to 5 us, because tau is smallest there.
+
+With the tail limiter MLIM shorted (the patch ``gate_limiter_shorted`` applied
+to a copy and ``signoff sim signoff/bandgap.toml tran --schematic`` run on it),
+the core powers up and settles at every corner, in 34.1 to 79.8 us. The
+start-up therefore does not need MLIM with these sizes. MLIM stays, because it
+removes the latched state that the gate bench found with the first sizing, and
+the supply range of the plan will move the mirror to other devices (design
+review, D-6).
 
 Open
 ----

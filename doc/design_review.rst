@@ -12,11 +12,12 @@ for each of them except DR-28, which has no fix. DR-19 was found by simulating
 the plan rather than by a reviewer. Rows D-1 to D-8 come from the design runs
 of the transistor-level schematic, of the second simulation and of the noise
 study, and D-7 and D-8 were also found by the review of the study's change,
-which saw only the requirements and the plan.
+which saw only the requirements and the plan. Rows D-9 to D-11 come from the
+runs of the power-up bench and its cases.
 
 The PNP core cell is laid out, and the top cell is drawn at transistor level
-in xschem with the ``op``, ``tc``, ``loop``, ``gate``, ``psrr`` and ``noise``
-benches. signoff holds this
+in xschem with the ``op``, ``tc``, ``loop``, ``gate``, ``psrr``, ``noise`` and
+``tran`` benches. signoff holds this
 schematic to each row as ``ROW/schematic`` at five corners, and ``make linear``
 holds it to the same rows in the second simulation, with a linear copy of
 res_xhigh_po. Where a test or
@@ -44,8 +45,10 @@ design page of the bandgap, section Results on the schematic.
        turn-on). The output of A2 is labelled in the top cell.
      - ``tc`` on the schematic at five corners, with VREF on the design
        page, and ``op``, which prints the output of A2 as ``a2out_v``.
-       ``tran``, which fails unless the output of A2 ends within 0.1 V of
-       VDD, is not built yet and is tracked by ``zebkit:bench:tran``.
+       ``tran`` prints no settling figure unless the output of A2 ends
+       within 0.1 V of VDD, and ends at 1.777 to 1.782 V at the five
+       corners; ``tests/test_tran_bench.py`` runs its guard at 1.699 and
+       1.701 V on a stand-in core.
    * - DR-2
      - A planted short of Rc goes unnoticed while the noise row is open.
        The sign-off tool counts a fault only when it turns a passing item
@@ -131,9 +134,12 @@ design page of the bandgap, section Results on the schematic.
        corners, and the core must supply 47.2 dB of PSRR at 10 kHz at ff and
        125 C. The pole test compares the code with AC runs at all five
        corners.
-     - A unit test of the pole calculation against AC runs of the extracted
-       filter at all five corners, and ``psrr`` at ff and 125 C. Not built
-       yet, tracked by ``zebkit:study:pole`` and ``zebkit:bench:psrr``.
+     - ``make pole`` gives tau and the pole at all five corners in both
+       simulations, and ``tests/test_pole.py`` holds each within 0.5 % of an
+       AC run of the ``rc_filter`` netlist in the same simulation, with cases
+       just past the limit in both directions. The run on the extracted
+       filter waits for its layout (``zebkit:cell:rc_filter``). ``psrr`` at
+       ff_hot gives 84.3 dB in signoff's simulation.
    * - DR-8
      - The start-up let go at VBG = 0.6 V, where the core is still stalled
        at -40 C because the PNPs need 0.85 V. Q1 then carries about 35 pA
@@ -255,8 +261,13 @@ design page of the bandgap, section Results on the schematic.
        specification. ``tests/test_benches.py`` runs both benches on a
        stand-in core just past each of their three limits (VBG at 0.999
        and 1.001 V, M1 at 0.999 and 1.001 uA, A2's output 99 and 101 mV
-       under VDD), and the case ``r2_stalled_ac`` holds a real core stalled. The guard
-       of ``tran`` is not built yet, tracked by ``zebkit:bench:tran``.
+       under VDD), and the case ``r2_stalled_ac`` holds a real core stalled.
+       ``tests/test_tran_bench.py`` runs ``tran`` on stand-in cores just past
+       each of its limits (VBG, M1's current and A2's output as above, VREF
+       2.002 and 1.998 mV from VBG on both sides, and 1.001 and 0.999 mV of
+       ripple on VBG), and the cases ``tran_startup_removed`` and
+       ``tran_oscillation`` hold a real core stalled or ringing at five
+       corners.
    * - DR-17
      - The gain from A1's input to VBG was overstated. G =
        (1.19 - 0.74)/0.0717 is 6.3, not 8.2, and a source at A1's input
@@ -333,18 +344,21 @@ design page of the bandgap, section Results on the schematic.
      - serious
      - The pole is computed for each simulation as that simulation applies
        the model, and compared with the AC run of the same simulation.
-     - The pole test in both simulations at five corners. Not built yet,
-       tracked by ``zebkit:study:pole``. ``make linear`` will run the
-       filter's AC bench with the copy once it exists.
+     - ``tests/test_pole.py`` in both simulations at five corners. signoff's
+       poles stay at 4.18 kHz (ss) and 7.19 kHz (ff) at both temperatures,
+       and the second simulation's move from 3.54 to 5.46 kHz (ss) and
+       6.18 to 9.04 kHz (ff), each within 0.03 % of its own AC run.
    * - DR-23
      - The settling budget was given for one corner only. With a gap of
        66 mV the final approach at ss and 125 C takes 1.7 tau, not 1.4 tau.
      - minor
      - The settling budget is given for ss at -40 C and at 125 C, in both
        simulations.
-     - ``tran.t_settle_us`` at five corners in both simulations. Not built
-       yet, tracked by ``zebkit:bench:tran``. ``make linear`` runs every
-       bench of the configuration, so ``tran`` joins it when it is built.
+     - ``tran.t_settle_us`` at five corners in both simulations (``signoff
+       run`` and ``make linear``). The design page, section Power-up and
+       settling, splits ss_cold and ss_hot into the budget's phases in both
+       simulations. The approach takes 1.19 and 1.13 tau at ss_cold and 1.71
+       and 1.85 tau at ss_hot.
    * - DR-24
      - The overshoot rule named ff and 125 C and a fixed 25 mV. The rise
        during the delay of A2 is fastest there, but the gap is 66 mV, while
@@ -372,8 +386,11 @@ design page of the bandgap, section Results on the schematic.
      - The copy's tc1 is the kit's expression of the sheet resistance,
        and ``tests/test_linear_model.py`` checks R(-40 C) / R(25 C) and
        R(125 C) / R(25 C) at nominal, high and low passives against the
-       tc1 of each. The pole test is not built yet, tracked by
-       ``zebkit:study:pole``.
+       tc1 of each. ``design/bandgap/pole.py`` reads tc1 of each corner from
+       the copy (-2.62e-3 with high and -2.32e-3 with low passives), and
+       ``tests/test_pole.py`` holds its poles within 0.5 % of the AC runs,
+       tighter than the 1.9 % that a single tc1 would move the pole at
+       ff_hot.
    * - DR-27
      - With Rc in res_high_po the highest filter pole moves to ff and
        -40 C, where the filter gives only 4.6 dB at 10 kHz.
@@ -528,10 +545,16 @@ design page of the bandgap, section Results on the schematic.
        shorted, so the guard case ``gate_limiter_shorted`` no longer shows
        the gate bench finding a second stable point.
      - minor
-     - None yet. The case stays in ``tests/test_guard_cases.py`` as a
-       listed miss (an expected failure), and MLIM stays until the power-up
-       bench shows the start-up without it.
-     - The case, marked as an expected failure that must fail.
+     - None. The case stays in ``tests/test_guard_cases.py`` as a listed
+       miss (an expected failure). With MLIM shorted in a copy, ``tran``
+       powers up and settles at every corner (34.1 to 79.8 us), so the
+       start-up does not need MLIM with these sizes. MLIM stays, because it
+       removes the latch of the first sizing at the cost of one small
+       device, and the supply-range change of the plan moves the mirror to
+       other devices.
+     - The case, marked as an expected failure that must fail, and the
+       ``tran`` run of its copy on the design page, section Power-up and
+       settling.
    * - D-7
      - The seventh unit of Rc, which the noise row needs, raises every tau
        of the plan's filter table by 7/6, to about 46 us at ss_cold in the
@@ -541,10 +564,12 @@ design page of the bandgap, section Results on the schematic.
        of 38.3 us), 8 us under the row (review of the change by a helper
        that read only the requirements and the plan).
      - serious
-     - None yet. The budget still closes under 100 us on paper, and the
-       power-up bench decides.
-     - ``tran`` at five corners in both simulations, not built yet, tracked
-       by ``zebkit:bench:tran``.
+     - None needed. The power-up bench shows the row met with at least
+       20 us of margin: 79.8 us at ss_hot in signoff's simulation and
+       68.8 us at ss_cold in the second. The charge is faster and the core
+       comes up sooner than the plan's budget allowed.
+     - ``tran`` at five corners in both simulations, and the budget on the
+       design page, section Power-up and settling.
    * - D-8
      - The 20/16 mirror units put about 4.2 times the gate capacitance of
        the 20/4 units on the gate bus (14 pF of M1 to M4 against 3.4 pF in
@@ -556,8 +581,43 @@ design page of the bandgap, section Results on the schematic.
      - None yet. MPD, an nfet_01v8 of 1/1 with its gate near VDD, sinks a
        few hundred uA by a square-law estimate, and the area row is a
        stretch row.
-     - ``tran`` at ss_cold, not built yet, tracked by ``zebkit:bench:tran``.
-       The area row waits for the top cell's layout.
+     - ``tran`` at five corners: VBG is within 1 % of its end value 1.4 to
+       1.7 us after the start of the ramp (``t_core_us``). The area row
+       waits for the top cell's layout.
+   * - D-9
+     - A small positive phase margin does not rule out a ring from
+       power-up. A copy with the gate capacitor removed and 2.5 pF at Y,
+       whose loop bench printed a positive phase margin at every corner, rang
+       after power-up at ss_cold and ff_cold as a limit cycle of about 1 V
+       while the other three corners settled. The copy was a trial of the
+       oscillation case and is not kept.
+     - minor
+     - None needed for the design, whose phase margin is 59.5 to 64.1
+       degrees. The stretch row of 45 degrees and the guard of ``tran``,
+       which runs at every corner, stand against such a ring.
+     - ``loop.pm_deg`` and ``tran`` at five corners.
+   * - D-10
+     - No case on the real core shows the guard's 1 mV peak-to-peak limit
+       alone. Every ring that the design runs found was a limit cycle of
+       about 1 V with A2 toggling, which also leaves VREF 62 to 320 mV from
+       VBG or A2's output low. With the peak-to-peak condition deleted from a
+       copy of the bench, ``tran_oscillation`` still withheld its figure at
+       all five corners.
+     - minor
+     - None. The limit is shown on a stand-in core whose VBG carries 1.001
+       and 0.999 mV of ripple, and the case shows the guard on a real ring.
+     - ``tests/test_tran_bench.py`` (the ripple cases) and
+       ``tran_oscillation``.
+   * - D-11
+     - The fault ``turnon_open`` misses the settling row by only 3 to 5 us at
+       the ff corners (103.3 and 104.5 us), where tau is smallest. The catch
+       rests on tt and the ss corners (138.3 to 178.5 us).
+     - minor
+     - None. signoff counts the fault as caught when any corner fails the
+       row, and the ss corners fail it by more than 38 us. A shorter Rc
+       would weaken the catch at ff first.
+     - The faults check of ``signoff run``, whose logs give each corner's
+       figure.
    * - R2-1
      - At ff and 125 C the PSRR budget asks for about 50 dB of loop gain at
        10 kHz, which puts unity gain near 2 to 3 MHz. About 3.5 pF of input
@@ -572,9 +632,14 @@ design page of the bandgap, section Results on the schematic.
      - ``tran`` withholds its settling figure unless VBG moves by less than
        1 mV peak to peak over the last 50 us of the run, with a time step of
        at most 20 ns, at all corners.
-     - ``loop.pm_deg`` at five corners, on the design page. The oscillation
-       check in ``tran`` is not built yet, tracked by
-       ``zebkit:bench:tran`` and ``zebkit:case:r2_oscillation``.
+     - ``loop.pm_deg`` at five corners, on the design page, and the case
+       ``tran_oscillation`` in ``tests/test_guard_cases.py``. About 100 pF
+       of MiM from Y to VSS rings the core at 55 to 86 kHz with about 1 V
+       peak to peak on VBG at every corner. The copy still meets the rows of
+       ``tc``, ``psrr`` and ``noise`` on the schematic, as the case foresaw,
+       and ``tran`` withholds its settling figure at all five corners. The
+       ringing copy also breaks the guard's other conditions, so the 1 mV
+       limit itself is shown only on a stand-in (D-10).
    * - R2-2
      - The ``noise`` and ``psrr`` benches solve their operating point without
        the guard that ``tc`` and ``tran`` have. At ss and -40 C a stalled
