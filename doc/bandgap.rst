@@ -267,6 +267,15 @@ Benches
      - operating point, then output noise at VREF, VREF loaded by 1 pF
      - ``vn_uv`` (100 Hz to 10 MHz), ``vn_hf_uv`` (100 kHz to 10 MHz)
      - the same as ``tb_psrr``
+   * - ``tb_tran``
+     - power-up, VDD from 0 V in 1 us, 400 us with a 20 ns maximum step,
+       VREF loaded by 1 pF
+     - ``t_settle_us``, ``overshoot_mv``, ``gap_mv``, ``t_core_us``,
+       ``t_release_us``
+     - no settling figure unless the run ends in a running, steady core:
+       VBG above 1.0 V, M1's current above 1 uA, A2's output within 0.1 V of
+       VDD, VREF within 2 mV of VBG, VBG under 1 mV peak to peak over the
+       last 50 us
 
 The loop bench runs as a signoff command, ``python3 -m zebkit.loop``. It
 flattens the top cell's netlist and moves every MOS gate on GATE onto a second
@@ -552,7 +561,7 @@ review, D-6).
 Open
 ----
 
-The settling row has no bench yet and stands in ``signoff/pending``. The
-power-up bench, the filter pole computed in code and the turn-on fault belong
-to the next issue. The seventh unit of Rc raised tau at ss_cold above the
-plan's settling budget, so that bench must show the settling time there.
+Every row is met on the schematic at the five corners in both simulations,
+and each stands in ``signoff/pending`` until the top cell is laid out. The
+project's own corners at 1.62 and 1.98 V and the passives crossings are not
+in the configuration yet, so no row has been held there.

@@ -157,10 +157,13 @@ design page of the bandgap, section Results on the schematic.
        0 V with 1 mV of adverse offset at A1's Y input. Without the
        start-up ``tc`` must withhold its figures (``tc_startup_removed``),
        and with it ``tc`` must find the working point
-       (``tc_startup_offset``). ``tran`` at ss and ff at -40 C, the offset
-       in both polarities and the mismatch power-up are not built yet,
-       tracked by ``zebkit:bench:tran``, ``zebkit:study:startup_offset``
-       and ``zebkit:study:startup_mismatch``.
+       (``tc_startup_offset``). ``make turnon`` powers the core up at
+       ss_cold and ff_cold with 1 mV at A1's Y input in each polarity, and
+       over 30 mismatch samples (seeds 1 to 30) at both corners. Every run
+       reaches the working point and settles, in at most 63.6 us with the
+       offset and 69.2 us over the samples (seed 11 at ss_cold). The case
+       ``tran_startup_removed`` shows that the core stays stalled at every
+       corner without the start-up.
    * - DR-9
      - A C0 of 70 pF with a dummy row and column takes about 45,400 um2
        before any other cell is placed, more than the specification's
@@ -209,8 +212,9 @@ design page of the bandgap, section Results on the schematic.
      - minor
      - The overshoot limit holds at all corners, and the delay of A2 stays
        under about 0.3 us at ff and -40 C. DR-24 later restated the limit.
-     - ``tran.overshoot_mv`` at five corners. Not built yet, tracked by
-       ``zebkit:bench:tran``.
+     - ``tran.overshoot_mv``, 0 at five corners, and the overshoot study
+       of ``make turnon``, which reads A2's delay and the rise of VREF
+       during it at each corner (DR-24).
    * - DR-13
      - The noise budget had no term for M1. With a finite loop, M1's
        channel noise of about 1 to 2 pA/rtHz into about 55 kohm at VBG
@@ -366,8 +370,13 @@ design page of the bandgap, section Results on the schematic.
      - minor
      - The rise stays at least 10 mV under the gap at all corners, which
        binds at ff and -40 C.
-     - ``tran.overshoot_mv`` at five corners. Not built yet, tracked by
-       ``zebkit:bench:tran``.
+     - The overshoot study of ``make turnon``: the rise of VREF while A2
+       lets go of M11 is 1.3 to 2.8 mV against gaps of 42.0 to 73.5 mV, at
+       least 40.7 mV under the gap (ss_cold and ff_cold). A2's delay is
+       0.13 to 0.49 us, above the plan's 0.37 us at ss_cold, but the one-stage
+       A2 has already cut M11's current to 0.19 to 1.8 uA by the time VREF
+       passes VA, so the rise stays small. ``tran.overshoot_mv`` is 0 at five
+       corners.
    * - DR-25
      - The kit's xhigh_po body stays at its 25 C value, so at 27 C a
        correct copy reads 0.49 % below the kit and a test at 27 C fails it.
@@ -453,8 +462,9 @@ design page of the bandgap, section Results on the schematic.
      - I_on is 4.7 uA at tt, and the delay limit for overshoot at ff and
        -40 C is 0.37 us.
      - M10 is five units, about 4.0 uA at ss_cold from the unit current in
-       ``op`` (6.43 uA over M1's eight units). ``tran`` at ss and ff at
-       -40 C is not built yet, tracked by ``zebkit:bench:tran``.
+       ``op`` (6.43 uA over M1's eight units). ``tran`` charges C0 to VA in
+       16.1 us at ss_cold (``t_release_us`` - ``t_core_us``), within the 25 us
+       of the budget.
    * - DR-33
      - With res_high_po VBG lies between 1.222 and 1.229 V at all corners,
        not near 1.19 V, and the headroom and charge figures used the old
