@@ -10,11 +10,11 @@ The first block built from these primitives is a low-noise 1.8 V bandgap
 reference with an RC output filter and a fast turn-on path. Its first cell,
 the common-centroid PNP core `pnp_core`, is laid out and signed off for DRC,
 LVS and extraction. The whole block is drawn at transistor level in xschem,
-and signoff holds that schematic to the rows that the `tc`, `psrr`, `noise`
-and `loop` benches measure (`doc/bandgap.rst` is the design page, and
-`doc/noise_study.rst` the study that sized A1, the mirror and the filter for
-noise and supply current). The other layouts, the power-up bench and its
-settling row are open items in `signoff/pending`. A capless LDO fed by this reference follows.
+and signoff holds that schematic to the rows that the `tc`, `psrr`, `noise`,
+`loop` and power-up (`tran`) benches measure (`doc/bandgap.rst` is the design
+page, and `doc/noise_study.rst` the study that sized A1, the mirror and the
+filter for noise and supply current). The other layouts are open items in
+`signoff/pending`. A capless LDO fed by this reference follows.
 
 ## Install and use
 
@@ -30,7 +30,13 @@ tests and the guard cases simulate the built netlists.
 `make drawn` rewrites the generated cell schematics after a change of
 `design/bandgap/sizes.py`. `make figures` runs signoff on the committed
 sources and writes the bench tables of the design page, and `make study` runs
-the noise study on them and writes its tables. `make picture` redraws
+the noise study on them and writes its tables. `make pole` prints the filter's
+tau and pole at each corner, computed from the unit counts and the kit's model
+files, beside an AC run of the `rc_filter` netlist in each simulation.
+`make turnon` runs the turn-on path's three limits and the start-up studies
+with offset and mismatch on the schematic (72 runs, four at once, about
+15 minutes); with `RST=FILE` it also writes their tables, which the design
+page includes. `make picture` redraws
 `doc/pnp_core.png` from the built GDS with KLayout.
 
 `signoff run signoff/bandgap.toml` then signs off what `make` built. Only a run
@@ -63,7 +69,7 @@ The kit is sky130A under `$PDK_ROOT`.
 | --- | --- |
 | `zebkit/` | the library, with `loop.py`, the command that runs the loop-gain bench on a split netlist, and `linear_sim.py`, the second simulation |
 | `design/models/` | the linear copy of res_xhigh_po and the script that writes it |
-| `design/bandgap/` | the bandgap's xschem cell schematics and symbols, the testbenches `tb_*.sch`, `sizes.py` with every device size, `schematics.py`, which writes the cell schematics from it, `cells.py`, which builds the layouts, and `noise_study.py`, the noise study |
+| `design/bandgap/` | the bandgap's xschem cell schematics and symbols, the testbenches `tb_*.sch`, `sizes.py` with every device size, `schematics.py`, which writes the cell schematics from it, `cells.py`, which builds the layouts, `pole.py`, the filter pole computed from the model files, `noise_study.py`, the noise study, and `turnon_study.py`, the turn-on limits and start-up studies |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | unit tests; test inputs written here are in `tests/cases/` |
 | `doc/` | the design page, the noise study, the primitive pages, the layout pictures with the script that draws them, and the design review |
