@@ -477,8 +477,8 @@ never rises above its end value (``overshoot_mv`` 0 at every corner). The
 tables of both simulations are in the included files.
 
 The budget below splits the two slow corners into the plan's phases, from
-the ``tran`` runs of the last ``signoff run`` and ``make linear`` at commit
-5b099f8 (the same figures as the tables) and the tau of ``make pole``. The
+the ``tran`` tables of both simulations (``make figures`` at 6be9ab2, whose
+figures the runs at 5b099f8 gave too) and the tau of ``make pole``. The
 core comes up within 1.7 us, far under the plan's 10 us, because the start-up
 pulls the gate bus down while VDD ramps. The approach is the time from the
 release to the end of settling, and its count of tau follows from the gap

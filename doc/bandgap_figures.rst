@@ -1,6 +1,6 @@
 .. Written by doc/figures.py from the runs named in each caption; do not edit.
 
-.. list-table:: tc, from signoff run on the schematic of 2908d42
+.. list-table:: tc, from signoff run on the schematic of 6be9ab2
    :header-rows: 1
 
    * - Figure
@@ -34,7 +34,7 @@
      - 28.13
      - 28.13
 
-.. list-table:: loop, from signoff run on the schematic of 2908d42
+.. list-table:: loop, from signoff run on the schematic of 6be9ab2
    :header-rows: 1
 
    * - Figure
@@ -68,7 +68,7 @@
      - 24.58
      - 26.06
 
-.. list-table:: psrr, from signoff run on the schematic of 2908d42
+.. list-table:: psrr, from signoff run on the schematic of 6be9ab2
    :header-rows: 1
 
    * - Figure
@@ -96,7 +96,7 @@
      - 1.003
      - 1.003
 
-.. list-table:: noise, from signoff run on the schematic of 2908d42
+.. list-table:: noise, from signoff run on the schematic of 6be9ab2
    :header-rows: 1
 
    * - Figure
@@ -118,7 +118,47 @@
      - 4.405
      - 6.323
 
-.. list-table:: op, from signoff sim op on the schematic of 2908d42
+.. list-table:: tran, from signoff run on the schematic of 6be9ab2
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``t_settle_us``
+     - 56.73
+     - 63.03
+     - 79.8
+     - 36.9
+     - 49.18
+   * - ``overshoot_mv``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``gap_mv``
+     - 54.7
+     - 42.03
+     - 72.88
+     - 42.12
+     - 73.48
+   * - ``t_core_us``
+     - 1.499
+     - 1.497
+     - 1.664
+     - 1.376
+     - 1.512
+   * - ``t_release_us``
+     - 10.84
+     - 17.55
+     - 14.67
+     - 8.964
+     - 8.198
+
+.. list-table:: op, from signoff sim op on the schematic of 6be9ab2
    :header-rows: 1
 
    * - Figure
@@ -236,7 +276,7 @@
      - 1.78
      - 1.777
 
-.. list-table:: gate, from signoff sim gate on the schematic of 2908d42
+.. list-table:: gate, from signoff sim gate on the schematic of 6be9ab2
    :header-rows: 1
 
    * - Figure

@@ -1,6 +1,6 @@
 .. Written by zebkit/linear_sim.py (make figures) from the run named in each caption; do not edit.
 
-.. list-table:: Every row on the schematic of 2908d42, in signoff run and in the second simulation (96 runs in 6 s on 8 cores)
+.. list-table:: Every row on the schematic of 6be9ab2, in signoff run and in the second simulation (101 runs in 48 s on 8 cores)
    :header-rows: 1
 
    * - Row
@@ -220,6 +220,41 @@
      - 8.14522
      - uV
      - met
+   * - settling
+     - at most 100
+     - tt
+     - 56.7301
+     - 56.5263
+     - us
+     - met
+   * - settling
+     - at most 100
+     - ss_cold
+     - 63.0327
+     - 68.7956
+     - us
+     - met
+   * - settling
+     - at most 100
+     - ss_hot
+     - 79.8025
+     - 65.3058
+     - us
+     - met
+   * - settling
+     - at most 100
+     - ff_cold
+     - 36.9002
+     - 41.849
+     - us
+     - met
+   * - settling
+     - at most 100
+     - ff_hot
+     - 49.1768
+     - 40.2684
+     - us
+     - met
    * - supply_current
      - at most 30
      - tt
@@ -298,7 +333,7 @@
      - deg
      - met
 
-.. list-table:: One res_xhigh_po unit of l = 50 um in the kit's model and in the linear copy, from the same run of 2908d42
+.. list-table:: One res_xhigh_po unit of l = 50 um in the kit's model and in the linear copy, from the same run of 6be9ab2
    :header-rows: 1
 
    * - Check
@@ -454,7 +489,7 @@
      - 0.795 within 1%
      - met
 
-.. list-table:: op in the second simulation, from the same run of 2908d42
+.. list-table:: op in the second simulation, from the same run of 6be9ab2
    :header-rows: 1
 
    * - Figure
@@ -572,7 +607,7 @@
      - 1.78
      - 1.777
 
-.. list-table:: tc in the second simulation, from the same run of 2908d42
+.. list-table:: tc in the second simulation, from the same run of 6be9ab2
    :header-rows: 1
 
    * - Figure
@@ -606,7 +641,7 @@
      - 28.13
      - 28.13
 
-.. list-table:: gate in the second simulation, from the same run of 2908d42
+.. list-table:: gate in the second simulation, from the same run of 6be9ab2
    :header-rows: 1
 
    * - Figure
@@ -634,7 +669,7 @@
      - 0
      - 0
 
-.. list-table:: loop in the second simulation, from the same run of 2908d42
+.. list-table:: loop in the second simulation, from the same run of 6be9ab2
    :header-rows: 1
 
    * - Figure
@@ -668,7 +703,7 @@
      - 24.62
      - 26.01
 
-.. list-table:: psrr in the second simulation, from the same run of 2908d42
+.. list-table:: psrr in the second simulation, from the same run of 6be9ab2
    :header-rows: 1
 
    * - Figure
@@ -696,7 +731,7 @@
      - 1.003
      - 1.003
 
-.. list-table:: noise in the second simulation, from the same run of 2908d42
+.. list-table:: noise in the second simulation, from the same run of 6be9ab2
    :header-rows: 1
 
    * - Figure
@@ -717,3 +752,97 @@
      - 5.714
      - 4.067
      - 8.145
+
+.. list-table:: tran in the second simulation, from the same run of 6be9ab2
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``vref_end``
+     - 1.223
+     - 1.218
+     - 1.216
+     - 1.217
+     - 1.221
+   * - ``vbg_end``
+     - 1.223
+     - 1.218
+     - 1.216
+     - 1.217
+     - 1.221
+   * - ``a2out_end``
+     - 1.78
+     - 1.782
+     - 1.779
+     - 1.78
+     - 1.777
+   * - ``vdd_end``
+     - 1.8
+     - 1.8
+     - 1.8
+     - 1.8
+     - 1.8
+   * - ``gap_end``
+     - 0.0547
+     - 0.04203
+     - 0.07288
+     - 0.04212
+     - 0.07348
+   * - ``vref_off_end``
+     - 1.345e-07
+     - -8.597e-06
+     - 1.508e-07
+     - 1.366e-07
+     - 1.448e-07
+   * - ``t_settle``
+     - 5.653e-05
+     - 6.88e-05
+     - 6.531e-05
+     - 4.185e-05
+     - 4.027e-05
+   * - ``t_core``
+     - 1.499e-06
+     - 1.496e-06
+     - 1.667e-06
+     - 1.375e-06
+     - 1.515e-06
+   * - ``t_release``
+     - 1.083e-05
+     - 1.81e-05
+     - 1.141e-05
+     - 9.04e-06
+     - 7.923e-06
+   * - ``t_settle_us``
+     - 56.53
+     - 68.8
+     - 65.31
+     - 41.85
+     - 40.27
+   * - ``overshoot_mv``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``gap_mv``
+     - 54.7
+     - 42.03
+     - 72.88
+     - 42.12
+     - 73.48
+   * - ``t_core_us``
+     - 1.499
+     - 1.496
+     - 1.667
+     - 1.375
+     - 1.515
+   * - ``t_release_us``
+     - 10.83
+     - 18.1
+     - 11.41
+     - 9.04
+     - 7.923
