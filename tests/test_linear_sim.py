@@ -434,6 +434,33 @@ def test_unit_that_did_not_run_fails():
     assert linear_sim.unit_checks(units, COEFFICIENTS) == ([], [failure])
 
 
+# one ngspice run in its own folder
+
+def test_run_ngspice_returns_and_keeps_the_output(tmp_path):
+    deck = "* one resistor\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"found = 42\"\n.endc\n.end\n"
+    output = linear_sim.run_ngspice(tmp_path / "run", deck, 60)
+    assert linear_sim.parse_figures(output) == {"found": [42.0]}
+    assert (tmp_path / "run" / "run.out").read_text() == output
+    assert (tmp_path / "run" / ".spiceinit").read_text().splitlines() == linear_sim.SPICEINIT
+
+
+def test_run_ngspice_that_stops_with_an_error_fails(tmp_path):
+    with pytest.raises(SimError, match="^exit status 1$"):
+        linear_sim.run_ngspice(tmp_path, "* stops\nV1 a 0 1\nR1 a 0 1k\n.control\nquit 1\n.endc\n.end\n", 60)
+    assert (tmp_path / "run.out").is_file()
+
+
+def test_run_ngspice_that_does_not_finish_fails(tmp_path):
+    with pytest.raises(SimError, match="did not finish within 1 s"):
+        linear_sim.run_ngspice(tmp_path, "* loops\nV1 a 0 1\nR1 a 0 1k\n.control\nwhile 1 > 0\nend\n.endc\n.end\n", 1)
+
+
+def test_run_ngspice_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimError, match="ngspice is not installed"):
+        linear_sim.run_ngspice(tmp_path, "* none\n.end\n", 60)
+
+
 # the command
 
 @pytest.mark.parametrize("missing, message", [

@@ -61,11 +61,16 @@ def test_comparison_fails_just_past_the_limit(measured, direction):
 
 def test_unparsed_ac_output_fails():
     with pytest.raises(pole.PoleError, match="no -3 dB frequency"):
-        pole.parse_ac("pole = \n", 0)
+        pole.parse_ac("pole = \n")
     with pytest.raises(pole.PoleError):
-        pole.parse_ac("Error: measure  f3db  when(WHEN) : out of interval\n", 0)
-    with pytest.raises(pole.PoleError, match="status 1"):
-        pole.parse_ac("pole = 5.3e3\n", 1)
+        pole.parse_ac("Error: measure  f3db  when(WHEN) : out of interval\n")
+
+
+def test_ac_run_that_stops_with_an_error_fails(tmp_path):
+    cell = tmp_path / "rc_filter.spice"
+    cell.write_text(".subckt rc_filter vbg vref vss\nxbroken vbg vref no_such_subcircuit\n.ends\n")
+    with pytest.raises(pole.PoleError, match="the AC run at tt: exit status"):
+        pole.ac_pole("tt", "signoff", tmp_path / "run", cell=cell)
 
 
 def test_missing_cell_netlist_fails(tmp_path):

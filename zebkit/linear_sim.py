@@ -56,6 +56,31 @@ class SimError(RuntimeError):
     pass
 
 
+def run_ngspice(folder, deck, timeout):
+    """Run DECK as run.sp in FOLDER with signoff's start-up file and one thread; return its output.
+
+    The output is kept in run.out. A missing ngspice, a run that does not finish within
+    TIMEOUT seconds and a non-zero exit status raise SimError.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / "run.sp").write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve())),
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"did not finish within {timeout} s") from None
+    except FileNotFoundError:
+        raise SimError("ngspice is not installed") from None
+    output = done.stdout + done.stderr
+    (folder / "run.out").write_text(output)
+    if done.returncode:
+        raise SimError(f"exit status {done.returncode}")
+    return output
+
+
 @dataclass
 class Corner:
     name: str
@@ -471,24 +496,13 @@ def execute_unit(unit, pdk_root, copy, out, timeout, kit="sky130"):
                     unit.corner.res, unit.corner.cap)
     model = "linear" if unit.linear else "kit"
     unit.folder = Path(out) / "unit" / f"{model}_{unit.wrapper}_{corner.process}_{corner.res}_{unit.temp:g}"
-    unit.folder.mkdir(parents=True, exist_ok=True)
-    (unit.folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     try:
         head = header(corner, pdk_root, copy if unit.linear else None, kit=kit)
-        (unit.folder / "run.sp").write_text(unit_deck(head, unit.wrapper))
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=unit.folder, stdin=subprocess.DEVNULL,
-                              env=dict(os.environ, SPICE_USERINIT_DIR=str(unit.folder.resolve())),
-                              capture_output=True, text=True, timeout=timeout)
-        output = done.stdout + done.stderr
-        (unit.folder / "run.out").write_text(output)
-        if done.returncode:
-            raise SimError(f"exit status {done.returncode}")
+        output = run_ngspice(unit.folder, unit_deck(head, unit.wrapper), timeout)
         found = parse_figures(output)
         if "resistance" not in found or "density" not in found:
             raise SimError("the unit run prints no resistance or no noise")
         unit.resistance, unit.noise = found["resistance"][0], found["density"][0]
-    except subprocess.TimeoutExpired:
-        unit.error = f"did not finish within {timeout} s"
     except FileNotFoundError as error:
         unit.error = f"{error.filename} does not exist"
     except (SimError, OSError) as error:

@@ -12,8 +12,6 @@ import ast
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -28,8 +26,8 @@ sys.path.insert(0, str(ROOT))
 
 import res_xhigh_po_linear as models  # noqa: E402
 import sizes  # noqa: E402
-from zebkit.linear_sim import (KITS, SPICEINIT, Arithmetic, Corner, SimError, header,  # noqa: E402
-                               markdown, parse_figures)
+from zebkit.linear_sim import (KITS, Arithmetic, Corner, SimError, header, markdown,  # noqa: E402
+                               parse_figures, run_ngspice)
 
 LIMITS = ROOT / "signoff" / "bandgap.limits.toml"
 CELL = ROOT / "build" / "schematic" / "rc_filter.spice"
@@ -427,9 +425,7 @@ def ac_deck(corner, simulation, cell=CELL, pdk_root=None, limits=LIMITS):
             ".endc\n.end\n")
 
 
-def parse_ac(output, status):
-    if status:
-        raise PoleError(f"ngspice stopped with status {status}:\n{output[-2000:]}")
+def parse_ac(output):
     try:
         found = parse_figures(output).get("pole")
     except SimError as error:
@@ -441,19 +437,11 @@ def parse_ac(output, status):
 
 def ac_pole(corner, simulation, folder, cell=CELL, timeout=300):
     """The -3 dB frequency of an AC run of the cell, one ngspice thread, in folder."""
-    if shutil.which("ngspice") is None:
-        raise PoleError("ngspice is not installed")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (folder / "run.sp").write_text(ac_deck(corner, simulation, cell))
+    deck = ac_deck(corner, simulation, cell)
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder),
-                                                        HOME=str(folder)))
-    except subprocess.TimeoutExpired:
-        raise PoleError(f"the AC run at {corner} took more than {timeout} s") from None
-    return parse_ac(done.stdout + done.stderr, done.returncode)
+        return parse_ac(run_ngspice(folder, deck, timeout))
+    except SimError as error:
+        raise PoleError(f"the AC run at {corner}: {error}") from None
 
 
 # table

@@ -14,7 +14,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -500,24 +499,12 @@ class Job:
 
 def execute(job, out, timeout):
     folder = Path(out) / job.study / job.label
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(sim.SPICEINIT) + "\n")
-    (folder / "cells.spice").write_text(job.cells)
-    (folder / "run.sp").write_text(job.deck)
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve())),
-                              capture_output=True, text=True, timeout=timeout)
-        job.output = done.stdout + done.stderr
-        (folder / "run.out").write_text(job.output)
-        if done.returncode:
-            raise StudyError(f"ngspice exit status {done.returncode}")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cells.spice").write_text(job.cells)
+        job.output = sim.run_ngspice(folder, job.deck, timeout)
         job.figures = figures_of(job.output, job.names)
-    except subprocess.TimeoutExpired:
-        job.error = f"did not finish within {timeout} s"
-    except FileNotFoundError as error:
-        job.error = f"{error.filename} does not exist"
-    except (StudyError, OSError) as error:
+    except (StudyError, sim.SimError, OSError) as error:
         job.error = str(error)
     return job
 
