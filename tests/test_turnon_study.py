@@ -345,14 +345,14 @@ def decision_job(**changes):
 
 
 def test_evaluate_gives_the_table_of_a_study_that_ran():
-    tables, failures, errors, results = study.evaluate([decision_job()], {}, PDK_ROOT, {}, ["decision"])
+    tables, failures, errors, results = study.evaluate([decision_job()], {}, PDK_ROOT, ["decision"])
     assert [title for title, _, _ in tables] == ["A2's decision with VREF forced across VA at ss_cold"]
     assert failures == [] and errors == []
     assert results["decision"]["failures"] == []
 
 
 def test_evaluate_lists_a_missed_limit():
-    tables, failures, errors, _ = study.evaluate([decision_job(a2_above=1.6)], {}, PDK_ROOT, {}, ["decision"])
+    tables, failures, errors, _ = study.evaluate([decision_job(a2_above=1.6)], {}, PDK_ROOT, ["decision"])
     assert len(tables) == 1 and errors == []
     assert failures == ["decision at ss_cold: A2's output is 1.600 V at VA + 50 mV, more than 0.1 V under VDD"]
 
@@ -360,64 +360,41 @@ def test_evaluate_lists_a_missed_limit():
 def test_a_run_that_failed_voids_its_study():
     job = decision_job()
     job.error = "ngspice exit status 1"
-    tables, failures, errors, results = study.evaluate([job], {}, PDK_ROOT, {}, ["decision"])
+    tables, failures, errors, results = study.evaluate([job], {}, PDK_ROOT, ["decision"])
     assert tables == [] and failures == [] and "decision" not in results
     assert errors == ["decision ss_cold: ngspice exit status 1"]
 
 
 def test_a_study_that_cannot_judge_its_runs_fails():
-    tables, _, errors, _ = study.evaluate([decision_job(vbg=0.6, va=0.59)], {}, PDK_ROOT, {}, ["decision"])
+    tables, _, errors, _ = study.evaluate([decision_job(vbg=0.6, va=0.59)], {}, PDK_ROOT, ["decision"])
     assert tables == []
     assert errors[0].startswith("decision: the operating point is no working core")
 
 
 def test_a_study_without_runs_fails():
-    _, _, errors, _ = study.evaluate([], {}, PDK_ROOT, {}, ["offset"])
+    _, _, errors, _ = study.evaluate([], {}, PDK_ROOT, ["offset"])
     assert errors == ["offset: no run"]
 
 
-# hand figures
+# the filter's parts
 
-PARAMETERS = """.param sw_cap_mim_ca = {2e-15+corner_factor*2.3e-16} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.027,1)
-.param sw_cap_mim_dw = {1.5e-07+corner_factor*9.5e-08} + process_mc_factor*MC_PR_SWITCH*AGAUSS(0,2.4e-08,1)
-.param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*300.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)
-"""
-SIZES = {"C0_UNIT": {"model": "cap_mim_m3_1", "w": 25.0, "l": 25.0}, "C0_UNITS": 49,
-         "RC_UNIT": {"model": "res_xhigh_po_1p41", "w": 1.41, "l": 46.0}, "RC_UNITS": 7}
-
-
-def test_kit_parameter_at_its_corner():
-    assert study.kit_parameter(PARAMETERS, "sw_cap_mim_ca") == pytest.approx(2.23e-15)
-    assert study.kit_parameter(PARAMETERS, "sw_sky130_fd_pr__res_xhigh_po_rs") == pytest.approx(2300.0)
+def test_filter_parts_are_those_of_make_pole():
+    corner = linear_sim.Corner("ff_hot", "ff", 1.8, 125.0, "nom", "nom")
+    c, rc = study.filter_parts(corner, PDK_ROOT)
+    found = study.pole.filter_pole("ff_hot", "signoff", pdk_root=PDK_ROOT)
+    assert c == found.c0 + 1e-12 and rc == found.rc
 
 
-@pytest.mark.parametrize("text, message", [
-    (PARAMETERS.replace(".param sw_cap_mim_ca", "* .param sw_cap_mim_ca"),
-     "the kit's parameters give no sw_cap_mim_ca"),
-    (PARAMETERS.replace("{2e-15+", "{2e-15+("), "sw_cap_mim_ca"),
-    (PARAMETERS.replace("{2e-15+corner_factor", "{2e-15+mismatch_factor"), "sw_cap_mim_ca"),
-])
-def test_missing_or_garbled_kit_parameter_fails(text, message):
-    with raises(message):
-        study.kit_parameter(text, "sw_cap_mim_ca")
+def test_filter_parts_of_an_unknown_corner_fail():
+    corner = linear_sim.Corner("warm", "tt", 1.8, 27.0, "nom", "nom")
+    with raises("the filter at warm: no corner warm"):
+        study.filter_parts(corner, PDK_ROOT)
 
 
-def test_c0_and_rc_by_hand():
-    # 49 units of 25.245 um square at 2.23 fF/um2, and the bench's 1 pF
-    assert study.capacitance(PARAMETERS, SIZES) == pytest.approx(49 * 2.23e-15 * 25.245 ** 2 + 1e-12)
-    assert study.resistance(PARAMETERS, SIZES) == pytest.approx(7 * 2300.0 * 46.0 / 1.41)
-
-
-def test_c0_of_another_mim_fails():
-    sizes = dict(SIZES, C0_UNIT={"model": "cap_mim_m3_2", "w": 25.0, "l": 25.0})
-    with raises("C0 is cap_mim_m3_2"):
-        study.capacitance(PARAMETERS, sizes)
-
-
-def test_rc_of_another_resistor_reads_its_own_sheet():
-    sizes = dict(SIZES, RC_UNIT={"model": "res_high_po_1p41", "w": 1.41, "l": 7.5})
-    with raises("the kit's parameters give no sw_sky130_fd_pr__res_high_po_rs"):
-        study.resistance(PARAMETERS, sizes)
+def test_filter_parts_without_the_kit_fail(tmp_path):
+    corner = linear_sim.Corner("tt", "tt", 1.8, 27.0, "nom", "nom")
+    with raises("the filter at tt:"):
+        study.filter_parts(corner, str(tmp_path))
 
 
 # runs of the schematic
@@ -429,27 +406,25 @@ def setup():
         corners, _, benches, library = linear_sim.read_config(study.CONFIG)
         cells = Path(library["schematic"].format(cell="bandgap")).read_text()
         bench = Path(benches[study.TRAN]["deck"]).read_text()
-        sizes = study.read_sizes(study.SIZES)
-    return {c.name: c for c in corners}, bench, cells, sizes
+    return {c.name: c for c in corners}, bench, cells
 
 
 def test_leakage_deck_at_ff_hot(tmp_path, setup):
-    corners, _, cells, sizes = setup
+    corners, _, cells = setup
     corner = corners[study.LEAKAGE_CORNER]
     deck = study.leakage_deck(linear_sim.header(corner, PDK_ROOT, None), study.channel_current(cells))
     (tmp_path / "cells.spice").write_text(study.with_ammeter(cells))
     found, output, status = run_deck(deck, tmp_path)
     assert status == 0, output
 
-    # the ammeter's current flows on through Rc, so leakage x Rc from the formula gives VREF's shift
+    # the ammeter's current flows on through Rc, so leakage x Rc of make pole gives VREF's shift
     figures = study.figures_of(output, study.LEAKAGE_FIGURES)
-    parameters = (Path(PDK_ROOT) / "sky130A/libs.tech/combined/continuous" / f"parameters_res_{corner.res}.spice")
-    row = study.leakage(figures, study.resistance(parameters.read_text(), sizes))
+    row = study.leakage(figures, study.filter_parts(corner, PDK_ROOT)[1])
     assert row["leak_pa"] > 0 and row["hand_met"], row
 
 
 def test_power_up_at_ff_cold(tmp_path, setup):
-    corners, bench, cells, sizes = setup
+    corners, bench, cells = setup
     corner = corners[study.SLEW_CORNER]
     deck = study.power_up_deck(bench, linear_sim.header(corner, PDK_ROOT, None), cells, overshoot=True)
     (tmp_path / "cells.spice").write_text(cells)
@@ -461,9 +436,6 @@ def test_power_up_at_ff_cold(tmp_path, setup):
     # M11 lets go after the crossing, and the hand slew of the crossing is the simulated one
     assert figures["turnon_td_us"] == pytest.approx(figures["turnon_off_us"] - figures["turnon_cross_us"], abs=1e-4)
     assert 0 < figures["turnon_td_us"] < 1
-    continuous = Path(PDK_ROOT) / "sky130A/libs.tech/combined/continuous"
-    c0 = study.capacitance((continuous / f"parameters_cap_{corner.cap}.spice").read_text(), sizes)
-    rc = study.resistance((continuous / f"parameters_res_{corner.res}.spice").read_text(), sizes)
-    row = study.overshoot(figures, c0, rc)
+    row = study.overshoot(figures, *study.filter_parts(corner, PDK_ROOT))
     assert study.slew_check(row["hand_slew"], row["slope"])[1], row
     assert math.isclose(row["gap_mv"], figures["gap_mv"], abs_tol=0.01)

@@ -21,11 +21,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "design" / "bandgap"))
 
 from zebkit import linear_sim as sim  # noqa: E402
+import pole  # noqa: E402
 
 CONFIG = "signoff/bandgap.toml"
-SIZES = "design/bandgap/sizes.py"
 TRAN = "tran"
 MOST_JOBS = 4
 
@@ -430,57 +431,6 @@ def samples_summary(results):
             "settled": len(settled), "count": len(results)}
 
 
-# hand figures from the kit's parameters
-
-def kit_parameter(text, name):
-    """A .param of the kit's corner files at its corner value, corner_factor 1."""
-    match = re.search(rf"^\.param\s+{re.escape(name)}\s*=\s*\{{([^}}]*)\}}", text, re.MULTILINE)
-    if not match:
-        raise StudyError(f"the kit's parameters give no {name}")
-    try:
-        return sim.Arithmetic({"corner_factor": 1.0}).evaluate(match.group(1))
-    except sim.SimError as error:
-        raise StudyError(f"{name}: {error}") from None
-
-
-def capacitance(parameters, sizes):
-    """C0 from its unit count and the MiM's capacitance per area and edge shift, with the bench's load."""
-    unit = sizes["C0_UNIT"]
-    if unit["model"] != "cap_mim_m3_1":
-        raise StudyError(f"C0 is {unit['model']}, whose parameters the study does not read")
-    area = kit_parameter(parameters, "sw_cap_mim_ca")
-    shift = kit_parameter(parameters, "sw_cap_mim_dw") * 1e6
-    return sizes["C0_UNITS"] * area * (unit["w"] + shift) * (unit["l"] + shift) + LOAD
-
-
-def resistance(parameters, sizes):
-    """Rc from its unit count and the sheet resistance, as drawn.
-
-    The kit's body is some 56 nm narrower than drawn, so the simulated Rc lies about 4 % above.
-    """
-    unit = sizes["RC_UNIT"]
-    family = re.sub(r"_\d+p\d+$", "", unit["model"])
-    sheet = kit_parameter(parameters, f"sw_sky130_fd_pr__{family}_rs")
-    return sizes["RC_UNITS"] * sheet * unit["l"] / unit["w"]
-
-
-def kit_file(pdk_root, name):
-    path = Path(pdk_root) / sim.KITS["sky130"] / sim.KIT / "continuous" / name
-    try:
-        return path.read_text()
-    except OSError as error:
-        raise StudyError(f"cannot read the kit's {name}: {error}") from None
-
-
-def read_sizes(path):
-    names = {}
-    try:
-        exec(Path(path).read_text(), names)
-    except OSError as error:
-        raise StudyError(f"cannot read {path}: {error}") from None
-    return names
-
-
 # runs
 
 @dataclasses.dataclass
@@ -561,7 +511,7 @@ def overshoot_table(rows):
 
 
 def slew_table(corner, row, ratio, met):
-    headings = ["Corner", "I_on (uA)", "Rc's current, lag / Rc formula (uA)", "C0 + load formula (pF)",
+    headings = ["Corner", "I_on (uA)", "Rc's current, lag / Rc (uA)", "C0 + load (pF)",
                 "I_on / C (mV/us)", "(I_on + Rc's) / C (mV/us)", "dV/dt of VREF, simulated (mV/us)",
                 "Formula over simulated", "Verdict"]
     return headings, [[corner, number(row["ion_ua"]), number(row["rc_ua"], 3), number(row["c_pf"]),
@@ -571,7 +521,7 @@ def slew_table(corner, row, ratio, met):
 
 def leakage_table(rows):
     headings = ["Point", "Into VREF (pA)", "M11's channel (pA)", "Limit (pA)", "Verdict",
-                "VREF - VBG, simulated (uV)", "Rc formula (kohm)", "Leakage x Rc (uV)", "Formula over simulated",
+                "VREF - VBG, simulated (uV)", "Rc, make pole (kohm)", "Leakage x Rc (uV)", "Formula over simulated",
                 "Hand check"]
     records = [[label, number(r["leak_pa"]), number(r["channel_pa"], 3), f"{LEAKAGE_LIMIT * 1e12:g}",
                 verdict(r["met"]), number(r["shift_uv"]), number(r["rc_kohm"]), number(r["hand_uv"]),
@@ -703,14 +653,21 @@ STUDIES = {"overshoot": overshoot_study, "leakage": leakage_study, "decision": d
            "offset": offset_study, "mismatch": mismatch_study}
 
 
-def evaluate(jobs, corners, pdk_root, sizes, studies=tuple(STUDIES)):
+def filter_parts(corner, pdk_root):
+    """C0 with the bench's load, and Rc, as make pole computes them for signoff's simulation."""
+    try:
+        found = pole.filter_pole(corner.name, "signoff", pdk_root=pdk_root)
+    except pole.PoleError as error:
+        raise StudyError(f"the filter at {corner.name}: {error}") from None
+    return found.c0 + LOAD, found.rc
+
+
+def evaluate(jobs, corners, pdk_root, studies=tuple(STUDIES)):
     """Tables, missed limits, errors and results of the studies; a run that failed voids its study."""
     tables, failures, errors, results = [], [], [], {}
 
     def kit(corner):
-        capacitance_file = kit_file(pdk_root, f"parameters_cap_{corner.cap}.spice")
-        resistance_file = kit_file(pdk_root, f"parameters_res_{corner.res}.spice")
-        return capacitance(capacitance_file, sizes), resistance(resistance_file, sizes)
+        return filter_parts(corner, pdk_root)
 
     for study in studies:
         own = [job for job in jobs if job.study == study]
@@ -762,7 +719,6 @@ def main(argv=None):
             raise StudyError(f"{CONFIG} gives no {TRAN} bench deck or no schematic netlist")
         bench = Path(benches[TRAN]["deck"]).read_text()
         cells = Path(library["schematic"].format(cell="bandgap")).read_text()
-        sizes = read_sizes(SIZES)
         studies = args.studies or list(STUDIES)
         jobs = [job for job in plan(corners, bench, cells, pdk_root) if job.study in studies]
     except (StudyError, sim.SimError, OSError) as error:
@@ -771,7 +727,7 @@ def main(argv=None):
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         jobs = list(pool.map(lambda job: execute(job, args.out, args.timeout), jobs))
-    tables, failures, errors, results = evaluate(jobs, corners, pdk_root, sizes, studies)
+    tables, failures, errors, results = evaluate(jobs, corners, pdk_root, studies)
     took = time.monotonic() - start
 
     run = f"make turnon at {args.revision}" if args.revision else "make turnon"
