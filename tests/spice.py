@@ -1,5 +1,6 @@
 """Runs ngspice decks and the project's benches for the tests, as signoff runs them."""
 
+import importlib.util
 import os
 import re
 import shutil
@@ -10,6 +11,15 @@ from zebkit.linear_sim import SPICEINIT
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$", re.MULTILINE)
+
+
+def load_script(path):
+    """A script of the project, such as design/bandgap/pole.py, loaded as a module by its path."""
+    path = ROOT / path
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def figures(output):

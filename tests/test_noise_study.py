@@ -1,6 +1,5 @@
 """Tests of design/bandgap/noise_study.py, mostly on raw files and results built by hand."""
 
-import importlib.util
 import math
 import os
 import re
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from spice import run_deck
+from spice import load_script, run_deck
 from zebkit import linear_sim
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,14 +22,7 @@ TYPICAL = linear_sim.Corner("tt", "tt", 1.8, 27)
 TEMPERATURES = {"ff_hot": 125.0, "ss_cold": -40.0}
 
 
-def load_study():
-    spec = importlib.util.spec_from_file_location("noise_study", BANDGAP / "noise_study.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-study = load_study()
+study = load_script("design/bandgap/noise_study.py")
 
 
 def raises(message):

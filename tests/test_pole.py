@@ -1,10 +1,11 @@
 """The filter pole of design/bandgap/pole.py against AC runs of the rc_filter cell."""
 
-import importlib.util
 import re
 from pathlib import Path
 
 import pytest
+
+from spice import load_script
 
 ROOT = Path(__file__).resolve().parents[1]
 # Well inside 5 %: tc1 taken per corner moves the pole by about 1.9 % at ff_hot, and the
@@ -12,14 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TOLERANCE = 0.005
 
 
-def load_pole():
-    spec = importlib.util.spec_from_file_location("pole", ROOT / "design" / "bandgap" / "pole.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-pole = load_pole()
+pole = load_script("design/bandgap/pole.py")
 CORNERS, KIT = pole.corners()
 
 

@@ -1,6 +1,5 @@
 """Tests of design/bandgap/turnon_study.py, mostly on run outputs and netlists written for the tests."""
 
-import importlib.util
 import math
 import os
 import re
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from spice import run_deck
+from spice import load_script, run_deck
 from zebkit import linear_sim
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,14 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 
 
-def load_study():
-    spec = importlib.util.spec_from_file_location("turnon_study", ROOT / "design" / "bandgap" / "turnon_study.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-study = load_study()
+study = load_script("design/bandgap/turnon_study.py")
 CELLS = (CASES / "turnon_cells.spice").read_text()
 POWER_UP = (CASES / "turnon_power_up.out").read_text()
 STALLED = (CASES / "turnon_stalled.out").read_text()
