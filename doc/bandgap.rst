@@ -459,16 +459,21 @@ wrong value, and a ringing loop would pass every DC, AC and noise bench.
 ``tests/test_tran_bench.py`` runs the bench on stand-in cores just past each
 of these limits, checks its figures against hand calculations of a one-pole
 rise, and checks ``t_settle_us`` of the schematic at tt against the same
-figure computed from the written waveform. Two guard cases in
-``tests/test_guard_cases.py`` run it at all five corners on planted copies.
-``tran_startup_removed`` takes MPD off the gate bus, and the core then stays
-stalled at every corner with VBG a few mV above VSS. ``tran_oscillation``
-puts about 100 pF of MiM from Y to VSS, which drives the loop's phase margin
-to -25 to -46 degrees, and the core then rings at 55 to 86 kHz with about
-1 V peak to peak on VBG at every corner. That copy still prints every figure
-of ``op``, ``tc``, ``psrr`` and ``noise`` and meets their rows on the
-schematic, as the second review foresaw (R2-1). Only the guard of ``tran`` and
-the phase margin row catch it.
+figure computed from the written waveform. Three guard cases in
+``tests/test_guard_cases.py`` run it on planted copies, the first two at all
+five corners. ``tran_startup_removed`` takes MPD off the gate bus, and the
+core then stays stalled at every corner with VBG a few mV above VSS.
+``tran_oscillation`` puts about 100 pF of MiM from Y to VSS, which drives the
+loop's phase margin to -25 to -46 degrees, and the core then rings with 853
+to 1049 mV peak to peak on VBG at every corner (``signoff sim
+signoff/bandgap.toml loop`` and ``tran`` with ``--schematic`` on the case's
+copy). That copy still prints every figure of ``op``, ``tc``, ``psrr`` and
+``noise`` and meets their rows on the schematic, as the second review foresaw
+(R2-1). Only the guard of ``tran`` and the phase margin row catch it.
+``tran_small_margin`` takes the gate capacitor off the gate bus and puts
+about 2.5 pF at Y. Its loop keeps 4.7 to 18.6 degrees of phase margin, yet
+the core rings at ss_cold and ff_cold, where ``tran`` withholds its figure
+(design review, D-9).
 
 The settling row holds at every corner in both simulations, with the worst
 at ss_hot in signoff's simulation (79.8 us) and at ss_cold in the second

@@ -596,23 +596,31 @@ design page of the bandgap, section Results on the schematic.
        waits for the top cell's layout.
    * - D-9
      - A small positive phase margin does not rule out a ring from
-       power-up. A copy with the gate capacitor removed and 2.5 pF at Y,
-       whose loop bench printed a positive phase margin at every corner, rang
-       after power-up at ss_cold and ff_cold as a limit cycle of about 1 V
-       while the other three corners settled. The copy was a trial of the
-       oscillation case and is not kept.
+       power-up. The case ``tran_small_margin`` takes the gate capacitor
+       off the gate bus and puts about 2.5 pF at Y. On its copy (``signoff
+       sim signoff/bandgap.toml loop`` and ``tran`` with ``--schematic``)
+       the loop bench prints 4.7 to 18.6 degrees of phase margin, positive
+       at every corner, yet after power-up the core rings at ss_cold and
+       ff_cold as a limit cycle with VBG swinging about 1.1 V. The other
+       three corners settle, with 17 to 80 mV of overshoot, and ss_hot
+       takes 111.5 us.
      - minor
      - None needed for the design, whose phase margin is 59.5 to 64.1
        degrees. The stretch row of 45 degrees and the guard of ``tran``,
        which runs at every corner, stand against such a ring.
-     - ``loop.pm_deg`` and ``tran`` at five corners.
+     - ``loop.pm_deg`` and ``tran`` at five corners, and the case
+       ``tran_small_margin`` in ``tests/test_guard_cases.py``: the loop
+       bench's margin lies between 0 and 45 degrees at every corner, and
+       ``tran`` withholds its settling figure at ss_cold and ff_cold.
    * - D-10
      - No case on the real core shows the guard's 1 mV peak-to-peak limit
-       alone. Every ring that the design runs found was a limit cycle of
-       about 1 V with A2 toggling, which also leaves VREF 62 to 320 mV from
-       VBG or A2's output low. With the peak-to-peak condition deleted from a
-       copy of the bench, ``tran_oscillation`` still withheld its figure at
-       all five corners.
+       alone. Every ring found on the real core is a limit cycle of about
+       1 V. In the end states that the cases ``tran_oscillation`` (five
+       corners) and ``tran_small_margin`` (ss_cold and ff_cold) print
+       (``signoff sim signoff/bandgap.toml tran --schematic`` on each case's
+       copy), VBG moves by 853 to 1138 mV peak to peak and VREF ends 62 to
+       336 mV from VBG, so each run also breaks the guard's 2 mV condition
+       and would be withheld without the peak-to-peak condition.
      - minor
      - None. The limit is shown on a stand-in core whose VBG carries 1.001
        and 0.999 mV of ripple, and the case shows the guard on a real ring.
@@ -644,8 +652,9 @@ design page of the bandgap, section Results on the schematic.
        at most 20 ns, at all corners.
      - ``loop.pm_deg`` at five corners, on the design page, and the case
        ``tran_oscillation`` in ``tests/test_guard_cases.py``. About 100 pF
-       of MiM from Y to VSS rings the core at 55 to 86 kHz with about 1 V
-       peak to peak on VBG at every corner. The copy still meets the rows of
+       of MiM from Y to VSS rings the core with 853 to 1049 mV peak to peak
+       on VBG at every corner (the end state that the case prints). The
+       copy still meets the rows of
        ``tc``, ``psrr`` and ``noise`` on the schematic, as the case foresaw,
        and ``tran`` withholds its settling figure at all five corners. The
        ringing copy also breaks the guard's other conditions, so the 1 mV

@@ -127,6 +127,26 @@ def test_tran_withholds_settling_of_a_ringing_loop(tmp_path, corner):
     assert printed(logs, TRAN_FIGURES) == {}, output
 
 
+# A positive phase margin does not rule out a ring from power-up (design review, D-9):
+# with the dominant-pole capacitors off the gate bus and 2.5 pF at Y, the loop bench
+# prints a positive margin at every corner, and the core still rings at both cold corners.
+@pytest.mark.parametrize("corner", CORNERS)
+def test_small_margin_copy_has_a_positive_phase_margin(tmp_path, corner):
+    logs, output = simulate(tmp_path, "tran_small_margin", "loop", corner)
+    figures = printed(logs, {"pm_deg"})
+    assert "pm_deg" in figures, f"the loop bench printed no phase margin:\n{output}"
+    assert 0 < figures["pm_deg"] < 45, figures
+
+
+@pytest.mark.parametrize("corner", ("ss_cold", "ff_cold"))
+def test_tran_withholds_settling_of_a_ring_with_a_positive_margin(tmp_path, corner):
+    logs, output = simulate(tmp_path, "tran_small_margin", "tran", corner)
+    assert TRAN_GUARD in logs, f"the tran bench did not reach its guard:\n{output}"
+    state = end_state(logs, output)
+    assert state["vbg_pp_mv"] >= 1.0, state
+    assert printed(logs, TRAN_FIGURES) == {}, output
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_tran_withholds_settling_of_a_stalled_core(tmp_path, corner):
     logs, output = simulate(tmp_path, "tran_startup_removed", "tran", corner)
