@@ -1,4 +1,8 @@
-"""Studies of the bandgap's turn-on path and start-up, on the schematic with the kit's models.
+"""Studies of the bandgap's turn-on path and start-up, on the schematic in both simulations.
+
+Signoff's simulation reads the kit's models, and the second simulation (make linear) reads the
+linear copy of res_xhigh_po ahead of them, since every figure that rests on Rc must stand
+beside its figure from the second simulation.
 
 Every run is built as signoff builds it, from the cell netlist of the top cell and, for a
 power-up, the tran bench, and the study puts its own sources and measures into that text:
@@ -38,6 +42,8 @@ LEAKAGE_SUPPLIES = (1.8, 1.98)
 DECISION_CORNER = "ss_cold"
 SAMPLES = range(1, 31)
 OFFSET = 1e-3
+# signoff's simulation reads the kit's res_xhigh_po, the second the linear copy ahead of it
+SIMULATIONS = {"signoff": "signoff's simulation", "second": "second simulation"}
 
 # limits
 MARGIN_MV = 10.0
@@ -442,13 +448,14 @@ class Job:
     names: tuple = ()
     # the supply, offset or seed of the run
     key: float = None
+    simulation: str = "signoff"
     figures: dict = None
     output: str = ""
     error: str = ""
 
 
 def execute(job, out, timeout):
-    folder = Path(out) / job.study / job.label
+    folder = Path(out) / job.simulation / job.study / job.label
     try:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "cells.spice").write_text(job.cells)
@@ -459,34 +466,39 @@ def execute(job, out, timeout):
     return job
 
 
-def plan(corners, bench, cells, pdk_root):
-    """Every run of the five studies."""
+def plan(corners, bench, cells, pdk_root, simulation="signoff"):
+    """Every run of the five studies in one simulation."""
+    if simulation not in SIMULATIONS:
+        raise StudyError(f"no simulation {simulation}; the study knows {', '.join(SIMULATIONS)}")
+    copy = pole.SIMULATIONS[simulation]
     metered = with_ammeter(cells)
     jobs = []
     for name in CORNERS:
-        head = sim.header(corners[name], pdk_root, None)
+        head = sim.header(corners[name], pdk_root, copy)
         jobs.append(Job("overshoot", name, power_up_deck(bench, head, cells, overshoot=True), cells,
                         END_STATE + OVERSHOOT_FIGURES))
 
     for vdd in LEAKAGE_SUPPLIES:
-        head = sim.header(dataclasses.replace(corners[LEAKAGE_CORNER], vdd=vdd), pdk_root, None)
+        head = sim.header(dataclasses.replace(corners[LEAKAGE_CORNER], vdd=vdd), pdk_root, copy)
         jobs.append(Job("leakage", f"{LEAKAGE_CORNER}_{vdd:g}v", leakage_deck(head, channel_current(cells)), metered,
                         LEAKAGE_FIGURES, vdd))
 
-    head = sim.header(corners[DECISION_CORNER], pdk_root, None)
+    head = sim.header(corners[DECISION_CORNER], pdk_root, copy)
     jobs.append(Job("decision", DECISION_CORNER, decision_deck(head), cells, DECISION_FIGURES))
 
     for name in COLD_CORNERS:
-        head = sim.header(corners[name], pdk_root, None)
+        head = sim.header(corners[name], pdk_root, copy)
         for offset in (OFFSET, -OFFSET):
             shifted = with_offset(cells, offset)
             label = f"{name}_{'plus' if offset > 0 else 'minus'}"
             jobs.append(Job("offset", label, power_up_deck(bench, head, shifted), shifted, END_STATE, offset))
     for name in COLD_CORNERS:
         for seed in SAMPLES:
-            head = sim.header(corners[name], pdk_root, None, sample=seed)
+            head = sim.header(corners[name], pdk_root, copy, sample=seed)
             jobs.append(Job("mismatch", f"{name}_sample_{seed}", power_up_deck(bench, head, cells), cells,
                             END_STATE, seed))
+    for job in jobs:
+        job.simulation = simulation
     return jobs
 
 
@@ -653,21 +665,25 @@ STUDIES = {"overshoot": overshoot_study, "leakage": leakage_study, "decision": d
            "offset": offset_study, "mismatch": mismatch_study}
 
 
-def filter_parts(corner, pdk_root):
-    """C0 with the bench's load, and Rc, as make pole computes them for signoff's simulation."""
+def filter_parts(corner, pdk_root, simulation="signoff"):
+    """C0 with the bench's load, and Rc, as make pole computes them for the simulation."""
     try:
-        found = pole.filter_pole(corner.name, "signoff", pdk_root=pdk_root)
+        found = pole.filter_pole(corner.name, simulation, pdk_root=pdk_root)
     except pole.PoleError as error:
         raise StudyError(f"the filter at {corner.name}: {error}") from None
     return found.c0 + LOAD, found.rc
 
 
-def evaluate(jobs, corners, pdk_root, studies=tuple(STUDIES)):
-    """Tables, missed limits, errors and results of the studies; a run that failed voids its study."""
+def evaluate(jobs, corners, pdk_root, studies=tuple(STUDIES), simulation="signoff"):
+    """Tables, missed limits, errors and results of the studies in one simulation.
+
+    A run that failed voids its study.
+    """
     tables, failures, errors, results = [], [], [], {}
+    jobs = [job for job in jobs if job.simulation == simulation]
 
     def kit(corner):
-        return filter_parts(corner, pdk_root)
+        return filter_parts(corner, pdk_root, simulation)
 
     for study in studies:
         own = [job for job in jobs if job.study == study]
@@ -695,6 +711,8 @@ def main(argv=None):
     parser.add_argument("--timeout", type=int, default=900, help="seconds before a hung run fails")
     parser.add_argument("--rst", help="also write the tables as reStructuredText to this file")
     parser.add_argument("--revision", default="", help="the commit that the captions name")
+    parser.add_argument("--simulation", choices=[*SIMULATIONS, "both"], default="both",
+                        help="signoff's simulation, the second simulation or both (default)")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MOST_JOBS:
         parser.error(f"--jobs must lie between 1 and {MOST_JOBS}")
@@ -720,19 +738,30 @@ def main(argv=None):
         bench = Path(benches[TRAN]["deck"]).read_text()
         cells = Path(library["schematic"].format(cell="bandgap")).read_text()
         studies = args.studies or list(STUDIES)
-        jobs = [job for job in plan(corners, bench, cells, pdk_root) if job.study in studies]
+        simulations = list(SIMULATIONS) if args.simulation == "both" else [args.simulation]
+        jobs = [job for simulation in simulations for job in plan(corners, bench, cells, pdk_root, simulation)
+                if job.study in studies]
     except (StudyError, sim.SimError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         jobs = list(pool.map(lambda job: execute(job, args.out, args.timeout), jobs))
-    tables, failures, errors, results = evaluate(jobs, corners, pdk_root, studies)
+    run = f"make turnon at {args.revision}" if args.revision else "make turnon"
+    tables, failures, errors, results = [], [], [], {}
+    # each study's tables of both simulations side by side
+    for study in studies:
+        for simulation in simulations:
+            found, missed, broken, done = evaluate(jobs, corners, pdk_root, [study], simulation)
+            results.setdefault(simulation, {}).update(done)
+            tables += [(f"{title}, {SIMULATIONS[simulation]}, {run}", headings, records)
+                       for title, headings, records in found]
+            failures += [f"{simulation}: {failure}" for failure in missed]
+            errors += [f"{simulation}: {error}" for error in broken]
     took = time.monotonic() - start
 
-    run = f"make turnon at {args.revision}" if args.revision else "make turnon"
     for title, headings, records in tables:
-        print(f"\n{title}, {run}\n")
+        print(f"\n{title}\n")
         print("\n".join(sim.markdown(headings, records)))
     print(f"\n{len(jobs)} runs, {args.jobs} at once, in {took:.0f} s")
     args.out.mkdir(parents=True, exist_ok=True)
@@ -741,7 +770,7 @@ def main(argv=None):
     if args.rst and not errors:
         text = [".. Written by design/bandgap/turnon_study.py from the run named in each caption; do not edit.", ""]
         for title, headings, records in tables:
-            text += sim.rst(f"{title}, {run}", headings, records)
+            text += sim.rst(title, headings, records)
         args.rst.write_text("\n".join(text))
     for failure in failures:
         print(f"missed: {failure}", file=sys.stderr)
