@@ -408,8 +408,9 @@ worst PSRR, 56.4 dB at ff_cold (57.4 dB in the second simulation).
 The fault ``rc_shorted_noise_hf`` shorts Rc in a copy of the ``rc_filter``
 schematic, and ``rc_shorted_noise`` uses the same patch against the noise row.
 signoff's faults check catches both. With the patch, the noise bench gave the
-figures below (``signoff sim noise`` on a copy with the patch, a design run of
-these sources, not committed), at least 2.1 times the noise_hf limit at every
+figures below (``signoff sim signoff/bandgap.toml noise --schematic`` on a
+copy with the patch, run again at 5557ab2 with the same figures), at least
+2.1 times the noise_hf limit at every
 corner. With C0 directly on VBG the loop itself carries the fault's noise.
 With the sizes before the study, the spectrum with the patch peaked between 100
 and 141 kHz (a run of the patch's copy, not committed), near the loop's
