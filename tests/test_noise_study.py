@@ -541,3 +541,21 @@ def test_drawn_tail_reference_feeds_a1_alone():
 def test_unknown_sizing_fails(capsys):
     assert study.main(["no_such_sizing"]) == 1
     assert "error: no sizing no_such_sizing" in capsys.readouterr().err
+
+
+# one run of the study
+
+def test_run_deck_gives_the_printed_figures(tmp_path):
+    deck = "* one resistor\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"found = 42\"\n.endc\n.end\n"
+    assert study.run_deck(tmp_path, deck, 60) == {"found": [42.0]}
+
+
+def test_run_deck_that_stops_with_an_error_fails(tmp_path):
+    with raises(f"{tmp_path}: exit status 1"):
+        study.run_deck(tmp_path, "* stops\nV1 a 0 1\nR1 a 0 1k\n.control\nquit 1\n.endc\n.end\n", 60)
+
+
+def test_run_deck_with_an_error_line_fails(tmp_path):
+    deck = "* error\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"Error: planted\"\n.endc\n.end\n"
+    with pytest.raises(study.StudyError, match="planted"):
+        study.run_deck(tmp_path, deck, 60)

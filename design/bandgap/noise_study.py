@@ -309,19 +309,12 @@ def open_split_deck(split_text, header_text, gate_v):
 # one sizing, run inside its own copy of the project
 
 def run_deck(folder, deck, timeout):
-    from zebkit.linear_sim import SPICEINIT, parse_figures
+    from zebkit.linear_sim import SimError, parse_figures, run_ngspice
 
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (folder / "run.sp").write_text(deck)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True,
-                          text=True, timeout=timeout, stdin=subprocess.DEVNULL)
-    output = done.stdout + done.stderr
-    (folder / "run.out").write_text(output)
-    if done.returncode:
-        raise StudyError(f"{folder}: ngspice exit status {done.returncode}")
-    return parse_figures(output)
+    try:
+        return parse_figures(run_ngspice(folder, deck, timeout))
+    except SimError as error:
+        raise StudyError(f"{folder}: {error}") from None
 
 
 def worker(name, jobs, timeout):
