@@ -569,49 +569,61 @@ Turn-on limits and start-up studies
 
 ``make turnon`` (``design/bandgap/turnon_study.py``) runs the plan's three
 limits of the turn-on path and its two start-up studies on the schematic, in
-signoff's simulation with the kit's models, and writes the tables included at
-the end of this section (72 runs, four at once, the run named in each
+signoff's simulation with the kit's models and in the second simulation with
+the linear copy of res_xhigh_po ahead of them, and writes the tables included
+at the end of this section (144 runs, four at once, the run named in each
 caption). Each run is built from the top cell's netlist and the ``tran``
 bench as signoff builds them, with the study's own sources and measures added
 to the text: a zero-volt source in M11's drain, 1 mV in series with A1's Y
-input, and measures of M11's current while A2 lets go. The second simulation
-was not run for these studies. ``tests/test_turnon_study.py`` checks each
-verdict on figures just past its limit and on missing or garbled run output.
+input, and measures of M11's current while A2 lets go. The hand figures take
+Rc and C0 from ``make pole`` for the same simulation.
+``tests/test_turnon_study.py`` checks each verdict on figures just past its
+limit and on missing or garbled run output.
 
 *Rise during A2's delay.* Once VREF passes VA, A2 needs a time td to turn M11
 off, and VREF goes on rising while it does. The study takes td from the
 crossing of VA to the time when M11's current falls under 10 % of its value
 at the crossing, and sets the rise of VREF in that time against the gap
-VBG - VA at the end of the run. The rise is 1.3 to 2.8 mV against gaps of
-42.0 to 73.5 mV, at least 40.7 mV under the gap (ss_cold and ff_cold), where
-the limit asks 10 mV. td is 0.15 us at ff_cold, where the plan binds it to
-about 0.37 us. At ss_cold it is 0.49 us, above that figure, but A2 is a single
-stage and turns M11 off gradually as VREF nears VA: M11 carries 12.2 uA with
-VREF at VA / 2 and only 0.19 uA at the crossing, so the rise there is 1.3 mV.
-At ff_cold the slew of VREF at the crossing, 15.7 mV/us, matches the hand
-formula (M11's current plus Rc's) / (C0 + 1 pF) within 2 %.
+VBG - VA at the end of the run. The rise is 1.31 to 2.75 mV in signoff's
+simulation and 1.05 to 2.83 mV in the second, against gaps of 42.0 to
+73.5 mV, so it stays at least 40.7 mV under the gap (ss_cold and ff_cold in
+signoff's simulation, ff_cold in the second), where the limit asks 10 mV. td is 0.15 us at ff_cold, where the plan binds it to about
+0.37 us. At ss_cold it is 0.49 us in signoff's simulation, above that figure,
+but A2 is a single stage and turns M11 off gradually as VREF nears VA: M11
+carries 12.2 uA with VREF at VA / 2 and only 0.19 uA at the crossing, so the
+rise there is 1.3 mV. In the second simulation td at ss_cold is 0.25 us. At
+ff_cold the slew of VREF at the crossing, 15.7 and 15.4 mV/us, matches the
+hand formula (M11's current plus Rc's) / (C0 + 1 pF) within 2 % in both
+simulations.
 
 *Leakage.* With the core at its working point at ff_hot, the current of M10
-and M11 into VREF is 0.60 pA at 1.8 V and 0.78 pA at 1.98 V. The study holds
-it to 170 pA, which keeps 0.1 mV across Rc at its largest (578 kohm, high
-passives at 125 C) and lies under the plan's 0.2 nA. As a hand check, the
-current times Rc's computed value gives VREF - VBG within 4 % of the
-simulated difference.
+and M11 into VREF is 0.60 pA at 1.8 V and 0.78 pA at 1.98 V in both
+simulations. The study holds it to 170 pA, under the plan's 0.2 nA; with Rc
+at 547 kohm, its value at 125 C with high passives in signoff's simulation
+(419 kohm in the second), that keeps the drop across Rc under 0.1 mV. As a
+hand check, the current times Rc from ``make pole`` gives VREF - VBG within
+0.1 % of the simulated difference in both simulations.
 
 *A2's decision.* At ss_cold, with VREF forced across VA by a DC sweep and the
 core at its working point, A2's output passes VDD / 2 at 1.17823 V, 2.22 mV
-above VA, and comes within 0.1 V of VDD 9.5 mV above VA. The trip lies well
-inside the gap of 42.0 mV, so A2 lets go before VREF reaches VBG and holds
-M11 off at the working point (A2's output 1.787 V at VA + 50 mV).
+above VA, and comes within 0.1 V of VDD 9.5 mV above VA, with the same
+figures in both simulations. The trip lies well inside the gap of 42.0 mV, so
+A2 lets go before VREF reaches VBG and holds M11 off at the working point
+(A2's output 1.787 V at VA + 50 mV).
 
 *Start-up with offset and mismatch.* The plan asks for power-up at -40 C with
 1 mV in series with one input of A1, in each polarity, and over 30 mismatch
 samples with fixed seeds. The study runs both at ss_cold and ff_cold. Every
-run reaches the working point and settles: with the offset in 36.4 to 63.6 us,
-and over seeds 1 to 30 in 57.4 to 69.2 us at ss_cold and 32.8 to 39.9 us at
-ff_cold, seed 11 the slowest at both. No sample stalled, so the start-up was
-not changed. The case that removes the start-up (``tran_startup_removed``,
-section Power-up and settling) shows that these runs rest on it.
+run reaches the working point and settles. With the offset it settles in
+36.4 to 63.6 us in signoff's simulation and 41.4 to 69.8 us in the second.
+Over seeds 1 to 30 it settles in 57.4 to 69.2 us at ss_cold and 32.8 to
+39.9 us at ff_cold in signoff's simulation (seed 11 the slowest at both), and
+in 59.3 to 76.0 us and 37.1 to 45.1 us in the second (seed 30 the slowest).
+The second simulation draws another set of samples from the same seeds,
+because the linear copy draws its mismatch terms in another order (section
+Second simulation). No sample stalled, so the start-up was not changed. The
+case that removes the start-up (``tran_startup_removed``, section Power-up
+and settling) shows that these runs rest on it.
 
 .. include:: turnon_study_tables.rst
 

@@ -159,9 +159,11 @@ design page of the bandgap, section Results on the schematic.
        and with it ``tc`` must find the working point
        (``tc_startup_offset``). ``make turnon`` powers the core up at
        ss_cold and ff_cold with 1 mV at A1's Y input in each polarity, and
-       over 30 mismatch samples (seeds 1 to 30) at both corners. Every run
-       reaches the working point and settles, in at most 63.6 us with the
-       offset and 69.2 us over the samples (seed 11 at ss_cold). The case
+       over 30 mismatch samples (seeds 1 to 30) at both corners, in both
+       simulations. Every run reaches the working point and settles, in at
+       most 63.6 us with the offset and 69.2 us over the samples (seed 11 at
+       ss_cold) in signoff's simulation, and 69.8 and 76.0 us (seed 30 at
+       ss_cold) in the second. The case
        ``tran_startup_removed`` shows that the core stays stalled at every
        corner without the start-up.
    * - DR-9
@@ -371,12 +373,13 @@ design page of the bandgap, section Results on the schematic.
      - The rise stays at least 10 mV under the gap at all corners, which
        binds at ff and -40 C.
      - The overshoot study of ``make turnon``: the rise of VREF while A2
-       lets go of M11 is 1.3 to 2.8 mV against gaps of 42.0 to 73.5 mV, at
-       least 40.7 mV under the gap (ss_cold and ff_cold). A2's delay is
-       0.13 to 0.49 us, above the plan's 0.37 us at ss_cold, but the one-stage
-       A2 has already cut M11's current to 0.19 to 1.8 uA by the time VREF
-       passes VA, so the rise stays small. ``tran.overshoot_mv`` is 0 at five
-       corners.
+       lets go of M11 is 1.05 to 2.83 mV over both simulations against gaps
+       of 42.0 to 73.5 mV, at least 40.7 mV under the gap (ss_cold and
+       ff_cold). A2's delay is 0.13 to 0.49 us, above the plan's 0.37 us
+       only at ss_cold in signoff's simulation, but the one-stage A2 has
+       already cut M11's current to 0.19 to 1.8 uA by the time VREF passes
+       VA, so the rise stays small. ``tran.overshoot_mv`` is 0 at five
+       corners in both simulations.
    * - DR-25
      - The kit's xhigh_po body stays at its 25 C value, so at 27 C a
        correct copy reads 0.49 % below the kit and a test at 27 C fails it.

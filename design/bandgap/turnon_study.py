@@ -47,7 +47,8 @@ SIMULATIONS = {"signoff": "signoff's simulation", "second": "second simulation"}
 
 # limits
 MARGIN_MV = 10.0
-# 0.1 mV across Rc at its highest, 578 kohm with high passives at 125 C
+# under the plan's 0.2 nA; with Rc at 547 kohm (high passives at 125 C, signoff's simulation,
+# 419 kohm in the second) it keeps leakage x Rc under 0.1 mV
 LEAKAGE_LIMIT = 0.17e-9
 SETTLE_LIMIT_US = 100.0
 HIGH_LEVEL = 0.1

@@ -34,9 +34,9 @@ the noise study on them and writes its tables. `make pole` prints the filter's
 tau and pole at each corner, computed from the unit counts and the kit's model
 files, beside an AC run of the `rc_filter` netlist in each simulation.
 `make turnon` runs the turn-on path's three limits and the start-up studies
-with offset and mismatch on the schematic (72 runs, four at once, about
-15 minutes); with `RST=FILE` it also writes their tables, which the design
-page includes. `make picture` redraws
+with offset and mismatch on the schematic in both simulations (144 runs, four
+at once, about 17 minutes); with `RST=FILE` it also writes their tables, which
+the design page includes. `make picture` redraws
 `doc/pnp_core.png` from the built GDS with KLayout.
 
 `signoff run signoff/bandgap.toml` then signs off what `make` built. Only a run
