@@ -147,3 +147,92 @@ def collector_contacts(unit, x, y):
     """Centres of the collector licons that belong to one unit."""
     return [(x + dx, y + dy) for dx, dy in
             _ring_contacts(unit.collector_contact_line, unit.collector_contacts, True)]
+
+
+# poly resistors: the fixed widths that the kit models, in nm
+RESISTOR_WIDTHS = {350: "0p35", 690: "0p69", 1410: "1p41", 2850: "2p85", 5730: "5p73"}
+RESISTOR_BODIES = {"res_high_po": "xhrpoly", "res_xhigh_po": "uhrpoly"}
+# the body, drawn 0.16 um shorter than the modelled length, must stay 0.35 um long (poly.1a)
+RESISTOR_MIN_LENGTH = 510
+# Magic extracts a body drawn 0.16 um shorter than the modelled length, as the
+# kit's own resistor layouts are drawn
+RESISTOR_LENGTH_OFFSET = 160
+# the head (xpc) length and the mcon inset in it follow the kit's resistor layouts
+RESISTOR_HEAD = 2160
+RESISTOR_MCON_INSET_X = 80
+RESISTOR_MCON_INSET_Y = 90
+RESISTOR_M1_OVER_MCON = 60
+
+
+@dataclass(frozen=True)
+class PolyResistor:
+    device: str
+    width: int        # nm, one of the modelled widths
+    length: int       # nm, the modelled length
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.device}_{RESISTOR_WIDTHS[self.width]}"
+
+    @property
+    def length_um(self):
+        return self.length / 1000
+
+    @property
+    def body(self):
+        return self.length - RESISTOR_LENGTH_OFFSET
+
+    @property
+    def pitch(self):
+        return self.width + rules.POLY_9
+
+    @property
+    def half_height(self):
+        """Reach of the head metal from the centre of the body."""
+        return self.body // 2 + RESISTOR_HEAD - RESISTOR_MCON_INSET_Y + RESISTOR_M1_OVER_MCON
+
+
+def _nm(value_um, what):
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
+        raise LayoutError(f"{what} {value_um!r} is not a number of um")
+    value = round(value_um * 1000)
+    if abs(value - value_um * 1000) > 1e-6 or value % 10:
+        raise LayoutError(f"{what} {value_um} um is off the 0.01 um grid")
+    return value
+
+
+def poly_resistor(device, width, length):
+    """One poly resistor unit; refuses a device, width or length the kit does not model."""
+    if device not in RESISTOR_BODIES:
+        raise LayoutError(f"resistor device {device!r} is not one of {', '.join(RESISTOR_BODIES)}")
+    width_nm = _nm(width, "resistor width")
+    length_nm = _nm(length, "resistor length")
+    if width_nm < min(RESISTOR_WIDTHS):
+        raise LayoutError(f"resistor width {width} um is under the kit's minimum of "
+                          f"{min(RESISTOR_WIDTHS) / 1000} um (poly.1a)")
+    if width_nm not in RESISTOR_WIDTHS:
+        widths = ", ".join(f"{w / 1000:g}" for w in RESISTOR_WIDTHS)
+        raise LayoutError(f"resistor width {width} um has no model; the modelled widths are {widths} um")
+    if length_nm < RESISTOR_MIN_LENGTH:
+        raise LayoutError(f"resistor length {length} um is under the kit's minimum of "
+                          f"{RESISTOR_MIN_LENGTH / 1000} um")
+    return PolyResistor(device, width_nm, length_nm)
+
+
+def draw_poly_resistor(script, unit, x, y):
+    """One unit centred at (x, y); returns the metal1 pads of its heads, "top" and "bottom"."""
+    half_w = unit.width // 2
+    half_body = unit.body // 2
+    script.paint(RESISTOR_BODIES[unit.device], Rect(x - half_w, y - half_body, x + half_w, y + half_body))
+    pads = {}
+    for side, sign in (("top", 1), ("bottom", -1)):
+        near, far = y + sign * half_body, y + sign * (half_body + RESISTOR_HEAD)
+        head = Rect(x - half_w, min(near, far), x + half_w, max(near, far))
+        script.paint("xpc", head)
+        mcon = Rect(head.x0 + RESISTOR_MCON_INSET_X, head.y0 + RESISTOR_MCON_INSET_Y,
+                    head.x1 - RESISTOR_MCON_INSET_X, head.y1 - RESISTOR_MCON_INSET_Y)
+        script.paint("mcon", mcon)
+        pad = mcon.grown(RESISTOR_M1_OVER_MCON)
+        script.paint("metal1", pad)
+        pads[side] = pad
+    return pads

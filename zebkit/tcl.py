@@ -5,6 +5,7 @@ micrometre box values, so the same calls always give the same script. A Cell hol
 the finished script together with its ports and bounding box.
 """
 
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 
 from . import rules
@@ -52,6 +53,13 @@ class Rect:
         return Rect(min(self.x0, other.x0), min(self.y0, other.y0),
                     max(self.x1, other.x1), max(self.y1, other.y1))
 
+    def moved(self, dx, dy):
+        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    @property
+    def centre(self):
+        return (self.x0 + self.x1) // 2, (self.y0 + self.y1) // 2
+
 
 def um(value_nm):
     return f"{value_nm / 1000:.3f}um"
@@ -78,13 +86,16 @@ class Cell:
 # Magic replaces a contact by any plain layer painted over it, so every plain
 # layer is painted first and the contacts last, each in the order given.
 LAYER_ORDER = (
-    "pnp", "nwell", "psd", "nsd", "pdiff", "ndiff", "poly", "locali", "metal1", "metal2",
-    "metal3", "metal4", "psc", "nsc", "pdc", "ndc", "pc", "mcon", "via1", "via2", "via3",
+    "pnp", "nwell", "psd", "nsd", "pdiff", "ndiff", "poly", "xhrpoly", "uhrpoly", "locali",
+    "metal1", "metal2", "metal3", "mimcap", "metal4", "psc", "nsc", "pdc", "ndc", "pc", "xpc",
+    "mcon", "via1", "via2", "via3", "mimcc",
 )
 
 
-# Magic grows the implants around these when it writes GDS
+# Magic grows the implants around these when it writes GDS, and the resistor
+# implants (rpm, urpm) by more
 IMPLANTED = ("psd", "nsd", "pdiff", "ndiff", "psc", "nsc", "pdc", "ndc")
+RESISTOR_IMPLANTED = ("xhrpoly", "uhrpoly", "xpc")
 
 
 class Script:
@@ -97,15 +108,33 @@ class Script:
         self.layers = {layer: [] for layer in LAYER_ORDER}
         self.ports = {}
         self.bbox = None
+        self.shift = (0, 0)
+
+    @contextmanager
+    def moved(self, dx, dy):
+        """Shapes drawn inside the block land moved by (dx, dy)."""
+        before = self.shift
+        self.shift = (before[0] + dx, before[1] + dy)
+        try:
+            yield
+        finally:
+            self.shift = before
 
     def _add(self, layer, command, rect):
         if layer not in self.layers:
             raise LayoutError(f"layer {layer!r} is not one that zebkit draws")
+        rect = rect.moved(*self.shift)
         self.layers[layer].append((command, rect))
+        return rect
 
     def paint(self, layer, rect):
-        self._add(layer, "paint", rect)
-        extent = rect.grown(rules.PSD_5A) if layer in IMPLANTED else rect
+        rect = self._add(layer, "paint", rect)
+        if layer in RESISTOR_IMPLANTED:
+            extent = rect.grown(rules.RPM_3)
+        elif layer in IMPLANTED:
+            extent = rect.grown(rules.PSD_5A)
+        else:
+            extent = rect
         self.bbox = extent if self.bbox is None else self.bbox.union(extent)
 
     def erase(self, layer, rect):
@@ -115,7 +144,7 @@ class Script:
         if name in self.ports:
             raise LayoutError(f"port {name} is defined twice")
         self.paint(layer, rect)
-        self.ports[name] = Port(name, layer, rect, len(self.ports) + 1, use)
+        self.ports[name] = Port(name, layer, rect.moved(*self.shift), len(self.ports) + 1, use)
 
     def tcl(self):
         if self.bbox is None:
