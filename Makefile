@@ -1,8 +1,10 @@
 PYTHON ?= python3
+# the Python that has KLayout's module, for the layout check
+PYTHON_EXE ?= python3
 BUILD := build
 VENV := .venv
-CELLS := pnp_core
-SCHEMATICS := pnp_core rstring rc_filter pmos_mirror input_quad turnon bandgap
+CELLS := pnp_core rstring rstring_xhigh rc_filter
+SCHEMATICS := pnp_core rstring rstring_xhigh rc_filter pmos_mirror input_quad turnon bandgap
 BENCHES := tb_op tb_tc tb_loop tb_gate tb_psrr tb_noise tb_tran
 LIBRARY := $(wildcard zebkit/*.py)
 BANDGAP := design/bandgap
@@ -39,7 +41,17 @@ $(VENV)/bin/pytest: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet -e ".[test]"
 	touch $@
 
-test: $(VENV)/bin/pytest all
+# the extracted filter, for the pole test
+extracted: $(BUILD)/extracted/rc_filter.spice
+
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/schematic/%.spice signoff/bandgap.toml
+	signoff extract signoff/bandgap.toml $*
+
+# every guard ring and dummy, and capm.10, on the built GDS of every cell
+check-layout: layouts
+	$(PYTHON_EXE) $(BANDGAP)/layout_check.py $(CELLS:%=$(BUILD)/gds/%.gds)
+
+test: $(VENV)/bin/pytest all extracted check-layout
 	$(VENV)/bin/python -m pytest -q
 
 signoff: all
@@ -64,9 +76,10 @@ figures: all
 	$(PYTHON) -m zebkit.linear_sim signoff/bandgap.toml --copy $(COPY) --signoff $(SIGNOFF_FIGURES) --out $(BUILD)/linear \
 		--rst doc/bandgap_linear.rst --revision $$(git rev-parse --short HEAD)
 
-# the filter pole at every corner in both simulations, from sizes.py and the kit's models
-pole: schematics
-	$(PYTHON) $(BANDGAP)/pole.py --ac $(BUILD)/pole
+# the filter pole at every corner in both simulations, from sizes.py and the kit's models,
+# and on the extracted filter with its wiring capacitance
+pole: schematics extracted
+	$(PYTHON) $(BANDGAP)/pole.py --ac $(BUILD)/pole --extracted $(BUILD)/extracted/rc_filter.spice
 
 # the noise study of A1, the core current and the filter, with its tables
 study: all
@@ -79,12 +92,15 @@ turnon: all
 	$(PYTHON) $(BANDGAP)/turnon_study.py --out $(BUILD)/turnon --revision $$(git describe --always --dirty) \
 		$(if $(RST),--rst $(RST))
 
-picture: doc/pnp_core.png
+pictures: doc/pnp_core.png doc/rstring.png doc/rc_filter.png
 
-doc/pnp_core.png: $(BUILD)/gds/pnp_core.gds doc/render_layout.py
-	klayout -zz -r doc/render_layout.py -rd gds=$< -rd png=$@
+doc/%.png: $(BUILD)/gds/%.gds doc/render_layout.py
+	klayout -zz -r doc/render_layout.py -rd gds=$< -rd png=$@ $(if $(WINDOW_$*),-rd window=$(WINDOW_$*))
+
+# the left end of the string, which is too long to show whole
+WINDOW_rstring := -6,-14,30,14
 
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all layouts schematics benches drawn test signoff linear copy figures study pole turnon picture clean
+.PHONY: all layouts schematics benches drawn extracted check-layout test signoff linear copy figures study pole turnon pictures clean

@@ -174,8 +174,8 @@ def netlist():
 def test_committed_schematics_match_the_writer():
     views = load_schematics().views()
     assert sorted(views) == sorted(f"{cell}.{kind}" for kind in ("sch", "sym") for cell in
-                                   ("rstring", "rc_filter", "pmos_mirror", "input_quad", "turnon",
-                                    "bandgap"))
+                                   ("rstring", "rstring_xhigh", "rc_filter", "pmos_mirror",
+                                    "input_quad", "turnon", "bandgap"))
     for name, text in views.items():
         assert (BANDGAP / name).read_text() == text, f"{name} differs from schematics.py"
 

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from zebkit import xschem
+from spice import load_script
 from zebkit.pnp_array import pnp_array_spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -69,3 +70,21 @@ def test_bench_netlists_as_a_deck(tmp_path):
 def test_bench_as_a_cell_is_a_subcircuit(tmp_path):
     text = xschem.netlist(SCHEMATIC.parent / "tb_tc.sch", tmp_path / "tb_tc.spice")
     assert cards(text)[0][:2] == [".subckt", "tb_tc"]
+
+
+# each laid-out cell's schematic against its primitives' own SPICE writers
+
+cells = load_script("design/bandgap/cells.py")
+
+
+@pytest.mark.parametrize("cell, count", [("rstring", 169), ("rstring_xhigh", 169), ("rc_filter", 56)])
+def test_cell_schematic_matches_the_spice_writers(tmp_path, cell, count):
+    netlist = xschem.netlist(SCHEMATIC.parent / f"{cell}.sch", tmp_path / f"{cell}.spice")
+    expected = units(cells.spice(cell))
+    assert units(netlist) == expected
+    assert sum(expected.values()) == count
+    assert cards(netlist)[0] == cards(cells.spice(cell))[0]
+
+
+def test_string_units_differ_when_the_device_differs():
+    assert units(cells.spice("rstring")) != units(cells.spice("rstring_xhigh"))

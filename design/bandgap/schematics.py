@@ -150,14 +150,23 @@ NFET = ("nfet", "nfet_01v8")
 NFET_LVT = ("nfet", "nfet_01v8_lvt")
 
 
-def rstring():
+def core_string(title, unit):
     ports = ["VBG", "VA", "X", "Y", "E2", "VSS"]
-    sheet = Sheet("rstring: R1 to R4 of the core, res_high_po units")
+    sheet = Sheet(title)
     for resistor, start, end in (("R4", "VBG", "VA"), ("R1", "VA", "X"),
                                  ("R2", "VA", "Y"), ("R3", "Y", "E2")):
         for i, (p, m) in enumerate(chain(f"N{resistor}", start, end, sizes.R_UNITS[resistor]), 1):
-            sheet.resistor(f"{resistor}_{i}", sizes.RES_UNIT, p, m, "VSS")
+            sheet.resistor(f"{resistor}_{i}", unit, p, m, "VSS")
     return ports, sheet
+
+
+def rstring():
+    return core_string("rstring: R1 to R4 of the core, res_high_po units", sizes.RES_UNIT)
+
+
+def rstring_xhigh():
+    return core_string("rstring_xhigh: R1 to R4 again in res_xhigh_po units, a layout proof "
+                       "that no bench simulates", sizes.XHIGH_UNIT)
 
 
 def rc_filter():
@@ -243,7 +252,7 @@ def bandgap(symbols):
     return ports, sheet
 
 
-CELLS = {"rstring": rstring, "rc_filter": rc_filter, "pmos_mirror": pmos_mirror,
+CELLS = {"rstring": rstring, "rstring_xhigh": rstring_xhigh, "rc_filter": rc_filter, "pmos_mirror": pmos_mirror,
          "input_quad": input_quad, "turnon": turnon}
 
 

@@ -8,6 +8,8 @@ in um.
 # core resistors, one res_high_po unit for all four
 RES_UNIT = {"model": "res_high_po_1p41", "w": 1.41, "l": 7.5}
 R_UNITS = {"R1": 28, "R2": 112, "R3": 26, "R4": 3}
+# the same string in res_xhigh_po, laid out to prove that string but not simulated
+XHIGH_UNIT = {"model": "res_xhigh_po_1p41", "w": 1.41, "l": 7.5}
 
 # output filter
 RC_UNIT = {"model": "res_xhigh_po_1p41", "w": 1.41, "l": 46.0}
