@@ -26,10 +26,12 @@ def measured(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pole")
     found = {}
 
-    def run(corner, simulation):
-        if (corner, simulation) not in found:
-            found[corner, simulation] = pole.ac_pole(corner, simulation, folder / f"{simulation}_{corner}")
-        return found[corner, simulation]
+    def run(corner, simulation, cell=pole.CELL):
+        key = corner, simulation, cell
+        if key not in found:
+            found[key] = pole.ac_pole(corner, simulation,
+                                      folder / f"{cell.parent.name}_{simulation}_{corner}", cell)
+        return found[key]
     return run
 
 
@@ -51,7 +53,51 @@ def test_comparison_fails_just_past_the_limit(measured, direction):
     assert not agrees(ac * (1 + direction * 0.051), ac)
 
 
+# the extracted cell, Magic's wiring from VREF to VSS beside C0
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_extracted_pole_matches_the_ac_run(measured, corner):
+    computed = pole.filter_pole(corner, "signoff", cw=pole.wiring()).frequency
+    ac = measured(corner, "signoff", pole.EXTRACTED)
+    assert agrees(computed, ac), f"{computed:.1f} Hz computed, {ac:.1f} Hz in the AC run"
+
+
+def test_extracted_pole_without_the_wiring_fails(measured):
+    assert not agrees(pole.filter_pole("tt", "signoff").frequency,
+                      measured("tt", "signoff", pole.EXTRACTED))
+
+
+def test_wiring_sums_the_caps_from_vref_to_vss(tmp_path):
+    cell = tmp_path / "rc_filter.spice"
+    cell.write_text(".subckt rc_filter VBG VREF VSS\n"
+                    "X0 VREF VSS sky130_fd_pr__cap_mim_m3_1 l=25 w=25\n"
+                    "Cw0 VREF VSS 2e-12\n"
+                    "Cw1 vss vref 1.5p\n"
+                    "Cw2 VREF net_1 3e-13\n"
+                    ".ends rc_filter\n")
+    assert pole.wiring(cell) == pytest.approx(3.5e-12)
+    cell.write_text(".subckt rc_filter VBG VREF VSS\n.ends\n")
+    assert pole.wiring(cell) == 0
+
+
 # failures
+
+@pytest.mark.parametrize("text, error", [
+    (".subckt rc_filter VBG VREF VSS\nCw0 VREF VSS 2.8e-12*\n.ends\n", "is not a capacitor"),
+    (".subckt rc_filter VBG VREF VSS\nCw0 VREF VSS\n.ends\n", "is not a capacitor"),
+    (".subckt other VBG VREF VSS\nCw0 VREF VSS 2e-12\n.ends\n", "holds no rc_filter"),
+])
+def test_unread_extracted_netlist_fails(tmp_path, text, error):
+    cell = tmp_path / "rc_filter.spice"
+    cell.write_text(text)
+    with pytest.raises(pole.PoleError, match=error):
+        pole.wiring(cell)
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(pole.PoleError, match="no netlist"):
+        pole.wiring(tmp_path / "rc_filter.spice")
+
 
 def test_unparsed_ac_output_fails():
     with pytest.raises(pole.PoleError, match="no -3 dB frequency"):

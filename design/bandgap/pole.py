@@ -31,6 +31,8 @@ from zebkit.linear_sim import (KITS, Arithmetic, Corner, SimError, header, markd
 
 LIMITS = ROOT / "signoff" / "bandgap.limits.toml"
 CELL = ROOT / "build" / "schematic" / "rc_filter.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "rc_filter.spice"
+STEPS = {CELL: "make schematics", EXTRACTED: "signoff extract signoff/bandgap.toml rc_filter"}
 HALF_POWER_DB = 20 * math.log10(math.sqrt(0.5))
 COPY = ROOT / "design" / "models" / "res_xhigh_po_linear.spice"
 SIMULATIONS = {"signoff": None, "second": COPY}
@@ -47,6 +49,8 @@ NUMBER = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)")
 VOLTAGE = re.compile(r"\bv\s*\(", re.IGNORECASE)
 ASSIGNMENT = re.compile(r"\w+\s*=")
 HEADINGS = ["Simulation", "Corner", "Rc (kohm)", "C0 (pF)", "tau (us)", "Pole (kHz)"]
+WIRING_HEADINGS = ["Netlist", "Simulation", "Corner", "Rc (kohm)", "C0 (pF)", "Cw (pF)",
+                   "tau (us)", "Pole (kHz)"]
 AC_HEADINGS = ["AC run (kHz)", "Difference (%)"]
 UNIT_HEADINGS = ["Simulation", "Corner", "Body (kohm)", "Body tc1", "Heads (ohm)",
                  "MiM area (fF/um2)", "MiM perimeter (fF/um)"]
@@ -328,6 +332,41 @@ def capacitor_terms(library, unit):
     return c[0, 0], per_area, per_perimeter
 
 
+# netlists of the cell
+
+def need(cell):
+    if not Path(cell).is_file():
+        step = STEPS.get(Path(cell).resolve())
+        raise PoleError(f"no netlist {cell}" + (f"; run {step}" if step else ""))
+
+
+def wiring(cell=EXTRACTED):
+    """Capacitance in F of the extracted rc_filter's capacitors between VREF and VSS.
+
+    Magic's capacitors from VREF to the nodes inside Rc are left out, under 1 fF each
+    against about 62 pF of C0; the AC run of the extracted cell still holds them.
+    """
+    need(cell)
+    try:
+        header_card, _, _, elements, _ = models.subcircuit(Path(cell).read_text(), "rc_filter")
+    except models.ModelError as error:
+        raise PoleError(f"{cell} holds no rc_filter the pole code reads: {error}") from None
+    if ports(header_card) != ["vbg", "vref", "vss"]:
+        raise PoleError(f"{cell}: rc_filter's ports are not VBG VREF VSS")
+
+    total = 0.0
+    for card in elements:
+        words = card.split()
+        if words[0][0].lower() != "c":
+            continue
+        number = NUMBER.fullmatch(words[3].lower()) if len(words) == 4 else None
+        if number is None:
+            raise PoleError(f"{cell}: {card!r} is not a capacitor NAME NODE NODE VALUE")
+        if {word.lower() for word in words[1:3]} == {"vref", "vss"}:
+            total += float(scaled(number))
+    return total
+
+
 # pole
 
 @dataclass
@@ -341,10 +380,11 @@ class Pole:
     per_area: float
     per_perimeter: float
     zo: float = 0.0
+    cw: float = 0.0
 
     @property
     def tau(self):
-        return (self.rc + self.zo) * self.c0
+        return (self.rc + self.zo) * (self.c0 + self.cw)
 
     @property
     def frequency(self):
@@ -368,10 +408,12 @@ def corners(limits=LIMITS):
     return found, kit
 
 
-def filter_pole(corner, simulation, zo=0.0, pdk_root=None, kit=None, copy=COPY, limits=LIMITS):
+def filter_pole(corner, simulation, zo=0.0, cw=0.0, pdk_root=None, kit=None, copy=COPY,
+                limits=LIMITS):
     """The filter's pole at a corner of the specification, in signoff's or the second simulation.
 
-    zo is the output impedance at VBG in ohm, in series with Rc.
+    zo is the output impedance at VBG in ohm, in series with Rc, and cw the wiring capacitance
+    from VREF to VSS in F, in parallel with C0.
     """
     if simulation not in SIMULATIONS:
         raise PoleError(f"no simulation {simulation}; the pole knows {', '.join(SIMULATIONS)}")
@@ -396,7 +438,7 @@ def filter_pole(corner, simulation, zo=0.0, pdk_root=None, kit=None, copy=COPY, 
     c_unit, per_area, per_perimeter = capacitor_terms(library, sizes.C0_UNIT)
     rc = sizes.RC_UNITS * sum(part.at(temp) for part in parts)
     return Pole(corner, simulation, temp, parts, rc, sizes.C0_UNITS * c_unit, per_area,
-                per_perimeter, float(zo))
+                per_perimeter, float(zo), float(cw))
 
 
 # AC run of the cell
@@ -406,8 +448,7 @@ def ac_deck(corner, simulation, cell=CELL, pdk_root=None, limits=LIMITS):
     known, kit = corners(limits)
     if corner not in known:
         raise PoleError(f"no corner {corner} in {Path(limits).name}")
-    if not Path(cell).is_file():
-        raise PoleError(f"no netlist {cell}; run make schematics")
+    need(cell)
     try:
         head = header(known[corner], pdk_root or os.environ.get("PDK_ROOT", ""),
                       SIMULATIONS[simulation], kit=kit)
@@ -451,6 +492,11 @@ def record(pole):
             f"{pole.tau * 1e6:.2f}", f"{pole.frequency / 1e3:.3f}"]
 
 
+def wiring_record(netlist, pole):
+    fields = record(pole)
+    return [netlist] + fields[:4] + [f"{pole.cw * 1e12:.3f}"] + fields[4:]
+
+
 def unit_record(pole):
     body = max(pole.parts, key=lambda part: part.resistance)
     heads = [part for part in pole.parts if part is not body]
@@ -468,19 +514,32 @@ def main(argv=None):
                         help="also print one unit of Rc and the MiM terms at each corner")
     parser.add_argument("--ac", metavar="FOLDER",
                         help="also run an AC run of the rc_filter netlist per pole, in FOLDER")
+    parser.add_argument("--extracted", metavar="FILE",
+                        help="also give the poles of this extracted rc_filter in signoff's "
+                             "simulation, with its wiring from VREF to VSS beside C0")
     args = parser.parse_args(argv)
 
     try:
         names = list(corners()[0])
         poles = [filter_pole(name, simulation, args.zo) for simulation in SIMULATIONS
                  for name in names]
-        records = [record(p) for p in poles]
-        headings = HEADINGS
+        rows = [("schematic", CELL, pole) for pole in poles]
+        if args.extracted:
+            cw = wiring(args.extracted)
+            rows += [("extracted", args.extracted, filter_pole(name, "signoff", args.zo, cw))
+                     for name in names]
+            headings = WIRING_HEADINGS
+            records = [wiring_record(netlist, pole) for netlist, _, pole in rows]
+        else:
+            headings = HEADINGS
+            records = [record(pole) for pole in poles]
+
         if args.ac:
-            headings = HEADINGS + AC_HEADINGS
-            for pole, fields in zip(poles, records):
-                measured = ac_pole(pole.corner, pole.simulation,
-                                   Path(args.ac) / f"{pole.simulation}_{pole.corner}")
+            headings = headings + AC_HEADINGS
+            for (netlist, cell, pole), fields in zip(rows, records):
+                folder = (f"{pole.simulation}_{pole.corner}" if netlist == "schematic"
+                          else f"extracted_{pole.corner}")
+                measured = ac_pole(pole.corner, pole.simulation, Path(args.ac) / folder, cell)
                 fields += [f"{measured / 1e3:.3f}", f"{(pole.frequency / measured - 1) * 100:+.3f}"]
     except PoleError as error:
         print(f"error: {error}", file=sys.stderr)
