@@ -4,7 +4,7 @@ Bandgap reference at transistor level
 The bandgap is drawn in xschem as a top cell ``bandgap`` (ports VDD, VSS and
 VREF) built from the six cells of the plan's layout table. Every element is a
 kit device. The cell schematics are written by ``design/bandgap/schematics.py``
-from the sizes in ``design/bandgap/sizes.py``, which the layouts will read too,
+from the sizes in ``design/bandgap/sizes.py``, which the layouts read too,
 and ``pnp_core`` is the hand-drawn schematic of the signed-off PNP array. The
 figures on this page come from the runs named in the caption of each table in
 the included tables, which ``make figures`` writes from runs of the committed
@@ -70,6 +70,14 @@ which runs the same AC runs beside the computed poles. It gives the filter
 alone, without the benches' 1 pF on VREF and without the output impedance at
 VBG. The largest difference is 0.028 %, the poly-to-substrate capacitance of
 Rc, which the code leaves out.
+
+The laid-out ``rc_filter`` is compared the same way. ``make pole`` reads the
+wiring capacitance that Magic's extraction adds from VREF to VSS, 2.808 pF,
+from ``build/extracted/rc_filter.spice`` and adds it to C0 (the page on MiM
+arrays explains where it comes from). The extracted pole in signoff's
+simulation is then 5.161 kHz at tt, 4.014 and 4.015 kHz at ss and 6.834 and
+6.836 kHz at ff (-40 and 125 C), 3.9 to 4.9 % below the schematic's, and
+each lies within 0.030 % of the AC run of the extracted netlist.
 
 .. list-table::
    :header-rows: 1

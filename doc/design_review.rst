@@ -13,9 +13,11 @@ the plan rather than by a reviewer. Rows D-1 to D-8 come from the design runs
 of the transistor-level schematic, of the second simulation and of the noise
 study, and D-7 and D-8 were also found by the review of the study's change,
 which saw only the requirements and the plan. Rows D-9 to D-11 come from the
-runs of the power-up bench and its cases.
+runs of the power-up bench and its cases, and D-12 and D-13 from the layouts
+of the resistor strings and the filter and from their layout check.
 
-The PNP core cell is laid out, and the top cell is drawn at transistor level
+The PNP core, the resistor string (with its res_xhigh_po copy) and the
+output filter are laid out, and the top cell is drawn at transistor level
 in xschem with the ``op``, ``tc``, ``loop``, ``gate``, ``psrr``, ``noise`` and
 ``tran`` benches. signoff holds this
 schematic to each row as ``ROW/schematic`` at five corners, and ``make linear``
@@ -75,9 +77,13 @@ design page of the bandgap, section Results on the schematic.
      - C0 is placed beside the other cells, and the layout check tests
        capm.10 as the rule is written (the plan, section Layout). The area
        estimate rises to about 50,000 um2 as a result.
-     - The layout check on the built GDS, with a planted fault that moves a
-       metal1 wire under a capm edge. Not built yet, tracked by
-       ``zebkit:check:layout`` and ``zebkit:fault:mim_over_device``.
+     - ``make check-layout`` (``design/bandgap/layout_check.py``) checks
+       capm.10 on the built GDS of every cell, as the kit's own KLayout deck
+       writes the rule, and passes on ``rc_filter``. The fault
+       ``mim_over_device`` moves the VSS tie of ``rc_filter`` under C0's
+       first plate, and the check reports that met1 straddles a capm edge.
+       ``tests/test_layout_check.py`` holds the check to a met1 bar that
+       crosses a capm edge by one grid step and one that clears it.
    * - DR-4
      - The current budget left out two branches that conduct all the time,
        the NMOS diode fed by M2 and the turn-on reference M4. With both at
@@ -137,9 +143,10 @@ design page of the bandgap, section Results on the schematic.
      - ``make pole`` gives tau and the pole at all five corners in both
        simulations, and ``tests/test_pole.py`` holds each within 0.5 % of an
        AC run of the ``rc_filter`` netlist in the same simulation, with cases
-       just past the limit in both directions. The run on the extracted
-       filter waits for its layout (``zebkit:cell:rc_filter``). ``psrr`` at
-       ff_hot gives 84.3 dB in signoff's simulation.
+       just past the limit in both directions. It holds the extracted
+       ``rc_filter`` the same way at all five corners in signoff's
+       simulation, with the wiring capacitance that the extraction adds
+       (D-12). ``psrr`` at ff_hot gives 84.3 dB in signoff's simulation.
    * - DR-8
      - The start-up let go at VBG = 0.6 V, where the core is still stalled
        at -40 C because the PNPs need 0.85 V. Q1 then carries about 35 pA
@@ -639,6 +646,37 @@ design page of the bandgap, section Results on the schematic.
        would weaken the catch at ff first.
      - The faults check of ``signoff run``, whose logs give each corner's
        figure.
+   * - D-12
+     - Magic's extraction of ``rc_filter`` adds 2.81 pF from VREF to VSS,
+       4.5 % of C0 at tt. It is the overlap capacitance of metal4 over the
+       metal3 sheet (0.084 fF/um2), which Magic counts over the contacts of
+       every plate, where the kit's MiM model already holds the capacitance
+       between the plates, so much of it is likely counted twice. An
+       extracted top cell will see its pole 3.9 to 4.9 % lower than the
+       schematic.
+     - minor
+     - None in the layout, because the error lies toward a lower pole, less
+       noise and a slower approach, and the settling budget at ss and 125 C
+       must allow for it once the top cell is extracted. The pole code reads
+       the wiring capacitance from the extracted netlist and adds it to C0.
+     - ``tests/test_pole.py`` compares the code with AC runs of the
+       extracted ``rc_filter`` at all five corners, and checks that leaving
+       the wiring out breaks the 0.5 % tolerance. ``make pole`` prints both.
+   * - D-13
+     - The layout check takes every net that carries a VSS or VDD label as
+       that rail. Two pieces of metal that are not joined but are both
+       labelled VSS count as one rail, so a dummy or a ring tied only to a
+       stray VSS label passes. It also checks only that each side of a ring
+       holds at least one licon, not how they are spaced, and a ring that
+       misses a whole side is reported only as a ring short of the table,
+       without a place.
+     - minor
+     - None yet. LVS joins nets by connection and not by label, so a split
+       rail in a signed-off cell shows there as an extra port net. The
+       ring's contact spacing follows from zebkit's ring, which Magic fills
+       with cuts at its own pitch.
+     - The listed miss ``test_rail_split_by_a_stray_label`` in
+       ``tests/test_layout_check.py``, which fails and does not fail CI.
    * - R2-1
      - At ff and 125 C the PSRR budget asks for about 50 dB of loop gain at
        10 kHz, which puts unity gain near 2 to 3 MHz. About 3.5 pF of input

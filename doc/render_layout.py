@@ -13,14 +13,18 @@ SHOWN = {
     (82, 44): None,      # pnp marker
     (65, 20): None,      # diff, the emitter
     (65, 44): None,      # tap, base ring and collector
+    (66, 20): None,      # poly, the resistor units
+    (66, 13): None,      # poly resistor body
     (67, 20): HOLLOW,    # li
     (68, 20): HOLLOW,    # metal1
     (68, 44): None,      # via
     (69, 20): None,      # metal2
+    (89, 44): HOLLOW,    # capm, the MiM top plates
+    (71, 20): None,      # metal4
     (68, 5): None,       # metal1 label
     (69, 5): None,       # metal2 label
 }
-OUTLINE_WIDTH = {(68, 20): 2}
+OUTLINE_WIDTH = {(68, 20): 2, (89, 44): 2}
 SIZE = 800
 MARGIN = 0.04
 
@@ -35,7 +39,7 @@ def layer_properties():
     return path
 
 
-def render(gds_path, png_path):
+def render(gds_path, png_path, window=None):
     view = pya.LayoutView()
     for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"),
                        ("text-color", "#000000"), ("text-font", "0")):
@@ -56,8 +60,10 @@ def render(gds_path, png_path):
             node.width = OUTLINE_WIDTH[key]
         cursor.next()
 
-    # whole cell with a margin, so that labels on the edge stay inside
+    # whole cell, or the window asked for, with a margin so that labels on the edge stay inside
     box = view.active_cellview().cell.dbbox()
+    if window:
+        box = pya.DBox(*(float(value) for value in window.split(",")))
     side = max(box.width(), box.height()) * (1 + 2 * MARGIN)
     centre = box.center()
     view.zoom_box(pya.DBox(centre.x - side / 2, centre.y - side / 2,
@@ -65,5 +71,6 @@ def render(gds_path, png_path):
     view.save_image(png_path, SIZE, SIZE)
 
 
-# klayout -zz -r doc/render_layout.py -rd gds=CELL.gds -rd png=CELL.png
-render(gds, png)  # noqa: F821
+# klayout -zz -r doc/render_layout.py -rd gds=CELL.gds -rd png=CELL.png [-rd window=X0,Y0,X1,Y1]
+window = globals().get("window")
+render(gds, png, window)  # noqa: F821

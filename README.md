@@ -7,9 +7,12 @@ SPICE subcircuit that the layout must match. Bad parameters raise an error
 before any Tcl is written, and the same parameters always give the same Tcl.
 
 The first block built from these primitives is a low-noise 1.8 V bandgap
-reference with an RC output filter and a fast turn-on path. Its first cell,
-the common-centroid PNP core `pnp_core`, is laid out and signed off for DRC,
-LVS and extraction. The whole block is drawn at transistor level in xschem,
+reference with an RC output filter and a fast turn-on path. Four of its
+cells are laid out and signed off for DRC, LVS and extraction: the
+common-centroid PNP core `pnp_core`, the interdigitated core resistor string
+`rstring`, the output filter `rc_filter` (the Rc string beside the C0 MiM
+array) and `rstring_xhigh`, the same string in res_xhigh_po, which proves that
+string in layout and is not simulated. The whole block is drawn at transistor level in xschem,
 and signoff holds that schematic to the rows that the `tc`, `psrr`, `noise`,
 `loop` and power-up (`tran`) benches measure (`doc/bandgap.rst` is the design
 page, and `doc/noise_study.rst` the study that sized A1, the mirror and the
@@ -32,12 +35,17 @@ tests and the guard cases simulate the built netlists.
 sources and writes the bench tables of the design page, and `make study` runs
 the noise study on them and writes its tables. `make pole` prints the filter's
 tau and pole at each corner, computed from the unit counts and the kit's model
-files, beside an AC run of the `rc_filter` netlist in each simulation.
+files, beside an AC run of the `rc_filter` netlist in each simulation and of
+the extracted `rc_filter` in signoff's.
+`make check-layout` runs the layout check, a KLayout script, on the built
+GDS of every laid-out cell. It finds each guard ring and dummy that the cell
+must have, from a table of its own, and checks rule capm.10, which the
+sign-off decks leave out. `make test` runs it too.
 `make turnon` runs the turn-on path's three limits and the start-up studies
 with offset and mismatch on the schematic in both simulations (144 runs, four
 at once, about 17 minutes); with `RST=FILE` it also writes their tables, which
-the design page includes. `make picture` redraws
-`doc/pnp_core.png` from the built GDS with KLayout.
+the design page includes. `make pictures` redraws the layout pictures
+of the primitive pages from the built GDS with KLayout.
 
 `signoff run signoff/bandgap.toml` then signs off what `make` built. Only a run
 whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
@@ -57,7 +65,7 @@ model files.
 | `signoff` | the project's sign-off (DRC, LVS, extraction, benches over corners, faults); the project needs it |
 | Magic | turns zebkit's Tcl into layout and GDS |
 | Netgen | LVS, run by signoff |
-| KLayout | the kit's DRC deck, run by signoff, and the layout pictures in `doc/` |
+| KLayout | the kit's DRC deck, run by signoff, the layout check and the layout pictures in `doc/` |
 | xschem | the schematics and the benches |
 | ngspice | the benches, run by signoff and by the second simulation |
 
@@ -69,7 +77,7 @@ The kit is sky130A under `$PDK_ROOT`.
 | --- | --- |
 | `zebkit/` | the library, with `loop.py`, the command that runs the loop-gain bench on a split netlist, and `linear_sim.py`, the second simulation |
 | `design/models/` | the linear copy of res_xhigh_po and the script that writes it |
-| `design/bandgap/` | the bandgap's xschem cell schematics and symbols, the testbenches `tb_*.sch`, `sizes.py` with every device size, `schematics.py`, which writes the cell schematics from it, `cells.py`, which builds the layouts, `pole.py`, the filter pole computed from the model files, `noise_study.py`, the noise study, and `turnon_study.py`, the turn-on limits and start-up studies |
+| `design/bandgap/` | the bandgap's xschem cell schematics and symbols, the testbenches `tb_*.sch`, `sizes.py` with every device size, `schematics.py`, which writes the cell schematics from it, `cells.py`, which builds the layouts, `layout_check.py`, the check of every guard ring, dummy and capm.10, `pole.py`, the filter pole computed from the model files, `noise_study.py`, the noise study, and `turnon_study.py`, the turn-on limits and start-up studies |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
-| `tests/` | unit tests; test inputs written here are in `tests/cases/` |
-| `doc/` | the design page, the noise study, the primitive pages, the layout pictures with the script that draws them, and the design review |
+| `tests/` | unit tests; test inputs written here are in `tests/cases/`, among them `layout_cases.py`, which writes the small GDS cases of the layout check at test time |
+| `doc/` | the design page, the noise study, the primitive pages (`pnp_array.rst`, `res_string.rst`, `mim_array.rst`), the layout pictures with the script that draws them, and the design review |
