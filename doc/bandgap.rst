@@ -76,8 +76,10 @@ wiring capacitance that Magic's extraction adds from VREF to VSS, 2.808 pF,
 from ``build/extracted/rc_filter.spice`` and adds it to C0 (the page on MiM
 arrays explains where it comes from). The extracted pole in signoff's
 simulation is then 5.161 kHz at tt, 4.014 and 4.015 kHz at ss and 6.834 and
-6.836 kHz at ff (-40 and 125 C), 3.9 to 4.9 % below the schematic's, and
-each lies within 0.030 % of the AC run of the extracted netlist.
+6.836 kHz at ff (-40 and 125 C), 3.9 to 4.9 % below the schematic's. In the
+second simulation it is 5.186, 3.398, 5.246, 5.882 and 8.595 kHz in the same
+order. Each lies within 0.030 % of the AC run of the extracted netlist in
+the same simulation.
 
 .. list-table::
    :header-rows: 1

@@ -144,9 +144,8 @@ design page of the bandgap, section Results on the schematic.
        simulations, and ``tests/test_pole.py`` holds each within 0.5 % of an
        AC run of the ``rc_filter`` netlist in the same simulation, with cases
        just past the limit in both directions. It holds the extracted
-       ``rc_filter`` the same way at all five corners in signoff's
-       simulation, with the wiring capacitance that the extraction adds
-       (D-12). ``psrr`` at ff_hot gives 84.3 dB in signoff's simulation.
+       ``rc_filter`` the same way at all five corners in both simulations,
+       with the wiring capacitance that the extraction adds (D-12). ``psrr`` at ff_hot gives 84.3 dB in signoff's simulation.
    * - DR-8
      - The start-up let go at VBG = 0.6 V, where the core is still stalled
        at -40 C because the PNPs need 0.85 V. Q1 then carries about 35 pA

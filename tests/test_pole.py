@@ -55,10 +55,11 @@ def test_comparison_fails_just_past_the_limit(measured, direction):
 
 # the extracted cell, Magic's wiring from VREF to VSS beside C0
 
+@pytest.mark.parametrize("simulation", list(pole.SIMULATIONS))
 @pytest.mark.parametrize("corner", list(CORNERS))
-def test_extracted_pole_matches_the_ac_run(measured, corner):
-    computed = pole.filter_pole(corner, "signoff", cw=pole.wiring()).frequency
-    ac = measured(corner, "signoff", pole.EXTRACTED)
+def test_extracted_pole_matches_the_ac_run(measured, corner, simulation):
+    computed = pole.filter_pole(corner, simulation, cw=pole.wiring()).frequency
+    ac = measured(corner, simulation, pole.EXTRACTED)
     assert agrees(computed, ac), f"{computed:.1f} Hz computed, {ac:.1f} Hz in the AC run"
 
 

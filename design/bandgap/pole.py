@@ -515,8 +515,8 @@ def main(argv=None):
     parser.add_argument("--ac", metavar="FOLDER",
                         help="also run an AC run of the rc_filter netlist per pole, in FOLDER")
     parser.add_argument("--extracted", metavar="FILE",
-                        help="also give the poles of this extracted rc_filter in signoff's "
-                             "simulation, with its wiring from VREF to VSS beside C0")
+                        help="also give the poles of this extracted rc_filter in both "
+                             "simulations, with its wiring from VREF to VSS beside C0")
     args = parser.parse_args(argv)
 
     try:
@@ -526,8 +526,8 @@ def main(argv=None):
         rows = [("schematic", CELL, pole) for pole in poles]
         if args.extracted:
             cw = wiring(args.extracted)
-            rows += [("extracted", args.extracted, filter_pole(name, "signoff", args.zo, cw))
-                     for name in names]
+            rows += [("extracted", args.extracted, filter_pole(name, simulation, args.zo, cw))
+                     for simulation in SIMULATIONS for name in names]
             headings = WIRING_HEADINGS
             records = [wiring_record(netlist, pole) for netlist, _, pole in rows]
         else:
@@ -537,8 +537,7 @@ def main(argv=None):
         if args.ac:
             headings = headings + AC_HEADINGS
             for (netlist, cell, pole), fields in zip(rows, records):
-                folder = (f"{pole.simulation}_{pole.corner}" if netlist == "schematic"
-                          else f"extracted_{pole.corner}")
+                folder = f"{pole.simulation}_{pole.corner}" + ("" if netlist == "schematic" else "_extracted")
                 measured = ac_pole(pole.corner, pole.simulation, Path(args.ac) / folder, cell)
                 fields += [f"{measured / 1e3:.3f}", f"{(pole.frequency / measured - 1) * 100:+.3f}"]
     except PoleError as error:
