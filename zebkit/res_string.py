@@ -1,11 +1,9 @@
 """Interdigitated poly resistor string: one row of identical units with end dummies.
 
-Every resistor of the string is a whole number of one res_high_po or res_xhigh_po
-unit. The units are placed in mirrored pairs about the centre of the row, with the
-one odd count (if any) on the centre slot, so every resistor's centroid falls on
-the centre. Each resistor's units are chained from left to right, its links
-alternating between the two ends of the row on metal2 tracks, dummies at both ends
-have both heads on VSS, and a p-substrate guard ring closes the row.
+Each resistor is a whole number of one res_high_po or res_xhigh_po unit, placed in
+pairs mirrored about the centre of the row, so every resistor's centroid falls on
+the centre. Each resistor's units are chained from left to right on metal2 tracks at
+alternate ends of the row, and a p-substrate guard ring closes the row.
 """
 
 from dataclasses import dataclass
@@ -139,9 +137,7 @@ def draw_string(script, resistors, device, width, length, dummies=2, kit="sky130
     pitch = unit.pitch
 
     # units
-    heads = []
-    for i, name in enumerate(slots):
-        heads.append(draw_poly_resistor(script, unit, i * pitch, 0))
+    heads = [draw_poly_resistor(script, unit, i * pitch, 0) for i in range(len(slots))]
 
     # tracks, the chain links nearest the heads, then the nets
     tracks = {TOP: [], BOTTOM: []}
