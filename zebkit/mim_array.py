@@ -26,8 +26,6 @@ TAB_LENGTH = 1000
 EXIT_WIDTH = 400
 # Magic wants metal4 past the contact's edge, as the kit's own MiM layouts draw it
 METAL4_OVER_CONTACT = 5
-# Magic's via3 region carries the metal3 enclosure around its cut
-VIA3_REGION = rules.VIA3_1 + 2 * 60
 
 
 @dataclass
@@ -123,7 +121,7 @@ def draw_array(script, nx, ny, width, length, dummies=False, kit="sky130A"):
         x = sheet.x0 + TIE_INSET
         y = corner.centre[1]
         script.paint("metal4", Rect(x - VIA3_PAD // 2, y - BAR_WIDTH // 2, corner.x0 + BAR_WIDTH, y + BAR_WIDTH // 2))
-        script.paint("via3", Rect.centred(x, y, VIA3_REGION))
+        script.paint("via3", Rect.centred(x, y, rules.VIA3_REGION))
 
     devices = [("C" if cell in active else "dummy", plate(*cell).centre) for cell in cells]
     return ArrayLayout(sheet, tab, [plate(i, j) for i, j in sorted(active)], devices)

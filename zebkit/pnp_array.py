@@ -18,9 +18,8 @@ from .tcl import LayoutError, Rect, Script
 
 Q1, Q2, DUMMY = "Q1", "Q2", "dummy"
 
-# Magic's via1 region carries the via.4a enclosure around its cut
-VIA_REGION = rules.VIA_1A + 2 * rules.VIA_4A
-VIA_PAD = rules.VIA_1A + 2 * rules.VIA_5A
+VIA_REGION = rules.VIA1_REGION
+VIA_PAD = rules.VIA1_PAD
 VSS_STRAP = 600
 RING_GAP = 400
 BUS_GAP = 400

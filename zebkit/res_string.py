@@ -16,8 +16,7 @@ from .rings import psub_ring
 from .tcl import LayoutError, Rect, Script
 
 TOP, BOTTOM = "top", "bottom"
-VIA_REGION = rules.VIA_1A + 2 * rules.VIA_4A
-TRACK_WIDTH = rules.VIA_1A + 2 * rules.VIA_5A
+TRACK_WIDTH = rules.VIA1_PAD
 TRACK_PITCH = 600
 TRACK_GAP = 600
 RING_CLEARANCE = 1000
@@ -161,7 +160,7 @@ def draw_string(script, resistors, device, width, length, dummies=2, kit="sky130
         stub = Rect(x - TRACK_WIDTH // 2, min(pad.y0, y - TRACK_WIDTH // 2),
                     x + TRACK_WIDTH // 2, max(pad.y1, y + TRACK_WIDTH // 2))
         script.paint("metal1", stub)
-        script.paint("via1", Rect.centred(x, y, VIA_REGION))
+        script.paint("via1", Rect.centred(x, y, rules.VIA1_REGION))
 
     # chain links
     link_ys = {}

@@ -25,3 +25,12 @@ MET3_2 = 300           # metal3 spacing
 MET4_1 = 300           # metal4 width
 VIA2_1A = 200          # via2 size
 VIA3_1 = 200           # via3 size
+VIA2_4 = 40            # metal2 enclosure of via2
+VIA3_4 = 60            # metal3 enclosure of via3
+
+# Magic's contact regions carry the lower metal's enclosure around the cut
+VIA1_REGION = VIA_1A + 2 * VIA_4A
+VIA2_REGION = VIA2_1A + 2 * VIA2_4
+VIA3_REGION = VIA3_1 + 2 * VIA3_4
+# a metal pad around a via1 cut with the enclosure of two adjacent edges
+VIA1_PAD = VIA_1A + 2 * VIA_5A

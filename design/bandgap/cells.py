@@ -28,9 +28,6 @@ FILTER_STRING = [("RC", sizes.RC_UNITS, "VBG", "VREF")]
 FILTER_GAP = 1500
 STACK_PAD = 600
 STACK_TO_SHEET = 800
-VIA1_REGION = rules.VIA_1A + 2 * rules.VIA_4A
-VIA2_REGION = rules.VIA2_1A + 2 * 40
-VIA3_REGION = rules.VIA3_1 + 2 * 60
 TIE_INSET = 600
 
 
@@ -82,8 +79,8 @@ def rc_filter():
     pad = Rect.centred(stack_x, y, STACK_PAD)
     for layer in ("metal2", "metal3"):
         script.paint(layer, pad)
-    script.paint("via2", Rect.centred(stack_x, y, VIA2_REGION))
-    script.paint("via3", Rect.centred(stack_x, y, VIA3_REGION))
+    script.paint("via2", Rect.centred(stack_x, y, rules.VIA2_REGION))
+    script.paint("via3", Rect.centred(stack_x, y, rules.VIA3_REGION))
     script.paint("metal4", Rect(stack_x - STACK_PAD // 2, tab.y0, tab.x1, tab.y1))
 
     # VSS: metal1 from the ring's right side to a via stack under the sheet's margin
@@ -91,8 +88,8 @@ def rc_filter():
     tie_y = ring.centre[1]
     script.paint("metal1", Rect(ring.x1 - 600, tie_y - STACK_PAD // 2, tie_x + STACK_PAD // 2, tie_y + STACK_PAD // 2))
     script.paint("metal2", Rect.centred(tie_x, tie_y, STACK_PAD))
-    script.paint("via1", Rect.centred(tie_x, tie_y, VIA1_REGION))
-    script.paint("via2", Rect.centred(tie_x, tie_y, VIA2_REGION))
+    script.paint("via1", Rect.centred(tie_x, tie_y, rules.VIA1_REGION))
+    script.paint("via2", Rect.centred(tie_x, tie_y, rules.VIA2_REGION))
 
     script.port("VBG", "metal2", string.pads["VBG"])
     script.port("VREF", "metal2", string.pads["VREF"])
