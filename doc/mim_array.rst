@@ -50,10 +50,11 @@ before any Tcl is written for a side under 2 um or over 30 um, a side off the
 0.01 um grid, a count that is not a whole number of at least 1, and any kit
 other than sky130A.
 
-The option with dummies is not part of a signed-off cell yet. Its Tcl was
-checked once with Magic's DRC and the kit's KLayout deck on a 2 x 3 array of
-5 x 4 um units with no violation, outside CI. The primitive sweep
-(``zebkit:config:primitive_sweep``) is where it will be signed off.
+The option with dummies is not part of a signed-off cell yet.
+``tests/test_magic.py`` runs Magic's full rules on a 2 x 3 array of 5 x 4 um
+units with dummies and finds no violation, but no LVS or KLayout DRC has
+judged it. The primitive sweep (``zebkit:config:primitive_sweep``) is where
+it will be signed off.
 
 Output filter
 -------------

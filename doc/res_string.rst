@@ -138,6 +138,10 @@ deck and Magic's full rules), LVS and extraction in ``signoff run
 signoff/bandgap.toml``. The layout check (``make check-layout``) finds one
 p-substrate ring of 0.6 um and four dummies in each of them.
 
+``tests/test_magic.py`` also runs Magic's full rules on the smallest string
+that zebkit draws, res_xhigh_po units of 0.35 by 0.51 um, and finds no
+violation.
+
 .. list-table::
    :header-rows: 1
    :widths: 25 25 25 25

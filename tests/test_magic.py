@@ -1,9 +1,13 @@
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from zebkit import magic
+from zebkit.mim_array import mim_array
+from zebkit.res_string import res_string
+from zebkit.tcl import Rect, Script, output_script
 
 CASES = Path(__file__).parent / "cases"
 
@@ -93,3 +97,36 @@ def test_cell_box_covers_the_written_gds(tmp_path):
     assert len(line) == 1, done.stdout + done.stderr
     box = cell.bbox
     assert [int(v) for v in line[0].split()[2:]] == [box.x0, box.y0, box.x1, box.y1]
+
+
+# Magic's full rules on primitives that no signed-off cell uses yet
+
+def drc_count(cell, folder):
+    """Violations that Magic's full rules find in a cell, counted after a full check."""
+    script = folder / f"{cell.name}.tcl"
+    text = output_script(cell, folder, folder / f"{cell.name}.gds")
+    script.write_text(text.replace('puts "zebkit: script finished"',
+                                   'drc on\ndrc check\ndrc catchup\n'
+                                   'puts "drc count = [drc list count total]"\n'
+                                   'puts "zebkit: script finished"'))
+    output = magic.run(script, [folder / f"{cell.name}.gds"])
+    counts = re.findall(r"^drc count = (\d+)$", output, re.MULTILINE)
+    assert len(counts) == 1, output[-2000:]
+    return int(counts[0])
+
+
+def test_mim_array_with_dummies_is_clean(tmp_path):
+    assert drc_count(mim_array("probe", 2, 3, 5.0, 4.0, dummies=True), tmp_path) == 0
+
+
+def test_smallest_xhigh_po_string_is_clean(tmp_path):
+    cell = res_string("probe", [("A", 3, "P", "Q"), ("B", 4, "Q", "R")], "res_xhigh_po", 0.35, 0.51,
+                      dummies=1)
+    assert drc_count(cell, tmp_path) == 0
+
+
+def test_drc_count_sees_a_violation(tmp_path):
+    # a metal1 sliver under the rule width, so the count above can tell clean from not
+    script = Script("probe")
+    script.paint("metal1", Rect(0, 0, 100, 1000))
+    assert drc_count(script.cell(), tmp_path) > 0
