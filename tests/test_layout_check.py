@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 PYTHON = os.environ.get("PYTHON_EXE", "python3")
 CHECK = ROOT / "design" / "bandgap" / "layout_check.py"
-BUILT = ROOT / "build" / "gds" / "pnp_core.gds"
+BUILT = ROOT / "build" / "gds"
 
 
 @pytest.fixture(scope="module")
@@ -143,9 +143,13 @@ def test_unreadable_file_exits_2(cases, make, expect, message):
     assert len(err.strip().splitlines()) == 1
 
 
-@pytest.mark.skipif(not BUILT.is_file(), reason="build/gds/pnp_core.gds is not built; make test builds it")
-def test_built_pnp_core_passes():
-    status, out, err = check(BUILT)
+# make test builds the cells first, so a missing GDS fails here as the check itself would
+@pytest.mark.parametrize("cell, dummies", [("pnp_core", "28 of 28 (28 pnp)"),
+                                           ("rstring", "4 of 4 (4 res_high_po)"),
+                                           ("rstring_xhigh", "4 of 4 (4 res_xhigh_po)"),
+                                           ("rc_filter", "4 of 4 (4 res_xhigh_po)")])
+def test_built_cell_passes(cell, dummies):
+    status, out, err = check(BUILT / f"{cell}.gds")
     assert status == 0, out + err
-    assert out.startswith("pnp_core: rings 1 of 1 (1 p-substrate, smallest width 0.600 um); "
-                          "dummies 28 of 28 (28 pnp)")
+    assert out.startswith(f"{cell}: rings 1 of 1 (1 p-substrate, smallest width 0.600 um); "
+                          f"dummies {dummies}")
