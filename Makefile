@@ -20,7 +20,7 @@ schematics: $(SCHEMATICS:%=$(BUILD)/schematic/%.spice)
 
 benches: $(BENCHES:%=$(BUILD)/bench/%.spice)
 
-$(BUILD)/gds/%.gds: $(BANDGAP)/cells.py $(LIBRARY)
+$(BUILD)/gds/%.gds: $(BANDGAP)/cells.py $(BANDGAP)/sizes.py $(LIBRARY)
 	$(PYTHON) $(BANDGAP)/cells.py $* --out $(BUILD)
 
 # a cell's netlist also depends on the schematics below it

@@ -147,7 +147,7 @@ def test_unreadable_file_exits_2(cases, make, expect, message):
 @pytest.mark.parametrize("cell, dummies", [("pnp_core", "28 of 28 (28 pnp)"),
                                            ("rstring", "4 of 4 (4 res_high_po)"),
                                            ("rstring_xhigh", "4 of 4 (4 res_xhigh_po)"),
-                                           ("rc_filter", "4 of 4 (4 res_xhigh_po)")])
+                                           ("rc_filter", "4 of 4 (4 res_high_po)")])
 def test_built_cell_passes(cell, dummies):
     status, out, err = check(BUILT / f"{cell}.gds")
     assert status == 0, out + err

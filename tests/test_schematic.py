@@ -77,7 +77,7 @@ def test_bench_as_a_cell_is_a_subcircuit(tmp_path):
 cells = load_script("design/bandgap/cells.py")
 
 
-@pytest.mark.parametrize("cell, count", [("rstring", 169), ("rstring_xhigh", 169), ("rc_filter", 56)])
+@pytest.mark.parametrize("cell, count", [("rstring", 169), ("rstring_xhigh", 169), ("rc_filter", 57)])
 def test_cell_schematic_matches_the_spice_writers(tmp_path, cell, count):
     netlist = xschem.netlist(SCHEMATIC.parent / f"{cell}.sch", tmp_path / f"{cell}.spice")
     expected = units(cells.spice(cell))

@@ -22,15 +22,16 @@ C {lab_pin.sym} 720 -20 0 0 {name=l_xfilt_VBG sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 720 0 0 0 {name=l_xfilt_VREF sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 720 20 0 0 {name=l_xfilt_VSS sig_type=std_logic lab=VSS}
 C {pmos_mirror.sym} 1200 0 0 0 {name=xmir}
-C {lab_pin.sym} 1120 -80 0 0 {name=l_xmir_VDD sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 -60 0 0 {name=l_xmir_GATE sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 1120 -40 0 0 {name=l_xmir_VBG sig_type=std_logic lab=VBG}
-C {lab_pin.sym} 1120 -20 0 0 {name=l_xmir_TREF sig_type=std_logic lab=TREF}
-C {lab_pin.sym} 1120 0 0 0 {name=l_xmir_A2REF sig_type=std_logic lab=A2REF}
-C {lab_pin.sym} 1120 20 0 0 {name=l_xmir_SENSE sig_type=std_logic lab=SENSE}
-C {lab_pin.sym} 1120 40 0 0 {name=l_xmir_LD sig_type=std_logic lab=LD}
-C {lab_pin.sym} 1120 60 0 0 {name=l_xmir_A2D sig_type=std_logic lab=A2D}
-C {lab_pin.sym} 1120 80 0 0 {name=l_xmir_A2OUT sig_type=std_logic lab=A2OUT}
+C {lab_pin.sym} 1120 -90 0 0 {name=l_xmir_VDD sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 -70 0 0 {name=l_xmir_GATE sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 1120 -50 0 0 {name=l_xmir_VBG sig_type=std_logic lab=VBG}
+C {lab_pin.sym} 1120 -30 0 0 {name=l_xmir_TREF sig_type=std_logic lab=TREF}
+C {lab_pin.sym} 1120 -10 0 0 {name=l_xmir_A2REF sig_type=std_logic lab=A2REF}
+C {lab_pin.sym} 1120 10 0 0 {name=l_xmir_SENSE sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 1120 30 0 0 {name=l_xmir_LD sig_type=std_logic lab=LD}
+C {lab_pin.sym} 1120 50 0 0 {name=l_xmir_A2D sig_type=std_logic lab=A2D}
+C {lab_pin.sym} 1120 70 0 0 {name=l_xmir_A2S sig_type=std_logic lab=A2S}
+C {lab_pin.sym} 1120 90 0 0 {name=l_xmir_A2OUT sig_type=std_logic lab=A2OUT}
 C {input_quad.sym} 1600 0 0 0 {name=xquad}
 C {lab_pin.sym} 1520 -70 0 0 {name=l_xquad_X sig_type=std_logic lab=X}
 C {lab_pin.sym} 1520 -50 0 0 {name=l_xquad_Y sig_type=std_logic lab=Y}
@@ -41,15 +42,16 @@ C {lab_pin.sym} 1520 30 0 0 {name=l_xquad_TAIL sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1520 50 0 0 {name=l_xquad_VDD sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 70 0 0 {name=l_xquad_VSS sig_type=std_logic lab=VSS}
 C {turnon.sym} 2000 0 0 0 {name=xton}
-C {lab_pin.sym} 1920 -80 0 0 {name=l_xton_VDD sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1920 -60 0 0 {name=l_xton_VSS sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1920 -40 0 0 {name=l_xton_GATE sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 1920 -20 0 0 {name=l_xton_VREF sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 1920 0 0 0 {name=l_xton_VA sig_type=std_logic lab=VA}
-C {lab_pin.sym} 1920 20 0 0 {name=l_xton_A2REF sig_type=std_logic lab=A2REF}
-C {lab_pin.sym} 1920 40 0 0 {name=l_xton_SENSE sig_type=std_logic lab=SENSE}
-C {lab_pin.sym} 1920 60 0 0 {name=l_xton_A2D sig_type=std_logic lab=A2D}
-C {lab_pin.sym} 1920 80 0 0 {name=l_xton_A2OUT sig_type=std_logic lab=A2OUT}
+C {lab_pin.sym} 1920 -90 0 0 {name=l_xton_VDD sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1920 -70 0 0 {name=l_xton_VSS sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 -50 0 0 {name=l_xton_GATE sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 1920 -30 0 0 {name=l_xton_VREF sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1920 -10 0 0 {name=l_xton_VA sig_type=std_logic lab=VA}
+C {lab_pin.sym} 1920 10 0 0 {name=l_xton_A2REF sig_type=std_logic lab=A2REF}
+C {lab_pin.sym} 1920 30 0 0 {name=l_xton_SENSE sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 1920 50 0 0 {name=l_xton_A2D sig_type=std_logic lab=A2D}
+C {lab_pin.sym} 1920 70 0 0 {name=l_xton_A2S sig_type=std_logic lab=A2S}
+C {lab_pin.sym} 1920 90 0 0 {name=l_xton_A2OUT sig_type=std_logic lab=A2OUT}
 C {iopin.sym} -300 0 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -300 40 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -300 80 0 1 {name=p3 lab=VREF}

@@ -62,12 +62,13 @@ def rc_filter():
     ring = string.ring
     vref = string.tracks["VREF"]
 
-    # C0 placed so that its top-plate tab lines up with the VREF track
+    # C0 placed with its sheet level with the bottom of the string's ring, or with its
+    # top-plate tab level with the VREF track where the string is the shorter
     probe = draw_array(Script("probe"), *c0_grid(), sizes.C0_UNIT["w"], sizes.C0_UNIT["l"])
     stack_x = ring.x1 + FILTER_GAP + STACK_PAD // 2
     sheet_x0 = stack_x + STACK_PAD // 2 + STACK_TO_SHEET
     dx = sheet_x0 - probe.sheet.x0
-    dy = vref.centre[1] - probe.tab.centre[1]
+    dy = min(ring.y0 - probe.sheet.y0, vref.centre[1] - probe.tab.centre[1])
     with script.moved(dx, dy):
         c0 = draw_array(script, *c0_grid(), sizes.C0_UNIT["w"], sizes.C0_UNIT["l"])
     sheet = c0.sheet.moved(dx, dy)
@@ -81,6 +82,8 @@ def rc_filter():
         script.paint(layer, pad)
     script.paint("via2", Rect.centred(stack_x, y, rules.VIA2_REGION))
     script.paint("via3", Rect.centred(stack_x, y, rules.VIA3_REGION))
+    script.paint("metal4", Rect(stack_x - STACK_PAD // 2, min(tab.y0, pad.y0), stack_x + STACK_PAD // 2,
+                                max(tab.y1, pad.y1)))
     script.paint("metal4", Rect(stack_x - STACK_PAD // 2, tab.y0, tab.x1, tab.y1))
 
     # VSS: metal1 from the ring's right side to a via stack under the sheet's margin

@@ -146,6 +146,7 @@ def chain(prefix, start, end, count):
 
 
 PFET = ("pfet", "pfet_01v8")
+PFET_LVT = ("pfet", "pfet_01v8_lvt")
 NFET = ("nfet", "nfet_01v8")
 NFET_LVT = ("nfet", "nfet_01v8_lvt")
 
@@ -171,7 +172,7 @@ def rstring_xhigh():
 
 def rc_filter():
     ports = ["VBG", "VREF", "VSS"]
-    sheet = Sheet("rc_filter: Rc in res_xhigh_po units and C0 in cap_mim_m3_1 units")
+    sheet = Sheet("rc_filter: Rc in res_high_po units and C0 in cap_mim_m3_1 units")
     for i, (p, m) in enumerate(chain("NRC", "VBG", "VREF", sizes.RC_UNITS), 1):
         sheet.resistor(f"RC_{i}", sizes.RC_UNIT, p, m, "VSS")
     for i in range(1, sizes.C0_UNITS + 1):
@@ -180,19 +181,21 @@ def rc_filter():
 
 
 def pmos_mirror():
-    ports = ["VDD", "GATE", "VBG", "TREF", "A2REF", "SENSE", "LD", "A2D", "A2OUT"]
-    sheet = Sheet("pmos_mirror: M1 to M4, the loads of A1 and A2 and the dominant-pole capacitor")
+    ports = ["VDD", "GATE", "VBG", "TREF", "A2REF", "SENSE", "LD", "A2D", "A2S", "A2OUT"]
+    sheet = Sheet("pmos_mirror: M1 to M4, the loads of A1 and A2, A2's driver and the dominant-pole capacitor")
     for i in range(1, sizes.M1_UNITS + 1):
-        sheet.mos(f"M1_{i}", *PFET, sizes.MIRROR_UNIT, "VBG", "GATE", "VDD", "VDD")
-    sheet.mos("M2", *PFET, sizes.TAIL_REFERENCE, "TREF", "GATE", "VDD", "VDD")
-    sheet.mos("M3", *PFET, sizes.QUARTER_UNIT, "A2REF", "GATE", "VDD", "VDD")
-    sheet.mos("M4", *PFET, sizes.QUARTER_UNIT, "SENSE", "GATE", "VDD", "VDD")
-    sheet.mos("ML1", *PFET, sizes.A1_LOAD, "LD", "LD", "VDD", "VDD")
-    sheet.mos("ML2", *PFET, sizes.A1_LOAD, "GATE", "LD", "VDD", "VDD")
-    sheet.mos("ML3", *PFET, sizes.A2_LOAD, "A2D", "A2D", "VDD", "VDD")
-    sheet.mos("ML4", *PFET, sizes.A2_LOAD, "A2OUT", "A2D", "VDD", "VDD")
+        sheet.mos(f"M1_{i}", *PFET_LVT, sizes.MIRROR_UNIT, "VBG", "GATE", "VDD", "VDD")
+    sheet.mos("M2", *PFET_LVT, sizes.TAIL_REFERENCE, "TREF", "GATE", "VDD", "VDD")
+    sheet.mos("M3", *PFET_LVT, sizes.QUARTER_UNIT, "A2REF", "GATE", "VDD", "VDD")
+    sheet.mos("M4", *PFET_LVT, sizes.QUARTER_UNIT, "SENSE", "GATE", "VDD", "VDD")
+    sheet.mos("ML1", *PFET_LVT, sizes.A1_LOAD, "LD", "LD", "VDD", "VDD")
+    sheet.mos("ML2", *PFET_LVT, sizes.A1_LOAD, "GATE", "LD", "VDD", "VDD")
+    sheet.mos("ML3", *PFET_LVT, sizes.A2_LOAD, "A2D", "A2D", "VDD", "VDD")
+    sheet.mos("ML4", *PFET_LVT, sizes.A2_LOAD, "A2S", "A2D", "VDD", "VDD")
+    # A2's second stage swings M11's gate from rail to rail
+    sheet.mos("MD", *PFET_LVT, sizes.A2_DRIVER, "A2OUT", "A2S", "VDD", "VDD")
     for i in range(1, sizes.CDOM_UNITS + 1):
-        sheet.mos(f"MC_{i}", *PFET, sizes.CDOM_UNIT, "VDD", "GATE", "VDD", "VDD")
+        sheet.mos(f"MC_{i}", *PFET_LVT, sizes.CDOM_UNIT, "VDD", "GATE", "VDD", "VDD")
     return ports, sheet
 
 
@@ -214,18 +217,21 @@ def input_quad():
 
 
 def turnon():
-    ports = ["VDD", "VSS", "GATE", "VREF", "VA", "A2REF", "SENSE", "A2D", "A2OUT"]
+    ports = ["VDD", "VSS", "GATE", "VREF", "VA", "A2REF", "SENSE", "A2D", "A2S", "A2OUT"]
     sheet = Sheet("turnon: A2, M10, M11 and the current-sensing start-up")
-    # A2: + on VREF at the load's diode, - on VA at the output
-    sheet.mos("MP1", *NFET, sizes.A2_INPUT, "A2D", "VREF", "A2T", "VSS")
-    sheet.mos("MN1", *NFET, sizes.A2_INPUT, "A2OUT", "VA", "A2T", "VSS")
-    sheet.mos("MN2", *NFET, sizes.A2_INPUT, "A2OUT", "VA", "A2T", "VSS")
-    sheet.mos("MP2", *NFET, sizes.A2_INPUT, "A2D", "VREF", "A2T", "VSS")
+    # A2: - on VA at the load's diode, + on VREF at the first stage's output, which
+    # rises while VREF is below VA, so the second stage pulls M11's gate low
+    sheet.mos("MP1", *NFET, sizes.A2_INPUT, "A2S", "VREF", "A2T", "VSS")
+    sheet.mos("MN1", *NFET, sizes.A2_INPUT, "A2D", "VA", "A2T", "VSS")
+    sheet.mos("MN2", *NFET, sizes.A2_INPUT, "A2D", "VA", "A2T", "VSS")
+    sheet.mos("MP2", *NFET, sizes.A2_INPUT, "A2S", "VREF", "A2T", "VSS")
     sheet.mos("MB0", *NFET, sizes.A2_TAIL_UNIT, "A2REF", "A2REF", "VSS", "VSS")
     for i in range(1, sizes.A2_TAIL_UNITS + 1):
         sheet.mos(f"MB{i}", *NFET, sizes.A2_TAIL_UNIT, "A2T", "A2REF", "VSS", "VSS")
+    for i in range(1, sizes.A2_SINK_UNITS + 1):
+        sheet.mos(f"MK{i}", *NFET, sizes.A2_TAIL_UNIT, "A2OUT", "A2REF", "VSS", "VSS")
     for i in range(1, sizes.M10_UNITS + 1):
-        sheet.mos(f"M10_{i}", *PFET, sizes.MIRROR_UNIT, "ON", "GATE", "VDD", "VDD")
+        sheet.mos(f"M10_{i}", *PFET_LVT, sizes.MIRROR_UNIT, "ON", "GATE", "VDD", "VDD")
     sheet.mos("M11", *PFET, sizes.M11, "VREF", "A2OUT", "ON", "VDD")
     sheet.mos("MS0", *NFET, sizes.SENSE_UNIT, "SENSE", "SENSE", "VSS", "VSS")
     for i in range(1, sizes.SENSE_COPIES + 1):
@@ -243,9 +249,10 @@ def bandgap(symbols):
         ("xcore", "pnp_core", ["X", "E2", "VSS"]),
         ("xres", "rstring", ["VBG", "VA", "X", "Y", "E2", "VSS"]),
         ("xfilt", "rc_filter", ["VBG", "VREF", "VSS"]),
-        ("xmir", "pmos_mirror", ["VDD", "GATE", "VBG", "TREF", "A2REF", "SENSE", "LD", "A2D", "A2OUT"]),
+        ("xmir", "pmos_mirror", ["VDD", "GATE", "VBG", "TREF", "A2REF", "SENSE", "LD", "A2D", "A2S",
+                                 "A2OUT"]),
         ("xquad", "input_quad", ["X", "Y", "LD", "GATE", "TREF", "TAIL", "VDD", "VSS"]),
-        ("xton", "turnon", ["VDD", "VSS", "GATE", "VREF", "VA", "A2REF", "SENSE", "A2D", "A2OUT"]),
+        ("xton", "turnon", ["VDD", "VSS", "GATE", "VREF", "VA", "A2REF", "SENSE", "A2D", "A2S", "A2OUT"]),
     )
     for name, cell, nets in placed:
         sheet.instance(name, cell, nets, symbols[cell])
