@@ -86,6 +86,11 @@ study: all
 	git diff --quiet HEAD -- design zebkit signoff || { echo "error: commit the sources first, the tables name the commit" >&2; exit 1; }
 	$(PYTHON) design/bandgap/noise_study.py --rst doc/noise_study_tables.rst --revision $$(git rev-parse --short HEAD)
 
+# every VDD branch by device and the gate bus over A1's tail on the schematic, outside CI;
+# CORNER=tt,ff_hot picks the corners
+branches: schematics benches
+	$(PYTHON) $(BANDGAP)/branches.py --out $(BUILD)/branches $(if $(CORNER),--corner $(CORNER))
+
 # the studies of the turn-on path and the start-up on the schematic, outside CI;
 # RST=FILE also writes their tables, whose captions name the commit
 turnon: all
@@ -103,4 +108,4 @@ WINDOW_rstring := -6,-14,30,14
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all layouts schematics benches drawn extracted check-layout test signoff linear copy figures study pole turnon pictures clean
+.PHONY: all layouts schematics benches drawn extracted check-layout test signoff linear copy figures study pole branches turnon pictures clean

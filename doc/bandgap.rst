@@ -42,12 +42,13 @@ the diode of a 35/8 pfet load and the X side into the load's output, which is
 the gate bus GATE of M1 to M4. A rise at Y therefore raises the gates and cuts
 the core current, which closes the negative loop (finding DR-10 of the design
 review of the plan). The tail is a 1 : 14 nfet_01v8 mirror fed by M2, a half
-mirror unit of 10/16, and carries 8.0 uA at tt, 4.0 uA per side (op table,
-``i_a1_ua``). The noise study (its own page) chose these sizes, the 20/16
-mirror units and the seventh unit of Rc. The mirror units run near the current
-density of A1's load, so the load's diode and the gate bus sit at nearly the
-same level and the two halves of the pair see the same drain-source voltage,
-which the PSRR needs at the cold corners. The gate bus carries 32 pfet_01v8 MOS
+mirror unit of 10/16, and carries 8.0 uA at tt, 4.0 uA per side (``xmir.XML1``
+and ``xmir.XML2`` in the table of ``make branches``). The noise study (its own
+page) chose these sizes, the 20/16 mirror units and the seventh unit of Rc.
+The mirror units run near the current density of A1's load, so the load's
+diode and the gate bus sit at nearly the same level and the two halves of the
+pair see the same drain-source voltage, which the PSRR needs at the cold
+corners. The gate bus carries 32 pfet_01v8 MOS
 capacitors of 20/8 returned to VDD, which set the dominant pole together with
 the gates of the mirror. Above that pole the gates follow VDD, as the plan's
 PSRR argument needs (section PSRR below).
@@ -170,9 +171,9 @@ The turn-on path follows the plan's section Fast turn-on. A2 is an nfet_01v8
 quad of 2/2 devices with VREF on the side of its load's diode and VA on the
 output side, so A2's output (A2OUT) is low only while VREF is below VA. A2's
 tail is a 1 : 2 mirror of M3, a quarter unit. M10 is five mirror units on the
-gate bus, which give about 4.0 uA at ss_cold (the unit current there is
-i_core_ua / 8 in the op table), above the 3.3 uA of DR-32. M11 (2/2) switches
-it onto VREF, and both use long channels.
+gate bus, which give about 4.0 uA at ss_cold (the unit current there is M1's
+branch over 8 in the table of ``make branches``), above the 3.3 uA of DR-32.
+M11 (2/2) switches it onto VREF, and both use long channels.
 
 The start-up senses current, as the plan asks. M4, a quarter unit on the gate
 bus, feeds the diode MS0, which MS1 to MS4 mirror four times onto the node ST.
@@ -181,9 +182,9 @@ fixed current. While the mirror current is small, ST is high and MPD pulls the
 gate bus down. Once four times M4's current exceeds the reference, ST falls and
 MPD lets go. At ss_cold the reference is 0.22 uA against 0.96 uA of mirrored
 sense current, so the start-up releases at about a fifth of the working
-current (op table, i_startup_ua and four times i_sense_ua). Once released it
-leaves only the reference current, at most 0.26 uA over the corners, and it
-adds nothing at VREF.
+current (``xton.XMR1`` and four times ``xmir.XM4`` in the table of
+``make branches``). Once released it leaves only the reference current, at
+most 0.26 uA over the corners, and it adds nothing at VREF.
 
 Devices
 -------
@@ -226,10 +227,11 @@ starts Newton from VBG and VREF at 1.2 V with ``.nodeset``, and ``tb_tc``
 solves one operating point per temperature. A nodeset is only the starting
 guess, so the result is still a solution of the circuit, and the tc bench still
 withholds its figures when VBG ends below 1.0 V. The guard cases start VBG at
-0 V to show that. ``tb_tc`` also withholds its figures when an operating point
-fails or lies more than 0.5 V outside the rails, and ``tb_op`` when its
-operating point fails. Both turn off ngspice's fallback for a failed operating
-point, a short transient whose end state would otherwise pass as one.
+0 V to show that. ``tb_tc``, ``tb_op``, ``tb_psrr`` and ``tb_noise`` also
+withhold their figures when an operating point fails or when VREF or a labelled
+net lies more than 0.5 V outside the rails. Each turns off ngspice's fallback
+for a failed operating point, a short transient whose end state would
+otherwise pass as one.
 
 The nodeset lowers the risk but does not remove it. With R2 at 111 units the
 ss_cold run still found VBG at -2217 V at one temperature. Such a point never
@@ -249,9 +251,10 @@ Benches
      - Guard
    * - ``tb_op``
      - operating point at the corner
-     - ``vref``, ``idd_ua``, each VDD branch (``i_*_ua``) and their sum,
-       and the levels of VBG, VA, X, Y, the gate bus, A1's tail and A2OUT
-     - nothing when the operating point fails
+     - ``vref``, ``idd_ua`` and the levels of the labelled nets (``vbg``,
+       ``va``, ``x``, ``y``, ``gate``, ``a2out``)
+     - nothing when the operating point fails or a node lies more than
+       0.5 V outside the rails
    * - ``tb_tc``
      - one operating point per 5 C from -40 to 125 C
      - ``vref_min``, ``vref_max``, ``tc_ppm`` (box method), ``idd_max_ua``
@@ -272,7 +275,8 @@ Benches
      - ``psrr_db`` at VREF, ``psrr_vbg_db`` at VBG, and ``gate_follow``,
        the gate bus over VDD
      - nothing unless the operating point is a running core: VBG above
-       1.0 V, M1's current above 1 uA and A2's output within 0.1 V of VDD
+       1.0 V, M1's current above 1 uA and A2's output within 0.1 V of VDD,
+       and nothing when a node lies more than 0.5 V outside the rails
    * - ``tb_noise``
      - operating point, then output noise at VREF, VREF loaded by 1 pF
      - ``vn_uv`` (100 Hz to 10 MHz), ``vn_hf_uv`` (100 kHz to 10 MHz)
@@ -286,6 +290,23 @@ Benches
        VBG above 1.0 V, M1's current above 1 uA, A2's output within 0.1 V of
        VDD, VREF within 2 mV of VBG, VBG under 1 mV peak to peak over the
        last 50 us
+
+Every bench reads only the nets labelled in the top cell (VBG, VA, X, Y,
+GATE, A2OUT and VREF), its own sources and the supply current, so that the same
+deck runs on the extracted netlist. The guards of ``tb_psrr``, ``tb_noise`` and
+``tb_tran`` read M1's current as the voltage across R4 over R4's nominal
+6.0 kohm, three res_high_po units at tt and 27 C. A test holds that value
+within 2 % of an ngspice run of the unit with the kit's models, so a change of
+R4's units shows.
+
+The current of every VDD branch by device comes from ``make branches``, a run
+on the schematic outside signoff (``design/bandgap/branches.py``). It follows
+the port map of every instance down from the top cell, takes each device with a
+terminal on VDD whatever its model, and puts a zero-volt source in series with
+that terminal. It then runs the op bench with those sources at tt and ss_cold
+(``CORNER=`` picks others) and fails when the branches do not add up to the
+supply current within 0.1 %, so a device that the search misses shows. The same
+run gives the gate bus over A1's tail node, which must be at least 0.15 V.
 
 The loop bench runs as a signoff command, ``python3 -m zebkit.loop``. It
 flattens the top cell's netlist and moves every MOS gate on GATE onto a second
@@ -307,9 +328,10 @@ the 100 kHz that the plan asks at ff_hot. In the second simulation the noise
 reads up to 38.5 uV and the PSRR at least 57.4 dB, and the loop, which sees Rc
 as a load at VBG, 60 to 64 degrees and 148 to 190 kHz (section Second
 simulation). The tables below give each corner. The gate bus sits 0.21 V above
-A1's tail node at ss_cold (op table), above the 0.15 V of DR-31. A1's tail node
-is lowest at ss_hot, 0.177 V. ss_cold and ss_hot give the same tc figures, and
-so do ff_cold and ff_hot, because each sweep spans both temperatures at its
+A1's tail node at ss_cold and 0.19 V at ff_cold, the least of the five corners
+(``make branches CORNER=...``), above the 0.15 V of DR-31. A1's tail node is
+lowest at ss_hot, 0.177 V. ss_cold and ss_hot give the same tc figures, and so
+do ff_cold and ff_hot, because each sweep spans both temperatures at its
 process.
 
 .. include:: bandgap_figures.rst

@@ -27,9 +27,7 @@ TABLES = {
     "psrr": ["psrr_db", "psrr_vbg_db", "gate_follow"],
     "noise": ["vn_uv", "vn_hf_uv"],
     "tran": ["t_settle_us", "overshoot_mv", "gap_mv", "t_core_us", "t_release_us"],
-    "op": ["vref", "idd_ua", "i_core_ua", "i_tailref_ua", "i_a1_ua", "i_a2ref_ua", "i_a2_ua",
-           "i_sense_ua", "i_startup_ua", "i_turnon_ua", "i_branches_ua",
-           "vbg", "va", "x", "y", "gate_v", "tail_v", "a2out_v"],
+    "op": ["vref", "idd_ua", "vbg", "va", "x", "y", "gate", "a2out"],
     "gate": ["stable_points", "unstable_points", "gate_stable_v"],
 }
 

@@ -1,16 +1,17 @@
 import importlib.util
+import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from spice import bench_with, run_deck
+from zebkit import linear_sim
 
 ROOT = Path(__file__).resolve().parents[1]
 BANDGAP = ROOT / "design" / "bandgap"
 NETLIST = ROOT / "build" / "schematic" / "bandgap.spice"
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
 TEMPERATURES = range(-40, 126, 5)
 FIGURES = {"vref_min", "vref_max", "tc_ppm", "idd_max_ua"}
 
@@ -120,42 +121,6 @@ def test_failed_operating_point_prints_no_op_figure(tmp_path):
     assert "op: the operating point failed" in output
 
 
-# op bench on the transistor-level schematic
-
-@pytest.fixture(scope="module")
-def operating_points(tmp_path_factory):
-    assert shutil.which("signoff"), "signoff is not installed"
-    out = tmp_path_factory.mktemp("op")
-    done = subprocess.run(["signoff", "sim", "signoff/bandgap.toml", "op", "--schematic",
-                           "--corner", "tt,ss_cold", "--samples", "0", "--out", str(out)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stdout + done.stderr
-    points = {}
-    for corner, values in re.findall(r"^op (\w+): (.*)$", done.stdout, re.MULTILINE):
-        points[corner] = {name: float(value) for name, value in
-                          (pair.split("=") for pair in values.split(", "))}
-    assert set(points) == {"tt", "ss_cold"}, done.stdout + done.stderr
-    return points
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
-def test_branches_add_up_to_the_supply_current(operating_points, corner):
-    point = operating_points[corner]
-    branches = {name: value for name, value in point.items()
-                if re.fullmatch(r"i_\w+_ua", name) and name != "i_branches_ua"}
-    assert point["i_branches_ua"] == pytest.approx(point["idd_ua"], rel=1e-3)
-    assert sum(branches.values()) == pytest.approx(point["i_branches_ua"], rel=1e-3)
-
-    # M11 is off once the loop has settled, so M10 carries only leakage
-    assert abs(branches.pop("i_turnon_ua")) < 1e-3 * point["idd_ua"]
-    assert all(value > 0 for value in branches.values()), branches
-
-
-def test_gate_bus_headroom_over_the_tail_at_ss_cold(operating_points):
-    point = operating_points["ss_cold"]
-    assert point["gate_v"] - point["tail_v"] >= 0.15, point
-
-
 # schematics and their netlist
 
 def load_schematics():
@@ -209,53 +174,177 @@ def test_top_cell_port_order(netlist):
     assert subcircuits[0] == [".subckt", "bandgap", "VDD", "VSS", "VREF"]
 
 
-# the operating-point guard of psrr and noise
+# the operating-point guards of op, psrr and noise
 
 AC_FIGURES = {"psrr": {"psrr_db", "psrr_vbg_db", "gate_follow"}, "noise": {"vn_uv", "vn_hf_uv"}}
+OP_FIGURES = {"vref", "idd_ua", "vbg", "va", "x", "y", "gate", "a2out"}
+# R4's nominal value in the benches, whose guards read M1's current across it
+R4_OHM = 6.0e3
+VDD = 1.8
+LEVELS = {"vbg": 1.2, "va": 1.152, "x": 0.75, "y": 0.75, "gate": 0.6, "a2out": 1.78, "vref": 1.2}
+RAILS = "{bench}: a node lies more than 0.5 V outside the rails, so no figure is printed"
+STALLED = "{bench}: the operating point is not a running core, so no figure is printed"
 
 
-def running_core(vbg=1.2, m1_ua=8.0, a2out=1.78):
-    """A stand-in core whose M1 is eight square-law pfets that carry M1_UA together."""
-    # kp/2 * W/L = 1e-5 A/V^2, so each unit's overdrive is sqrt(I / 1e-5)
-    overdrive = (m1_ua * 1e-6 / 8 / 1e-5) ** 0.5
-    units = "\n".join(f"xm1_{i} VBG GATE VDD VDD sky130_fd_pr__pfet_01v8" for i in range(1, 9))
+def core(m1_ua=8.0, **levels):
+    """A stand-in core that holds every labelled net and VREF at a level, and draws 10 uA.
+
+    VA lies M1_UA across R4 under VBG unless given. VBG moves by 10 mV and VREF by 1 mV for
+    each volt on VDD, so the stand-in's PSRR is 40 dB at VBG and 60 dB at VREF.
+    """
+    level = dict(LEVELS, **levels)
+    if "va" not in levels:
+        level["va"] = level["vbg"] - m1_ua * 1e-6 * R4_OHM
     return f""".subckt bandgap VDD VSS VREF
-bvbg VBG 0 V={vbg} + 10m * (v(VDD) - 1.8)
-bvref VREF 0 V=1.2 + 1m * v(VDD)
-bgate GATE 0 V=v(VDD) - {0.5 + overdrive!r}
-ba2 A2OUT 0 V={a2out}
-xmir VDD GATE VBG pmos_mirror
-.ends
-.subckt pmos_mirror VDD GATE VBG
-{units}
-.ends
-.subckt sky130_fd_pr__pfet_01v8 d g s b
-msky130_fd_pr__pfet_01v8 d g s b standin_pfet w=1u l=1u
-.model standin_pfet pmos level=1 vto=-0.5 kp=2e-5 lambda=0
+bvbg VBG 0 V={level["vbg"]!r} + 10m * (v(VDD) - {VDD})
+bva VA 0 V={level["va"]!r}
+bx X 0 V={level["x"]!r}
+by Y 0 V={level["y"]!r}
+bgate GATE 0 V={level["gate"]!r}
+ba2 A2OUT 0 V={level["a2out"]!r}
+bvref VREF 0 V={level["vref"]!r} + 1m * (v(VDD) - {VDD})
+bdd VDD VSS I=10e-6
 .ends
 """
+
+
+def run_bench(bench, folder, **parts):
+    figures, output, status = run_deck(bench_with(f"tb_{bench}", core(**parts)), folder)
+    assert not re.search(r"^Error", output, re.MULTILINE), output
+    return figures, output, status
+
+
+def running(level):
+    """The benches' running core: VBG above 1.0 V, M1 above 1 uA and A2's output within 0.1 V of VDD."""
+    return level["vbg"] > 1.0 and (level["vbg"] - level["va"]) / R4_OHM > 1e-6 and level["a2out"] > VDD - 0.1
+
+
+def test_op_prints_every_labelled_net(tmp_path):
+    levels = {"vbg": 1.21, "va": 1.16, "x": 0.71, "y": 0.72, "gate": 0.55, "a2out": 1.77, "vref": 1.22}
+    figures, output, status = run_bench("op", tmp_path, **levels)
+    assert status == 0 and set(figures) == OP_FIGURES, output
+    assert figures == pytest.approx(dict(levels, idd_ua=10.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("bench", ["op", "psrr", "noise"])
+@pytest.mark.parametrize("node", sorted(LEVELS))
+@pytest.mark.parametrize("level, outside", [(-0.501, True), (-0.499, False), (VDD + 0.499, False),
+                                            (VDD + 0.501, True)],
+                         ids=["0.501 V below", "0.499 V below", "0.499 V above", "0.501 V above"])
+def test_node_outside_the_rails_withholds_every_figure(bench, node, level, outside, tmp_path):
+    # VA stays put when VBG moves, so that only one node leaves its level
+    figures, output, status = run_bench(bench, tmp_path, **{"va": LEVELS["va"], node: level})
+    assert status == 0, output
+    names = OP_FIGURES if bench == "op" else AC_FIGURES[bench]
+    if outside:
+        assert RAILS.format(bench=bench) in output
+        assert figures == {}, output
+        return
+    assert RAILS.format(bench=bench) not in output
+
+    # inside the rails the other guard decides
+    if bench == "op" or running(dict(LEVELS, **{node: level})):
+        assert set(figures) == names, output
+    else:
+        assert STALLED.format(bench=bench) in output and figures == {}, output
+
+
+@pytest.mark.parametrize("bench", sorted(AC_FIGURES))
+def test_failed_operating_point_withholds_ac_figures(bench, tmp_path):
+    standin_core = standin(**FAILING["floating inner node"])
+    figures, output, status = run_deck(bench_with(f"tb_{bench}", standin_core), tmp_path)
+    assert status != 0 and figures == {}, output
+    assert f"{bench}: the operating point failed, so no figure is printed" in output
 
 
 @pytest.mark.parametrize("bench", sorted(AC_FIGURES))
 @pytest.mark.parametrize("point, printed", [
     ({"vbg": 0.999}, False), ({"vbg": 1.001}, True),
     ({"m1_ua": 0.999}, False), ({"m1_ua": 1.001}, True),
-    ({"a2out": 1.699}, False), ({"a2out": 1.701}, True)])
+    ({"a2out": VDD - 0.101}, False), ({"a2out": VDD - 0.099}, True)],
+    ids=["vbg 0.999", "vbg 1.001", "m1 0.999 uA", "m1 1.001 uA", "a2out 0.101 under", "a2out 0.099 under"])
 def test_ac_guard_needs_a_running_core(bench, point, printed, tmp_path):
-    figures, output, status = run_deck(bench_with(f"tb_{bench}", running_core(**point)), tmp_path)
+    figures, output, status = run_bench(bench, tmp_path, **point)
     assert status == 0, output
-    guard = f"{bench}: the operating point is not a running core, so no figure is printed"
     if printed:
         assert AC_FIGURES[bench] <= set(figures), output
-        assert guard not in output
+        assert STALLED.format(bench=bench) not in output
     else:
         assert not AC_FIGURES[bench] & set(figures), output
-        assert guard in output
+        assert STALLED.format(bench=bench) in output
 
 
-def test_ac_guard_reads_m1_current_from_every_unit(tmp_path):
-    figures, output, _ = run_deck(bench_with("tb_psrr", running_core(m1_ua=5.0)), tmp_path)
-    reported = re.search(r"M1 (\S+) uA", output)
-    assert reported and float(reported.group(1)) == pytest.approx(5.0, rel=1e-3), output
-    assert figures["psrr_db"] == pytest.approx(60.0, abs=0.01)
-    assert figures["psrr_vbg_db"] == pytest.approx(40.0, abs=0.01)
+@pytest.mark.parametrize("bench", sorted(AC_FIGURES))
+@pytest.mark.parametrize("vbg, m1_ua", [(1.2, 5.0), (1.25, 2.5)])
+def test_ac_guard_reads_m1_current_across_r4(bench, vbg, m1_ua, tmp_path):
+    figures, output, _ = run_bench(bench, tmp_path, vbg=vbg, m1_ua=m1_ua)
+    reported = re.search(rf"^{bench}: operating point VBG (\S+) V, M1 (\S+) uA", output, re.MULTILINE)
+    assert reported, output
+    assert float(reported.group(1)) == pytest.approx(vbg, rel=1e-9)
+    assert float(reported.group(2)) == pytest.approx(m1_ua, rel=1e-6)
+    if bench == "psrr":
+        assert figures["psrr_db"] == pytest.approx(60.0, abs=0.01)
+        assert figures["psrr_vbg_db"] == pytest.approx(40.0, abs=0.01)
+
+
+# R4's nominal value in the benches against the kit
+
+R4_VALUE = re.compile(r"^let r4_ohm = (\S+)$", re.MULTILINE)
+R4_TEXT = re.compile(r"R4's nominal (\S+) kohm")
+
+
+def unit_deck(unit, head, volts=0.018):
+    """One resistor unit of sizes.py across a source, at about its drop in the core."""
+    return (f"* one {unit['model']} unit\n{head}"
+            f"xunit a 0 0 sky130_fd_pr__{unit['model']} l={unit['l']} mult=1\n"
+            f"vunit a 0 dc {volts}\n.control\nop\nlet unit_ohm = {volts} / -i(vunit)\n"
+            'echo "unit_ohm = $&unit_ohm"\n.endc\n.end\n')
+
+
+@pytest.fixture(scope="module")
+def unit_ohm(tmp_path_factory):
+    """One unit of the core's resistors at tt and 27 C, in an ngspice run with the kit's models."""
+    sizes = load_schematics().sizes
+    head = linear_sim.header(linear_sim.Corner("tt", "tt", 1.8, 27), PDK_ROOT, None)
+    figures, output, status = run_deck(unit_deck(sizes.RES_UNIT, head), tmp_path_factory.mktemp("unit"))
+    assert status == 0 and "unit_ohm" in figures, output
+    return figures["unit_ohm"]
+
+
+def r4_values():
+    """Each nominal value of R4 that a bench writes, in ohm, by bench."""
+    found = {}
+    for path in sorted(BANDGAP.glob("tb_*.sch")):
+        text = path.read_text()
+        values = [float(v) for v in R4_VALUE.findall(text)] + [float(v) * 1e3 for v in R4_TEXT.findall(text)]
+        if values:
+            found[path.stem] = values
+    return found
+
+
+def r4_misses(values, units, unit_ohm, tolerance=0.02):
+    expected = units * unit_ohm
+    return [f"{bench}: {value:g} ohm" for bench, found in values.items() for value in found
+            if abs(value - expected) > tolerance * expected]
+
+
+def test_r4_of_every_bench_agrees_with_its_units(unit_ohm):
+    sizes = load_schematics().sizes
+    values = r4_values()
+    assert {"tb_psrr", "tb_noise", "tb_tran"} <= set(values), values
+    assert r4_misses(values, sizes.R_UNITS["R4"], unit_ohm) == []
+
+    # the stand-ins of the guard tests sit on the benches' own value
+    assert {value for found in values.values() for value in found} == {R4_OHM}
+
+
+def test_r4_check_shows_a_change_of_units(unit_ohm):
+    values = r4_values()
+    units = load_schematics().sizes.R_UNITS["R4"]
+    assert r4_misses(values, units + 1, unit_ohm)
+    assert r4_misses(values, units - 1, unit_ohm)
+
+
+@pytest.mark.parametrize("value, missed", [(1.0195, False), (1.0205, True), (0.9805, False), (0.9795, True)])
+def test_r4_check_just_past_two_percent(value, missed):
+    assert bool(r4_misses({"tb_x": [3 * 2000.0 * value]}, 3, 2000.0)) == missed

@@ -138,7 +138,10 @@ def test_small_margin_copy_has_a_positive_phase_margin(tmp_path, corner):
     assert 0 < figures["pm_deg"] < 45, figures
 
 
-@pytest.mark.parametrize("corner", ("ss_cold", "ff_cold"))
+# A listed miss: with the lvt mirror the copy no longer rings at ff_cold. It overshoots
+# VREF by about 0.41 V and then settles, so tran prints its figure there.
+@pytest.mark.parametrize("corner", ("ss_cold", pytest.param("ff_cold", marks=pytest.mark.xfail(
+    strict=True, reason="the small-margin copy of the lvt mirror settles at ff_cold"))))
 def test_tran_withholds_settling_of_a_ring_with_a_positive_margin(tmp_path, corner):
     logs, output = simulate(tmp_path, "tran_small_margin", "tran", corner)
     assert TRAN_GUARD in logs, f"the tran bench did not reach its guard:\n{output}"
@@ -161,7 +164,8 @@ def test_tran_withholds_settling_of_a_stalled_core(tmp_path, corner):
 def test_gate_sweep_finds_one_operating_point():
     done, output = run(["signoff", "sim", "signoff/bandgap.toml", "gate", "--schematic"], ROOT)
     lines = [line for line in output.splitlines() if line.startswith("gate ")]
-    assert len(lines) == 5, output
+    # the locked five corners and the project's seven
+    assert len(lines) == 12, output
     for line in lines:
         assert "stable_points=1," in line and "unstable_points=0" in line, line
 

@@ -23,6 +23,16 @@ TEMPERATURES = {"ff_hot": 125.0, "ss_cold": -40.0}
 
 
 study = load_script("design/bandgap/noise_study.py")
+branches = load_script("design/bandgap/branches.py")
+
+
+def block_point(root, corner, folder):
+    """The block's point at CORNER from make branches' run, on the netlists built under ROOT."""
+    cells = (root / "build" / "schematic" / "bandgap.spice").read_text()
+    bench = (root / "build" / "bench" / "tb_op.spice").read_text()
+    points, errors = branches.measure([corner], bench, cells, PDK_ROOT, folder, jobs=1, timeout=300)
+    assert not errors, errors
+    return points[corner.name]
 
 
 def raises(message):
@@ -426,11 +436,9 @@ def test_block_noise_by_group_at_tt(tmp_path, rc_ohm):
 
 def test_a1_deck_at_tt(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    corners, _, benches, library = linear_sim.read_config("signoff/bandgap.toml")
+    corners, _, _, _ = linear_sim.read_config("signoff/bandgap.toml")
     corner = next(c for c in corners if c.name == "tt")
-    op = linear_sim.execute(linear_sim.Run("op", corner), benches, library, PDK_ROOT, None, tmp_path / "op", 300)
-    assert not op.error, op.error
-    point = {"y": op.figures["y"][0], "i_tailref_ua": op.figures["i_tailref_ua"][0]}
+    point = study.a1_point(block_point(ROOT, corner, tmp_path / "op"), None)
 
     head = linear_sim.header(corner, PDK_ROOT, None)
     quad = (ROOT / "build" / "schematic" / "input_quad.spice").read_text()
@@ -506,35 +514,38 @@ def test_prepared_chosen_sizing_builds_the_design(tmp_path):
 
 @pytest.fixture(scope="module")
 def flat_tail(tmp_path_factory):
-    """A copy prepared for chosen_flat_tail, and its op bench at tt as the worker runs it for A1 alone."""
+    """A copy prepared for chosen_flat_tail, and its branch run at tt as the worker runs it for A1 alone."""
     sizing = study.SIZINGS_BY_NAME["chosen_flat_tail"]
     folder = tmp_path_factory.mktemp("study") / sizing.name
     study.prepare(sizing, folder)
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(folder)
-        corners, _, benches, library = linear_sim.read_config("signoff/bandgap.toml")
-        corner = next(c for c in corners if c.name == "tt")
-        op = linear_sim.execute(linear_sim.Run("op", corner), benches, library, PDK_ROOT, None,
-                                folder.parent / "op", 300)
-    return sizing, (folder / "build" / "schematic" / "pmos_mirror.spice").read_text(), op
+        corners, _, _, _ = linear_sim.read_config("signoff/bandgap.toml")
+    corner = next(c for c in corners if c.name == "tt")
+    point = block_point(folder, corner, folder.parent / "op")
+    return sizing, (folder / "build" / "schematic" / "pmos_mirror.spice").read_text(), point
 
 
 def test_flat_tail_sizing_draws_an_ideal_source(flat_tail):
-    sizing, netlist, op = flat_tail
+    sizing, netlist, point = flat_tail
     assert f"Itail VDD TREF dc {sizing.ideal_tail_ua}u\n" in netlist
     assert re.search(r"^XM2 VDD GATE VDD VDD ", netlist, re.MULTILINE)
-    assert not op.error, op.error
+
+    # the ideal source is a VDD branch of its own, and the branches still add up
+    assert point.device("xmir.Itail") == pytest.approx(sizing.ideal_tail_ua, rel=1e-6)
+    assert branches.check(point) == []
 
 
 def test_flat_tail_sizing_gives_a1_alone_its_tail_current(flat_tail):
-    sizing, _, op = flat_tail
-    assert op.figures["i_tailref_ua"][0] == pytest.approx(0.0, abs=1e-3)
-    point = study.a1_point(op.figures, sizing.ideal_tail_ua)
+    sizing, _, block = flat_tail
+    assert block.device(study.TAIL_REFERENCE) == pytest.approx(0.0, abs=1e-3)
+    point = study.a1_point(block, sizing.ideal_tail_ua)
     assert point["i_tailref_ua"] == sizing.ideal_tail_ua
 
 
 def test_drawn_tail_reference_feeds_a1_alone():
-    point = study.a1_point({"y": [0.75], "i_tailref_ua": [0.9]}, None)
+    block = branches.Point("tt", {"y": 0.75}, {"xmir.XM2": 0.9, "xmir.XM1_1": 2.0})
+    point = study.a1_point(block, None)
     assert point == {"y": 0.75, "i_tailref_ua": 0.9}
 
 

@@ -34,6 +34,8 @@ INTEGRATED = "Integrated Noise"
 A1_FREQUENCIES = (100.0, 10e3)
 # the corner where the filter gives least at 10 kHz
 SPLIT_CORNER = "ff_hot"
+# M2, whose VDD branch feeds A1's tail mirror
+TAIL_REFERENCE = "xmir.XM2"
 # the benches' guard for a running core, and how far the open loop may move VBG
 RUNNING_VBG = 1.0
 SPLIT_TOLERANCE = 1e-3
@@ -255,11 +257,11 @@ def check_split(closed, opened):
                          f"not at the closed loop's {closed['vbg_v']:.4f} V")
 
 
-def a1_point(op_figures, ideal_tail_ua):
-    """Input level and tail reference of the follower, from the block's operating point."""
+def a1_point(point, ideal_tail_ua):
+    """Input level and tail reference of the follower, from the block's point of make branches."""
     # an ideal tail reference leaves M2 without current, so the follower takes the source's
-    tail = op_figures["i_tailref_ua"][0] if ideal_tail_ua is None else ideal_tail_ua
-    return {"y": op_figures["y"][0], "i_tailref_ua": tail}
+    tail = point.device(TAIL_REFERENCE) if ideal_tail_ua is None else ideal_tail_ua
+    return {"y": point.figures["y"], "i_tailref_ua": tail}
 
 
 def a1_deck(netlist_text, header_text, sizes, point):
@@ -319,7 +321,9 @@ def run_deck(folder, deck, timeout):
 
 def worker(name, jobs, timeout):
     sys.path.insert(0, str(Path.cwd()))
+    sys.path.insert(0, str(Path.cwd() / "design" / "bandgap"))
     from zebkit import linear_sim as sim
+    import branches
 
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -389,15 +393,13 @@ def worker(name, jobs, timeout):
             figures = run_deck(folder, rc_deck(filter_text, head), timeout)
             return kind, simulation, corner_name, figures["rc_ohm"][0]
         op = points[(simulation, corner_name)]
-        if op.error:
-            raise StudyError(f"{simulation} op at {corner_name}: {op.error}")
-        point = a1_point(op.figures, SIZINGS_BY_NAME[name].ideal_tail_ua)
+        point = a1_point(op, SIZINGS_BY_NAME[name].ideal_tail_ua)
         figures = run_deck(folder, a1_deck(quad, head, sizes, point), timeout)
         check_follower(figures["gate_v"][0], point["y"])
         density = read_raw(folder / "a1.density.raw", DENSITY)
         frequencies = density["frequency"]
         entry = {"gate_v": figures["gate_v"][0], "density": {}, "shares": {},
-                 "gain": noise_gain(op.figures["vbg"][0], op.figures["x"][0], corner[corner_name].temp,
+                 "gain": noise_gain(op.figures["vbg"], op.figures["x"], corner[corner_name].temp,
                                     sizes["R_UNITS"])}
         for wanted in A1_FREQUENCIES:
             index = min(range(len(frequencies)), key=lambda i: abs(math.log(frequencies[i] / wanted)))
@@ -413,23 +415,34 @@ def worker(name, jobs, timeout):
             entry.setdefault("pair_density", {})[str(wanted)] = math.sqrt(power.get("pair", 0.0))
         return kind, simulation, corner_name, entry
 
-    op_runs = [(simulation, copy, sim.Run("op_point", corner[n])) for simulation, copy in SIMULATIONS.items()
-               for n in GROUP_CORNERS]
-    benches = dict(benches, op_point={"deck": benches["op"]["deck"]})
+    def point_run(item):
+        simulation, copy, corner_name = item
+        try:
+            found, errors = branches.measure([corner[corner_name]], op_text, netlist, pdk_root,
+                                             out / simulation / "op_point", copy, 1, timeout)
+        except branches.BranchError as error:
+            errors = [str(error)]
+        if errors:
+            raise StudyError(f"{simulation} op at {corner_name}: {errors[0]}")
+        return simulation, found[corner_name]
+
+    op_text = Path(benches["op"]["deck"]).read_text()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        done = list(pool.map(bench_run, runs + op_runs))
-        points.update({(s, r.corner.name): r for s, r in done if r.bench == "op_point"})
+        done = pool.map(bench_run, runs)
+        found = pool.map(point_run, [(simulation, copy, n) for simulation, copy in SIMULATIONS.items()
+                                     for n in GROUP_CORNERS])
+        points.update({(simulation, point.corner): point for simulation, point in found})
         extras = [(kind, simulation, copy, n) for kind in ("groups", "rc", "a1")
                   for simulation, copy in SIMULATIONS.items() for n in GROUP_CORNERS]
         extras += [("split", simulation, copy, SPLIT_CORNER) for simulation, copy in SIMULATIONS.items()]
         extra = list(pool.map(extra_run, extras))
+        done = list(done)
 
     for simulation, run in done:
         if run.error:
             raise StudyError(f"{simulation} {run.bench} at {run.corner.name}: {run.error}")
-        if run.bench != "op_point":
-            figures = result["figures"].setdefault(simulation, {}).setdefault(run.bench, {})
-            figures[run.corner.name] = {k: v[-1] for k, v in run.figures.items()}
+        figures = result["figures"].setdefault(simulation, {}).setdefault(run.bench, {})
+        figures[run.corner.name] = {k: v[-1] for k, v in run.figures.items()}
     for kind, simulation, corner_name, value in extra:
         result[kind].setdefault(simulation, {})[corner_name] = value
     result["sizes"] = {k: v for k, v in sizes.items() if k.isupper()}

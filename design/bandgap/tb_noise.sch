@@ -8,8 +8,10 @@ T {tb_noise: output noise at VREF, VREF loaded by 1 pF} -200 -260 0 0 0.5 0.5 {}
 T {vn_uv integrates the noise at VREF from 100 Hz to 10 MHz and vn_hf_uv from 100 kHz to 10 MHz.
 The guard solves the bench's own operating point first and prints no figure unless it is a
 running core: VBG above 1.0 V, M1's current above 1 uA and A2's output within 0.1 V of VDD.
+M1's current is read across R4 with R4's nominal 6.0 kohm, so the bench reads only labelled nets.
 It uses no limit of the specification, so a core that runs but misses a VREF row still gets its
-figure (design review, DR-16 and R2-2).} -200 -210 0 0 0.25 0.25 {}
+figure (design review, DR-16 and R2-2). No figure is printed either when VREF or a labelled net
+lies more than 0.5 V outside the rails.} -200 -210 0 0 0.25 0.25 {}
 C {bandgap.sym} 160 0 0 0 {name=xdut}
 C {lab_pin.sym} 80 -20 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=GND}
@@ -33,22 +35,38 @@ if $sim_status > 0
   echo \\"noise: the operating point failed, so no figure is printed\\"
   quit 1
 end
-* M1 is eight units of one size; their drain currents add up to M1's
 let vbg_op = v(xdut.vbg)
-let i_m1_op = (@m.xdut.xmir.xm1_1.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_2.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_3.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_4.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_5.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_6.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_7.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_8.msky130_fd_pr__pfet_01v8[id])
+let va_op = v(xdut.va)
 let a2out_op = v(xdut.a2out)
 let vdd_op = v(vdd)
+* M1's whole current flows through R4, three res_high_po units at tt and 27 C
+let r4_ohm = 6.0e3
+let i_m1_op = (vbg_op - va_op) / r4_ohm
 let i_m1_ua = i_m1_op * 1e6
 echo \\"noise: operating point VBG $&vbg_op V, M1 $&i_m1_ua uA, A2 output $&a2out_op V\\"
-if (vbg_op > 1.0) & (i_m1_op > 1e-6) & (a2out_op > vdd_op - 0.1)
-  noise v(vref) vdd dec 20 100 10meg
-  let vn_uv = onoise_total * 1e6
-  echo \\"vn_uv = $&vn_uv\\"
-  noise v(vref) vdd dec 20 100k 10meg
-  let vn_hf_uv = onoise_total * 1e6
-  echo \\"vn_hf_uv = $&vn_hf_uv\\"
+
+* rails check of every labelled net and VREF
+let levels = vector(7)
+let levels[0] = v(vref)
+let levels[1] = vbg_op
+let levels[2] = va_op
+let levels[3] = v(xdut.x)
+let levels[4] = v(xdut.y)
+let levels[5] = v(xdut.gate)
+let levels[6] = a2out_op
+if (minimum(levels) < -0.5) | (maximum(levels) > vdd_op + 0.5)
+  echo \\"noise: a node lies more than 0.5 V outside the rails, so no figure is printed\\"
 else
-  echo \\"noise: the operating point is not a running core, so no figure is printed\\"
+  if (vbg_op > 1.0) & (i_m1_op > 1e-6) & (a2out_op > vdd_op - 0.1)
+    noise v(vref) vdd dec 20 100 10meg
+    let vn_uv = onoise_total * 1e6
+    echo \\"vn_uv = $&vn_uv\\"
+    noise v(vref) vdd dec 20 100k 10meg
+    let vn_hf_uv = onoise_total * 1e6
+    echo \\"vn_hf_uv = $&vn_hf_uv\\"
+  else
+    echo \\"noise: the operating point is not a running core, so no figure is printed\\"
+  end
 end
 .endc
 "}

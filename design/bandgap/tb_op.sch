@@ -4,9 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {tb_op: operating point and the current of every VDD branch} -200 -260 0 0 0.5 0.5 {}
-T {Each branch is the sum of the drain currents of the pfets that feed it from VDD.
-i_branches_ua adds them up and must equal idd_ua, so a branch left out shows.} -200 -210 0 0 0.25 0.25 {}
+T {tb_op: operating point, supply current and the levels of the labelled nets} -200 -260 0 0 0.5 0.5 {}
+T {The bench reads only nets labelled in the top cell, so the same deck runs on the extracted
+netlist. It prints no figure when the operating point fails or when VREF or a labelled net lies
+more than 0.5 V outside the rails, because a false solution can converge without an error.
+make branches gives the current of every VDD branch by device, on the schematic.} -200 -210 0 0 0.25 0.25 {}
 C {bandgap.sym} 160 0 0 0 {name=xdut}
 C {lab_pin.sym} 80 -20 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=GND}
@@ -15,7 +17,6 @@ C {vsource.sym} -100 0 0 0 {name=Vdd value="dc \{vdd\}"}
 C {lab_pin.sym} -100 -30 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {gnd.sym} -100 30 0 0 {name=l5 lab=GND}
 C {code_shown.sym} 300 -100 0 0 {name=bench only_toplevel=false value="
-.option savecurrents
 * Newton starts from VBG and VREF at 1.2 V: from an all-zero start its steps can
 * reach hundreds of volts, where the kit's res_xhigh_po body overflows.
 .nodeset v(xdut.vbg)=1.2 v(vref)=1.2
@@ -30,39 +31,34 @@ if $sim_status > 0
 end
 let vref = v(vref)
 let idd_ua = -i(vdd) * 1e6
-let i_core_ua = ((@m.xdut.xmir.xm1_1.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_2.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_3.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_4.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_5.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_6.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_7.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_8.msky130_fd_pr__pfet_01v8[id])) * 1e6
-let i_tailref_ua = ((@m.xdut.xmir.xm2.msky130_fd_pr__pfet_01v8[id])) * 1e6
-let i_a1_ua = ((@m.xdut.xmir.xml1.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xml2.msky130_fd_pr__pfet_01v8[id])) * 1e6
-let i_a2ref_ua = ((@m.xdut.xmir.xm3.msky130_fd_pr__pfet_01v8[id])) * 1e6
-let i_a2_ua = ((@m.xdut.xmir.xml3.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xml4.msky130_fd_pr__pfet_01v8[id])) * 1e6
-let i_sense_ua = ((@m.xdut.xmir.xm4.msky130_fd_pr__pfet_01v8[id])) * 1e6
-let i_startup_ua = ((@m.xdut.xton.xmr1.msky130_fd_pr__pfet_01v8[id])) * 1e6
-let i_turnon_ua = ((@m.xdut.xton.xm10_1.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xton.xm10_2.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xton.xm10_3.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xton.xm10_4.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xton.xm10_5.msky130_fd_pr__pfet_01v8[id])) * 1e6
-let i_branches_ua = i_core_ua + i_tailref_ua + i_a1_ua + i_a2ref_ua + i_a2_ua + i_sense_ua + i_startup_ua + i_turnon_ua
-let gate_v = v(xdut.gate)
-let tail_v = v(xdut.tail)
 let vbg = v(xdut.vbg)
 let va = v(xdut.va)
 let x = v(xdut.x)
 let y = v(xdut.y)
-let a2out_v = v(xdut.a2out)
-echo \\"vref = $&vref\\"
-echo \\"idd_ua = $&idd_ua\\"
-echo \\"i_core_ua = $&i_core_ua\\"
-echo \\"i_tailref_ua = $&i_tailref_ua\\"
-echo \\"i_a1_ua = $&i_a1_ua\\"
-echo \\"i_a2ref_ua = $&i_a2ref_ua\\"
-echo \\"i_a2_ua = $&i_a2_ua\\"
-echo \\"i_sense_ua = $&i_sense_ua\\"
-echo \\"i_startup_ua = $&i_startup_ua\\"
-echo \\"i_turnon_ua = $&i_turnon_ua\\"
-echo \\"i_branches_ua = $&i_branches_ua\\"
-echo \\"gate_v = $&gate_v\\"
-echo \\"tail_v = $&tail_v\\"
-echo \\"vbg = $&vbg\\"
-echo \\"va = $&va\\"
-echo \\"x = $&x\\"
-echo \\"y = $&y\\"
-echo \\"a2out_v = $&a2out_v\\"
+let gate = v(xdut.gate)
+let a2out = v(xdut.a2out)
+echo \\"op: operating point VBG $&vbg V, VA $&va V, X $&x V, Y $&y V, gate bus $&gate V, A2 output $&a2out V, VREF $&vref V\\"
+
+* rails check of every level
+let levels = vector(7)
+let levels[0] = vref
+let levels[1] = vbg
+let levels[2] = va
+let levels[3] = x
+let levels[4] = y
+let levels[5] = gate
+let levels[6] = a2out
+if (minimum(levels) < -0.5) | (maximum(levels) > v(vdd) + 0.5)
+  echo \\"op: a node lies more than 0.5 V outside the rails, so no figure is printed\\"
+else
+  echo \\"vref = $&vref\\"
+  echo \\"idd_ua = $&idd_ua\\"
+  echo \\"vbg = $&vbg\\"
+  echo \\"va = $&va\\"
+  echo \\"x = $&x\\"
+  echo \\"y = $&y\\"
+  echo \\"gate = $&gate\\"
+  echo \\"a2out = $&a2out\\"
+end
 .endc
 "}

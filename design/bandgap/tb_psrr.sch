@@ -9,8 +9,10 @@ T {psrr_db = -20 log10 |v(vref) / v(vdd)| at 10 kHz. psrr_vbg_db gives the same 
 the filter, and gate_follow how closely the mirror gates follow VDD there.
 The guard solves the bench's own operating point first and prints no figure unless it is a
 running core: VBG above 1.0 V, M1's current above 1 uA and A2's output within 0.1 V of VDD.
+M1's current is read across R4 with R4's nominal 6.0 kohm, so the bench reads only labelled nets.
 It uses no limit of the specification, so a core that runs but misses a VREF row still gets its
-figure (design review, DR-16 and R2-2).} -200 -210 0 0 0.25 0.25 {}
+figure (design review, DR-16 and R2-2). No figure is printed either when VREF or a labelled net
+lies more than 0.5 V outside the rails.} -200 -210 0 0 0.25 0.25 {}
 C {bandgap.sym} 160 0 0 0 {name=xdut}
 C {lab_pin.sym} 80 -20 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=GND}
@@ -34,24 +36,40 @@ if $sim_status > 0
   echo \\"psrr: the operating point failed, so no figure is printed\\"
   quit 1
 end
-* M1 is eight units of one size; their drain currents add up to M1's
 let vbg_op = v(xdut.vbg)
-let i_m1_op = (@m.xdut.xmir.xm1_1.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_2.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_3.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_4.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_5.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_6.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_7.msky130_fd_pr__pfet_01v8[id]) + (@m.xdut.xmir.xm1_8.msky130_fd_pr__pfet_01v8[id])
+let va_op = v(xdut.va)
 let a2out_op = v(xdut.a2out)
 let vdd_op = v(vdd)
+* M1's whole current flows through R4, three res_high_po units at tt and 27 C
+let r4_ohm = 6.0e3
+let i_m1_op = (vbg_op - va_op) / r4_ohm
 let i_m1_ua = i_m1_op * 1e6
 echo \\"psrr: operating point VBG $&vbg_op V, M1 $&i_m1_ua uA, A2 output $&a2out_op V\\"
-if (vbg_op > 1.0) & (i_m1_op > 1e-6) & (a2out_op > vdd_op - 0.1)
-  ac lin 1 10k 10k
-  let psrr_db = -db(v(vref))
-  let psrr_vbg_db = -db(v(xdut.vbg))
-  * 1 when the mirror gates follow VDD exactly, 0 when they stand still
-  let gate_follow = mag(v(xdut.gate))
-  echo \\"psrr_db = $&psrr_db\\"
-  echo \\"psrr_vbg_db = $&psrr_vbg_db\\"
-  echo \\"gate_follow = $&gate_follow\\"
+
+* rails check of every labelled net and VREF
+let levels = vector(7)
+let levels[0] = v(vref)
+let levels[1] = vbg_op
+let levels[2] = va_op
+let levels[3] = v(xdut.x)
+let levels[4] = v(xdut.y)
+let levels[5] = v(xdut.gate)
+let levels[6] = a2out_op
+if (minimum(levels) < -0.5) | (maximum(levels) > vdd_op + 0.5)
+  echo \\"psrr: a node lies more than 0.5 V outside the rails, so no figure is printed\\"
 else
-  echo \\"psrr: the operating point is not a running core, so no figure is printed\\"
+  if (vbg_op > 1.0) & (i_m1_op > 1e-6) & (a2out_op > vdd_op - 0.1)
+    ac lin 1 10k 10k
+    let psrr_db = -db(v(vref))
+    let psrr_vbg_db = -db(v(xdut.vbg))
+    * 1 when the mirror gates follow VDD exactly, 0 when they stand still
+    let gate_follow = mag(v(xdut.gate))
+    echo \\"psrr_db = $&psrr_db\\"
+    echo \\"psrr_vbg_db = $&psrr_vbg_db\\"
+    echo \\"gate_follow = $&gate_follow\\"
+  else
+    echo \\"psrr: the operating point is not a running core, so no figure is printed\\"
+  end
 end
 .endc
 "}

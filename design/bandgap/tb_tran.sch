@@ -46,8 +46,9 @@ meas tran vref_off_end find vref_over_vbg at=400u
 let vbg_moving = v(xdut.vbg) - vbg_end
 meas tran vbg_top max vbg_moving from=350u to=400u
 meas tran vbg_bottom min vbg_moving from=350u to=400u
-* M1's whole current flows through R4, three res_high_po units of 6.0 kohm at tt and 27 C
-let i_m1_end = gap_end / 6.0e3
+* M1's whole current flows through R4, three res_high_po units at tt and 27 C
+let r4_ohm = 6.0e3
+let i_m1_end = gap_end / r4_ohm
 let i_m1_ua = i_m1_end * 1e6
 let vbg_pp_mv = (vbg_top - vbg_bottom) * 1e3
 let vref_off_mv = vref_off_end * 1e3

@@ -41,6 +41,9 @@ the extracted `rc_filter` in signoff's.
 GDS of every laid-out cell. It finds each guard ring and dummy that the cell
 must have, from a table of its own, and checks rule capm.10, which the
 sign-off decks leave out. `make test` runs it too.
+`make branches` gives the current of every VDD branch by device on the
+schematic at tt and ss_cold, checks that the branches add up to the supply
+current, and gives the gate bus over A1's tail node.
 `make turnon` runs the turn-on path's three limits and the start-up studies
 with offset and mismatch on the schematic in both simulations (144 runs, four
 at once, about 17 minutes); with `RST=FILE` it also writes their tables, which
