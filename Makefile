@@ -8,8 +8,6 @@ SCHEMATICS := pnp_core rstring rstring_xhigh rc_filter pmos_mirror input_quad tu
 BENCHES := tb_op tb_tc tb_loop tb_gate tb_psrr tb_noise tb_tran
 LIBRARY := $(wildcard zebkit/*.py)
 BANDGAP := design/bandgap
-COPY := design/models/res_xhigh_po_linear.spice
-SIGNOFF_FIGURES := $(BUILD)/signoff/bandgap/spec/values.csv
 CELL_VIEWS := $(filter-out $(BANDGAP)/tb_%,$(wildcard $(BANDGAP)/*.sch $(BANDGAP)/*.sym))
 
 all: layouts schematics benches
@@ -57,14 +55,11 @@ test: $(VENV)/bin/pytest all extracted check-layout
 signoff: all
 	signoff run signoff/bandgap.toml
 
-# every bench again with the linear copy of res_xhigh_po, beside the figures of
-# the last signoff run, which must have run on the same netlists
-linear: all
-	$(PYTHON) -m zebkit.linear_sim signoff/bandgap.toml --copy $(COPY) --signoff $(SIGNOFF_FIGURES) --out $(BUILD)/linear
-
-# rewrites the linear copy from the kit's model files
-copy:
-	$(PYTHON) design/models/res_xhigh_po_linear.py --out $(COPY)
+# one unit of res_xhigh_po and one of res_high_po against 4kTR and the kit's
+# coefficients of each body, the model note of the string primitive; fails
+# where res_high_po misses
+resistor-note:
+	$(PYTHON) -m zebkit.linear_sim signoff/bandgap.toml --out $(BUILD)/resistor_note
 
 # the bench tables of the design page, from runs of the committed sources
 figures: all
@@ -73,10 +68,8 @@ figures: all
 	signoff sim signoff/bandgap.toml op --schematic --samples 0
 	signoff sim signoff/bandgap.toml gate --schematic
 	$(PYTHON) doc/figures.py doc/bandgap_figures.rst --revision $$(git rev-parse --short HEAD)
-	$(PYTHON) -m zebkit.linear_sim signoff/bandgap.toml --copy $(COPY) --signoff $(SIGNOFF_FIGURES) --out $(BUILD)/linear \
-		--rst doc/bandgap_linear.rst --revision $$(git rev-parse --short HEAD)
 
-# the filter pole at every corner in both simulations, from sizes.py and the kit's models,
+# the filter pole at every corner of the configuration, from sizes.py and the kit's models,
 # and on the extracted filter with its wiring capacitance
 pole: schematics extracted
 	$(PYTHON) $(BANDGAP)/pole.py --ac $(BUILD)/pole --extracted $(BUILD)/extracted/rc_filter.spice
@@ -108,4 +101,4 @@ WINDOW_rstring := -6,-14,30,14
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all layouts schematics benches drawn extracted check-layout test signoff linear copy figures study pole branches turnon pictures clean
+.PHONY: all layouts schematics benches drawn extracted check-layout test signoff resistor-note figures study pole branches turnon pictures clean

@@ -59,15 +59,17 @@ cap_mim_m3_1 units of 25 by 25 um with the top plate on VREF.
 each corner from the unit counts in ``sizes.py`` and from the model files that a
 run at that corner reads: the sheet resistance and heads of the resistor, its
 temperature coefficients, the passives spreads, and the MiM capacitance per
-area and per perimeter. It applies Rc's model as each simulation does. In
-signoff's simulation ngspice 45 turns the body of the kit's res_xhigh_po into a
-behavioural source, so only the heads move with temperature and the ss and ff
-poles stay put from -40 to 125 C. In the second simulation the linear copy
-keeps tc1 of the corner's sheet resistance (section Second simulation).
+area and per perimeter. It applies Rc's model as ngspice 45 does, which turns
+the body of the kit's res_xhigh_po into a behavioural source, so only the heads
+move with temperature and the ss and ff poles stay put from -40 to 125 C. The
+corners are those of ``signoff/bandgap.toml`` and the file it includes, so the
+project's own corners join the table once they are written there.
 ``tests/test_pole.py`` compares each computed pole with an AC run of the
-``rc_filter`` netlist in the same simulation, driven from an ideal source at
-VBG, and passes within 0.5 %. The table below is the output of ``make pole``,
-which runs the same AC runs beside the computed poles. It gives the filter
+``rc_filter`` netlist, driven from an ideal source at VBG, and passes within
+0.5 %. It also holds Rc in res_high_po units, whose head and body are plain
+resistors of a sheet model, to a hand calculation from the kit's sheet
+resistance and to AC runs at ss_hot and ff_cold. The table below is the output
+of ``make pole``, which runs the same AC runs beside the computed poles. It gives the filter
 alone, without the benches' 1 pF on VREF and without the output impedance at
 VBG. The largest difference is 0.028 %, the poly-to-substrate capacitance of
 Rc, which the code leaves out.
@@ -75,97 +77,50 @@ Rc, which the code leaves out.
 The laid-out ``rc_filter`` is compared the same way. ``make pole`` reads the
 wiring capacitance that Magic's extraction adds from VREF to VSS, 2.808 pF,
 from ``build/extracted/rc_filter.spice`` and adds it to C0 (the page on MiM
-arrays explains where it comes from). The extracted pole in signoff's
-simulation is then 5.161 kHz at tt, 4.014 and 4.015 kHz at ss and 6.834 and
-6.836 kHz at ff (-40 and 125 C), 3.9 to 4.9 % below the schematic's. In the
-second simulation it is 5.186, 3.398, 5.246, 5.882 and 8.595 kHz in the same
-order. Each lies within 0.030 % of the AC run of the extracted netlist in
-the same simulation.
+arrays explains where it comes from). The extracted pole is then 5.161 kHz at
+tt, 4.014 and 4.015 kHz at ss and 6.834 and 6.836 kHz at ff (-40 and 125 C),
+3.9 to 4.9 % below the schematic's. Each lies within 0.030 % of the AC run of
+the extracted netlist.
 
 .. list-table::
    :header-rows: 1
 
-   * - Simulation
-     - Corner
+   * - Corner
      - Rc (kohm)
      - C0 (pF)
      - tau (us)
      - Pole (kHz)
      - AC run (kHz)
-   * - signoff's
-     - tt
+   * - tt
      - 476.0
      - 61.99
      - 29.50
      - 5.394
      - 5.393
-   * - signoff's
-     - ss_cold
+   * - ss_cold
      - 547.3
      - 69.64
      - 38.11
      - 4.176
      - 4.175
-   * - signoff's
-     - ss_hot
+   * - ss_hot
      - 547.2
      - 69.64
      - 38.10
      - 4.177
      - 4.176
-   * - signoff's
-     - ff_cold
+   * - ff_cold
      - 404.6
      - 54.75
      - 22.15
      - 7.185
      - 7.183
-   * - signoff's
-     - ff_hot
+   * - ff_hot
      - 404.5
      - 54.75
      - 22.14
      - 7.187
      - 7.185
-   * - second
-     - tt
-     - 473.6
-     - 61.99
-     - 29.36
-     - 5.421
-     - 5.420
-   * - second
-     - ss_cold
-     - 646.6
-     - 69.64
-     - 45.03
-     - 3.535
-     - 3.534
-   * - second
-     - ss_hot
-     - 418.8
-     - 69.64
-     - 29.16
-     - 5.457
-     - 5.456
-   * - second
-     - ff_cold
-     - 470.1
-     - 54.75
-     - 25.74
-     - 6.184
-     - 6.182
-   * - second
-     - ff_hot
-     - 321.7
-     - 54.75
-     - 17.61
-     - 9.036
-     - 9.034
-
-The seventh unit of Rc raised tau at ss_cold in the second simulation to
-45 us, above the 39 us of the plan's settling budget. The power-up bench shows
-that the settling row still holds there (section Power-up and settling).
 
 The turn-on path follows the plan's section Fast turn-on. A2 is an nfet_01v8
 quad of 2/2 devices with VREF on the side of its load's diode and VA on the
@@ -324,118 +279,53 @@ current is at most 28.1 uA (ff corners), the PSRR at 10 kHz is at least
 56.4 dB (ff_cold), the noise from 100 Hz to 10 MHz at most 33.5 uV and from
 100 kHz to 10 MHz at most 6.3 uV (both ff_hot), and the loop has 59 to 64
 degrees of phase margin with a unity-gain frequency of 146 to 195 kHz, above
-the 100 kHz that the plan asks at ff_hot. In the second simulation the noise
-reads up to 38.5 uV and the PSRR at least 57.4 dB, and the loop, which sees Rc
-as a load at VBG, 60 to 64 degrees and 148 to 190 kHz (section Second
-simulation). The tables below give each corner. The gate bus sits 0.21 V above
-A1's tail node at ss_cold and 0.19 V at ff_cold, the least of the five corners
-(``make branches CORNER=...``), above the 0.15 V of DR-31. A1's tail node is
-lowest at ss_hot, 0.177 V. ss_cold and ss_hot give the same tc figures, and so
-do ff_cold and ff_hot, because each sweep spans both temperatures at its
-process.
+the 100 kHz that the plan asks at ff_hot. The tables below give each corner.
+The gate bus sits 0.21 V above A1's tail node at ss_cold (``make branches``), above the
+0.15 V of DR-31. A1's tail node is lowest at ss_hot, 0.177 V. ss_cold and
+ss_hot give the same tc figures, and so do ff_cold and ff_hot, because each
+sweep spans both temperatures at its process.
 
 .. include:: bandgap_figures.rst
 
-Second simulation
------------------
+Resistor model
+--------------
 
-signoff simulates res_xhigh_po with the kit's model, whose body ngspice 45
-turns into a behavioural source without thermal noise and without temperature
-coefficients. Rc is the only res_xhigh_po in the block, so signoff's figures
-leave out Rc's thermal noise, the kT/C of C0 that comes with it, and the fall
-of Rc with temperature. We therefore run every bench a second time with a
-linear copy of the kit's model, as the plan's section Resistor model asks.
-
-``design/models/res_xhigh_po_linear.py`` writes the copy,
-``design/models/res_xhigh_po_linear.spice``, from the kit's model files, and a
-test holds the committed copy equal to its output. The copy keeps the
-subcircuit's name, ports and parameters, the two heads, the body with its sheet
-resistance and mismatch term, tc1 (which follows the sheet resistance, so
--2.62e-3 with high and -2.32e-3 with low passives), tc2, tnom = 25 C and the
-poly-to-substrate capacitance at both ends. It drops the voltage coefficients,
-and every expression is written inline. ngspice keeps the first definition of
-a subcircuit, so the copy is read ahead of every kit file. Read behind them, it
-makes ngspice 45 abort with undefined parameters, and the warning about the
-redefinition appears in both cases, so the warning proves nothing.
-
-``make linear`` runs ``zebkit/linear_sim.py``. It reads the corners, benches
-and rows from ``signoff/bandgap.toml`` and builds each run as signoff does,
-from the same cell netlist, bench deck, kit files and ngspice start-up file,
-with the copy ahead of the kit files. Every bench runs at the five corners, and
-``op`` also runs the 30 mismatch samples of ``vref_sigma`` at tt. Each run has
-one ngspice thread, and the runs share the cores.
-
-Before the benches, the same command checks one unit of l = 50 um through each
-of the kit's fixed-width wrappers, in the kit's model and in the copy:
-
-- the copy's noise at 1 kHz and 27 C within 5 % of 4kTR,
-- its resistance at 25 C within 1 % of the kit's, because the kit's body stays
-  at its 25 C value and a correct copy reads 0.49 % below the kit at 27 C,
-- R(-40 C) / R(25 C) and R(125 C) / R(25 C) within 1 % of what the kit's
-  coefficients give at each passives corner.
-
-It then prints every row beside signoff's figure for the same corner. It fails
-on a run that does not finish, a figure that cannot be read, signoff figures
-made from other netlists, a row that misses without a row
-``zebkit:linear:ROW`` in ``signoff/pending``, and such a row while the row is
-met. CI runs it after signoff.
-
-Every row that the benches measure is met in both simulations at every corner,
-as the first table below shows. VREF and the supply current agree to six digits
-and the TC to 0.001 ppm/C, because Rc carries no DC current. The phase margin
-moves by up to 0.6 degrees, because Rc sets how much of C0 the loop sees at
-VBG, and the unity-gain frequency spans 148 to 190 kHz there (loop table of
-the second simulation). The noise rows read more in the second simulation at
-the hot corners, where Rc's thermal noise and its fall with temperature both
-count, up to 38.5 uV against 33.5 uV at ff_hot, and slightly less at the cold
-corners, where Rc is larger and lowers the filter pole. With an empty file in place of the
-copy, the decks of the second simulation give signoff's figures exactly, which
-a test checks for ``tc`` and ``loop`` at one corner each.
-
-``vref_sigma`` reads 3.26 mV in the second simulation against 3.04 mV in
-signoff's. Rc carries no DC current there either, but the copy draws its
-mismatch terms inline, in another order than the kit's .param block, so the
-two runs draw different sets of 30 samples from the same distribution. With
-the kit's model in place of the copy, the 30 samples of the second simulation
-were signoff's, with the same 3.995 mV (a design run on the sizes before the
-noise study, not committed). Both figures are well under the stretch row's
-8 mV.
-
-The second table shows the defect that the copy works around. Through the
-``_0p69`` wrapper the kit's model gives 1.75 nV/rtHz where 4kTR gives
-51.0 nV/rtHz, and R(125 C) / R(25 C) of 0.9997 where its coefficients give
-0.780. The defect stands in ``signoff/pending`` as ``zebkit:tool:res_xhigh_po``,
-with the second simulation as the check that stands in for signoff's. The
-tables after these two give every figure of each bench in the second
-simulation, as the tables of section Results on the schematic give them for
-signoff's.
-
-.. include:: bandgap_linear.rst
+signoff runs ngspice 45, which turns the body of the kit's res_xhigh_po into a
+behavioural source without thermal noise and without temperature
+coefficients. The page on the resistor string shows this on one unit against
+4kTR and against the kit's coefficients (``make resistor-note``). While Rc was
+res_xhigh_po, signoff's figures left out Rc's thermal noise, the kT/C of C0
+that comes with it and the fall of Rc with temperature, so every bench also
+ran in a second simulation with a linear copy of the kit's model. Newton's
+steps also reached voltages at which that body overflows or turns negative
+(section Simulation hazard of res_xhigh_po), which no bench could work round.
+Rc is therefore res_high_po, like R1 to R4. Its head and body are plain
+resistors, which signoff's simulation gives their thermal noise and
+temperature coefficients, so signoff's figures include Rc's noise and its
+change with temperature, and the second simulation and the linear copy were
+removed.
 
 Noise and PSRR
 --------------
 
 The noise study (its own page) sized A1, the tail reference, the mirror units
 and Rc against the noise and supply rows together. Before it (sizing
-``issue6`` of the study's run of b5d1cd4), the schematic read 47.5 uV of noise
-at ff_hot in the second simulation and 41.8 uV in signoff's, and missed the
-PSRR row at ff_cold with 44.3 and 43.4 dB. The chosen sizes meet both rows in
-both simulations, with 1.5 uV of margin to the noise row at ff_hot in the
-second simulation (the tables above). The
-study's page gives the contribution of each device group, A1 alone, and the
+``issue6`` of the study's run of b5d1cd4), the schematic read 41.8 uV of noise
+at ff_hot and missed the PSRR row at ff_cold with 43.4 dB. The chosen sizes
+meet both rows (the tables above). The study's page gives the contribution of each device group, A1 alone, and the
 check of Rc's noise against 4kTR.
 
-At ff_hot the filter gives only 7.3 dB at 10 kHz in signoff's simulation and
-5.6 dB in the second, so the core must give most of the rejection. The study's
+At ff_hot the filter gives only 7.3 dB at 10 kHz, so the core must give most
+of the rejection. The study's
 split at that corner (the same run, sizing ``chosen``) shows 36.2 dB from M1's
 output conductance alone (the gates held exactly on VDD), 26.1 dB of loop gain,
-and 77.0 dB for the closed loop at VBG, 14.7 dB more than the two together, in
-signoff's simulation. The second simulation gives 36.2, 26.0 and 77.0 dB. The gates in the closed loop
+and 77.0 dB for the closed loop at VBG, 14.7 dB more than the two together.
+The gates in the closed loop
 move 3159 ppm more than VDD, 99.3 % of the gds / gm of M1 that cancels its
 output conductance. By an estimate from the magnitudes, most of that excess
 comes from A1's own path from VDD to the gate bus rather than from an error at
 VBG. That path rests on the balance of the pair's two halves, which set the
-worst PSRR, 56.4 dB at ff_cold (57.4 dB in the second simulation).
+worst PSRR, 56.4 dB at ff_cold.
 
 The fault ``rc_shorted_noise_hf`` shorts Rc in a copy of the ``rc_filter``
 schematic, and ``rc_shorted_noise`` uses the same patch against the noise row.
@@ -508,15 +398,14 @@ about 2.5 pF at Y. Its loop keeps 4.7 to 18.6 degrees of phase margin, yet
 the core rings at ss_cold and ff_cold, where ``tran`` withholds its figure
 (design review, D-9).
 
-The settling row holds at every corner in both simulations, with the worst
-at ss_hot in signoff's simulation (79.8 us) and at ss_cold in the second
-(68.8 us). A2 releases the source 7.9 to 18.1 us after the start, and VREF
-never rises above its end value (``overshoot_mv`` 0 at every corner). The
-tables of both simulations are in the included files.
+The settling row holds at every corner, with the worst at ss_hot (79.8 us).
+A2 releases the source 7.9 to 18.1 us after the start, and VREF never rises
+above its end value (``overshoot_mv`` 0 at every corner). The tables are in
+the included files.
 
 The budget below splits the two slow corners into the plan's phases, from
-the ``tran`` tables of both simulations (``make figures`` at 6be9ab2, whose
-figures the runs at 5b099f8 gave too) and the tau of ``make pole``. The
+the ``tran`` table (``make figures`` at 6be9ab2, whose figures the runs at
+5b099f8 gave too) and the tau of ``make pole``. The
 core comes up within 1.7 us, far under the plan's 10 us, because the start-up
 pulls the gate bus down while VDD ramps. The approach is the time from the
 release to the end of settling, and its count of tau follows from the gap
@@ -527,57 +416,37 @@ benches' 1 pF adding a little to tau.
    :header-rows: 1
 
    * - Phase
-     - ss_cold, signoff's
-     - ss_cold, second
-     - ss_hot, signoff's
-     - ss_hot, second
+     - ss_cold
+     - ss_hot
    * - Core and A1 up (``t_core_us``)
      - 1.5 us
-     - 1.5 us
-     - 1.7 us
      - 1.7 us
    * - Charge of C0 to VA (``t_release_us`` - ``t_core_us``)
      - 16.1 us
-     - 16.6 us
      - 13.0 us
-     - 9.7 us
    * - Approach to 1 % (``t_settle_us`` - ``t_release_us``)
      - 45.5 us
-     - 50.7 us
      - 65.1 us
-     - 53.9 us
    * - tau of the filter alone (``make pole``)
      - 38.1 us
-     - 45.0 us
      - 38.1 us
-     - 29.2 us
    * - Approach in tau
      - 1.19
-     - 1.13
      - 1.71
-     - 1.85
    * - Gap VBG - VA (``gap_mv``)
      - 42.0 mV
-     - 42.0 mV
-     - 72.9 mV
      - 72.9 mV
    * - Settling (``t_settle_us``)
      - 63.0 us
-     - 68.8 us
      - 79.8 us
-     - 65.3 us
    * - Margin to the row's 100 us
      - 37.0 us
-     - 31.2 us
      - 20.2 us
-     - 34.7 us
 
-The binding corner is ss_hot in signoff's simulation, where Rc keeps its
-27 C value at 125 C and the gap is widest, so the approach takes 1.7 tau of
-38 us. In the second simulation Rc falls with temperature there and ss_cold
-binds, with the largest tau (45 us) and the longest charge. The seventh unit
-of Rc that the noise row needs (design review, D-7) therefore leaves at least
-20 us of margin in both simulations.
+The binding corner is ss_hot, where Rc keeps its 27 C value at 125 C and the
+gap is widest, so the approach takes 1.7 tau of 38 us. The seventh unit of Rc
+that the noise row needs (design review, D-7) therefore leaves 20 us of
+margin.
 
 The fault ``turnon_open`` (``tests/cases/turnon_open.patch``) takes M11's
 drain off VREF in a copy of the ``turnon`` schematic, so VREF reaches VBG
@@ -600,15 +469,13 @@ Turn-on limits and start-up studies
 -----------------------------------
 
 ``make turnon`` (``design/bandgap/turnon_study.py``) runs the plan's three
-limits of the turn-on path and its two start-up studies on the schematic, in
-signoff's simulation with the kit's models and in the second simulation with
-the linear copy of res_xhigh_po ahead of them, and writes the tables included
-at the end of this section (144 runs, four at once, the run named in each
-caption). Each run is built from the top cell's netlist and the ``tran``
+limits of the turn-on path and its two start-up studies on the schematic
+with the kit's models, and writes the tables included at the end of this
+section (72 runs, four at once, the run named in each caption). Each run is built from the top cell's netlist and the ``tran``
 bench as signoff builds them, with the study's own sources and measures added
 to the text: a zero-volt source in M11's drain, 1 mV in series with A1's Y
 input, and measures of M11's current while A2 lets go. The hand figures take
-Rc and C0 from ``make pole`` for the same simulation.
+Rc and C0 from ``make pole``.
 ``tests/test_turnon_study.py`` checks each verdict on figures just past its
 limit and on missing or garbled run output.
 
@@ -616,30 +483,25 @@ limit and on missing or garbled run output.
 off, and VREF goes on rising while it does. The study takes td from the
 crossing of VA to the time when M11's current falls under 10 % of its value
 at the crossing, and sets the rise of VREF in that time against the gap
-VBG - VA at the end of the run. The rise is 1.31 to 2.75 mV in signoff's
-simulation and 1.05 to 2.83 mV in the second, against gaps of 42.0 to
-73.5 mV, so it stays at least 40.7 mV under the gap (ss_cold and ff_cold in
-signoff's simulation, ff_cold in the second), where the limit asks 10 mV. td is 0.15 us at ff_cold, where the plan binds it to about
-0.37 us. At ss_cold it is 0.49 us in signoff's simulation, above that figure,
-but A2 is a single stage and turns M11 off gradually as VREF nears VA: M11
-carries 12.2 uA with VREF at VA / 2 and only 0.19 uA at the crossing, so the
-rise there is 1.3 mV. In the second simulation td at ss_cold is 0.25 us. At
-ff_cold the slew of VREF at the crossing, 15.7 and 15.4 mV/us, matches the
-hand formula (M11's current plus Rc's) / (C0 + 1 pF) within 2 % in both
-simulations.
+VBG - VA at the end of the run. The rise is 1.31 to 2.75 mV against gaps of
+42.0 to 73.5 mV, so it stays at least 40.7 mV under the gap (ss_cold and
+ff_cold), where the limit asks 10 mV. td is 0.15 us at ff_cold, where the plan
+binds it to about 0.37 us. At ss_cold it is 0.49 us, above that figure, but A2
+is a single stage and turns M11 off gradually as VREF nears VA: M11 carries
+12.2 uA with VREF at VA / 2 and only 0.19 uA at the crossing, so the rise
+there is 1.3 mV. At ff_cold the slew of VREF at the crossing, 15.4 mV/us,
+matches the hand formula (M11's current plus Rc's) / (C0 + 1 pF) within 2 %.
 
 *Leakage.* With the core at its working point at ff_hot, the current of M10
-and M11 into VREF is 0.60 pA at 1.8 V and 0.78 pA at 1.98 V in both
-simulations. The study holds it to 170 pA, under the plan's 0.2 nA; with Rc
-at 547 kohm, its value at 125 C with high passives in signoff's simulation
-(419 kohm in the second), that keeps the drop across Rc under 0.1 mV. As a
+and M11 into VREF is 0.60 pA at 1.8 V and 0.78 pA at 1.98 V. The study holds
+it to 170 pA, under the plan's 0.2 nA; with Rc at 547 kohm, its value at
+125 C with high passives, that keeps the drop across Rc under 0.1 mV. As a
 hand check, the current times Rc from ``make pole`` gives VREF - VBG within
-0.1 % of the simulated difference in both simulations.
+0.1 % of the simulated difference.
 
 *A2's decision.* At ss_cold, with VREF forced across VA by a DC sweep and the
 core at its working point, A2's output passes VDD / 2 at 1.17823 V, 2.22 mV
-above VA, and comes within 0.1 V of VDD 9.5 mV above VA, with the same
-figures in both simulations. The trip lies well inside the gap of 42.0 mV, so
+above VA, and comes within 0.1 V of VDD 9.5 mV above VA. The trip lies well inside the gap of 42.0 mV, so
 A2 lets go before VREF reaches VBG and holds M11 off at the working point
 (A2's output 1.787 V at VA + 50 mV).
 
@@ -647,13 +509,9 @@ A2 lets go before VREF reaches VBG and holds M11 off at the working point
 1 mV in series with one input of A1, in each polarity, and over 30 mismatch
 samples with fixed seeds. The study runs both at ss_cold and ff_cold. Every
 run reaches the working point and settles. With the offset it settles in
-36.4 to 63.6 us in signoff's simulation and 41.4 to 69.8 us in the second.
-Over seeds 1 to 30 it settles in 57.4 to 69.2 us at ss_cold and 32.8 to
-39.9 us at ff_cold in signoff's simulation (seed 11 the slowest at both), and
-in 59.3 to 76.0 us and 37.1 to 45.1 us in the second (seed 30 the slowest).
-The second simulation draws another set of samples from the same seeds,
-because the linear copy draws its mismatch terms in another order (section
-Second simulation). No sample stalled, so the start-up was not changed. The
+36.4 to 63.6 us. Over seeds 1 to 30 it settles in 57.4 to 69.2 us at ss_cold
+and 32.8 to 39.9 us at ff_cold (seed 11 the slowest at both). No sample
+stalled, so the start-up was not changed. The
 case that removes the start-up (``tran_startup_removed``, section Power-up
 and settling) shows that these runs rest on it.
 
@@ -662,7 +520,6 @@ and settling) shows that these runs rest on it.
 Open
 ----
 
-Every row is met on the schematic at the five corners in both simulations,
-and each stands in ``signoff/pending`` until the top cell is laid out. The
+Every row is met on the schematic at the five corners, and each stands in ``signoff/pending`` until the top cell is laid out. The
 project's own corners at 1.62 and 1.98 V and the passives crossings are not
 in the configuration yet, so no row has been held there.

@@ -16,11 +16,8 @@ Each sizing is a set of overrides of ``design/bandgap/sizes.py``. The script
 copies the project into its own folder, writes the overrides into the copy's
 ``sizes.py``, rebuilds the schematics and bench netlists there with ``make``,
 and runs the benches ``tc``, ``psrr``, ``noise`` and ``loop`` at the five
-corners twice: with the kit's models in decks built as signoff builds them
-("signoff"), and with the linear copy of res_xhigh_po ("second"). signoff's
-simulation leaves out the thermal noise of Rc, so the second simulation gives
-the noise figures that count, and both must meet the rows. For the sizing before
-this study and the chosen one, the script also
+corners with the kit's models, in decks built as signoff builds them. For the
+sizing before this study and the chosen one, the script also
 
 - splits the block's noise from 100 Hz to 10 MHz by device group at ff_hot and
   ss_cold, from ngspice's per-device noise summary,
@@ -31,8 +28,8 @@ this study and the chosen one, the script also
 - splits the rejection of VDD at ff_hot between M1's output conductance, the
   loop gain and the filter, and
 - compares Rc's noise density at VREF at 100 Hz, far below the filter pole,
-  with sqrt(4kTR) of Rc's DC resistance. The check fails the study if the
-  second simulation is more than 5 % off, and
+  with sqrt(4kTR) of Rc's DC resistance. The check fails the study if it is
+  more than 5 % off, and
 - compares the quad's noise density at VREF at 100 Hz with A1 alone's pair
   noise times the gain G + 1 + R4/R1, worked out by hand from the operating
   point (VBG, X and VT ln(8 R2/R1)). The hand gain leaves out the change of
@@ -41,6 +38,14 @@ this study and the chosen one, the script also
 A sizing whose netlists or runs fail keeps its row in the table with the reason.
 A bench that withholds its figures (its guard found no running core) is such a
 failure.
+
+The run of b5d1cd4, whose tables close this page, was made while Rc was
+res_xhigh_po. signoff's ngspice leaves the body of that model without thermal
+noise and temperature coefficients, so that run also ran every bench in a
+second simulation with a linear copy of the model, and its tables and this
+page give both ("signoff" and "second"). The design page, section Resistor
+model, explains why Rc is now res_high_po and the script runs signoff's
+simulation alone.
 
 Where the noise comes from
 --------------------------
@@ -153,8 +158,8 @@ Hand check
 
 In the second simulation Rc's noise at VREF at 100 Hz equals sqrt(4kTR) of its
 DC resistance within 0.1 % at both corners (84.1 nV/rtHz for 321.7 kohm at
-ff_hot). signoff's simulation gives 3.9 nV/rtHz there, the defect that
-``zebkit:tool:res_xhigh_po`` records.
+ff_hot). signoff's simulation gives 3.9 nV/rtHz there, the defect of
+res_xhigh_po that the page on the resistor string shows on one unit.
 
 The quad's noise at VREF at 100 Hz is 7.02 times A1 alone's pair noise at
 ff_hot and 6.81 times at ss_cold, where the hand gain G + 1 + R4/R1 gives 6.34

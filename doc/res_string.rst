@@ -15,7 +15,8 @@ res_high_po, and ``rc_filter`` holds Rc as a string of its own with C0 beside
 it (see the page on MiM arrays). A third cell, ``rstring_xhigh``, draws the
 same four resistors in res_xhigh_po. No bench simulates it, because the kit's
 xhigh_po model loses its body noise and temperature coefficient in signoff's
-ngspice, but it proves that string in DRC, LVS and extraction.
+ngspice (section Models in simulation), but it proves that string in DRC, LVS
+and extraction.
 
 .. figure:: rstring.png
    :width: 600px
@@ -162,3 +163,76 @@ violation.
 The areas and wiring capacitances are the figures ``rstring.area_um2`` and
 ``rstring.wiring_fF`` (and those of ``rstring_xhigh``) of ``signoff run
 signoff/bandgap.toml``.
+
+Models in simulation
+--------------------
+
+The kit draws the body of res_xhigh_po as a resistor whose value depends on
+the voltage across it. ngspice 45, which signoff runs, turns such a resistor
+into a behavioural source, so the body has no thermal noise and ignores its
+temperature coefficients, and only the two heads keep theirs. res_high_po
+draws its head and body as plain resistors of a sheet model, which keep both.
+The bandgap therefore simulates only res_high_po strings.
+
+``make resistor-note`` shows the difference on one unit of each model, through
+the kit's ``_0p69`` wrapper with l = 50 um, in decks with the model header that
+signoff writes for the corner. It compares the noise density at 1 kHz and
+27 C with 4kTR of the unit's own resistance, and R(-40 C) / R(25 C) and
+R(125 C) / R(25 C) at each passives corner of ``signoff/bandgap.toml`` with
+the ratio that the kit's tc1, tc2 and tnom of that body give. res_high_po must
+meet the noise within 1 % and each ratio within 0.5 %, and the target fails
+if it does not, because the design relies on that model. Its head has no
+temperature coefficients, which puts the unit's ratios about 0.1 % off those
+of the body alone. res_xhigh_po misses every check, which is the defect the
+note documents, and does not fail the target.
+
+The table gives the figures of a run of ``make resistor-note``, with the
+value from the kit's coefficients in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Check
+     - Corner
+     - res_xhigh_po
+     - res_high_po
+   * - Resistance at 27 C
+     - tt
+     - 157.73 kohm
+     - 24.07 kohm
+   * - Noise at 1 kHz, 27 C (nV/rtHz)
+     - tt
+     - 1.75 (51.13)
+     - 19.98 (19.98)
+   * - R(-40 C) / R(25 C)
+     - tt, res nom
+     - 1.0000 (1.1720)
+     - 0.9729 (0.9725)
+   * - R(125 C) / R(25 C)
+     - tt, res nom
+     - 0.9998 (0.7800)
+     - 1.0615 (1.0625)
+   * - R(-40 C) / R(25 C)
+     - ss, res high
+     - 1.0000 (1.1817)
+     - 0.9729 (0.9725)
+   * - R(125 C) / R(25 C)
+     - ss, res high
+     - 0.9998 (0.7650)
+     - 1.0615 (1.0625)
+   * - R(-40 C) / R(25 C)
+     - ff, res low
+     - 1.0000 (1.1622)
+     - 0.9730 (0.9725)
+   * - R(125 C) / R(25 C)
+     - ff, res low
+     - 0.9998 (0.7950)
+     - 1.0615 (1.0625)
+
+res_xhigh_po's body follows neither 4kTR nor its coefficients, whose tc1 of
+-2.47e-3 (res nom) would lower a unit by 22 % from 25 to 125 C. res_high_po
+follows both, with tc1 = 0.514e-3 and tc2 = 1.22e-6 from 30 C at every
+passives corner. ``tests/test_resistor_note.py`` runs the same units and
+holds the checks to cases just past each tolerance and to missing or garbled
+run output.

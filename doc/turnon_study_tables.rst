@@ -98,104 +98,6 @@
      - 1.013
      - met within 10%
 
-.. list-table:: Rise of VREF while A2 lets go of M11, against the gap VBG - VA, second simulation, make turnon at d768769
-   :header-rows: 1
-
-   * - Corner
-     - I_on (uA)
-     - C0 + load (pF)
-     - I_on / C (mV/us)
-     - M11 at VA/2 (uA)
-     - VREF crosses VA (us)
-     - M11 under 10 % (us)
-     - td (us)
-     - Rise in td (mV)
-     - Gap VBG - VA (mV)
-     - Gap - rise (mV), at least 10
-     - Verdict
-   * - tt
-     - 1.076
-     - 62.99
-     - 17.08
-     - 13.73
-     - 10.83
-     - 10.99
-     - 0.163
-     - 1.78
-     - 54.7
-     - 52.92
-     - met
-   * - ss_cold
-     - 0.4493
-     - 70.64
-     - 6.36
-     - 11.8
-     - 18.1
-     - 18.34
-     - 0.245
-     - 1.05
-     - 42.03
-     - 40.98
-     - met
-   * - ss_hot
-     - 1.639
-     - 70.64
-     - 23.2
-     - 6.39
-     - 11.41
-     - 11.58
-     - 0.166
-     - 2.51
-     - 72.88
-     - 70.37
-     - met
-   * - ff_cold
-     - 0.7818
-     - 55.75
-     - 14.02
-     - 16.4
-     - 9.04
-     - 9.193
-     - 0.154
-     - 1.38
-     - 42.12
-     - 40.74
-     - met
-   * - ff_hot
-     - 1.787
-     - 55.75
-     - 32.06
-     - 11.27
-     - 7.923
-     - 8.055
-     - 0.132
-     - 2.83
-     - 73.48
-     - 70.64
-     - met
-
-.. list-table:: Slew of VREF at the crossing, hand formula against the simulation, ff_cold, second simulation, make turnon at d768769
-   :header-rows: 1
-
-   * - Corner
-     - I_on (uA)
-     - Rc's current, lag / Rc (uA)
-     - C0 + load (pF)
-     - I_on / C (mV/us)
-     - (I_on + Rc's) / C (mV/us)
-     - dV/dt of VREF, simulated (mV/us)
-     - Formula over simulated
-     - Verdict
-   * - ff_cold
-     - 0.7818
-     - 0.0891
-     - 55.75
-     - 14.02
-     - 15.62
-     - 15.44
-     - 1.012
-     - met within 10%
-
 .. list-table:: Off-state current of M10 and M11 into VREF at the working point, signoff's simulation, make turnon at d768769
    :header-rows: 1
 
@@ -230,40 +132,6 @@
      - 1.001
      - met within 10%
 
-.. list-table:: Off-state current of M10 and M11 into VREF at the working point, second simulation, make turnon at d768769
-   :header-rows: 1
-
-   * - Point
-     - Into VREF (pA)
-     - M11's channel (pA)
-     - Limit (pA)
-     - Verdict
-     - VREF - VBG, simulated (uV)
-     - Rc, make pole (kohm)
-     - Leakage x Rc (uV)
-     - Formula over simulated
-     - Hand check
-   * - ff_hot, 1.8 V
-     - 0.6037
-     - 0.0146
-     - 170
-     - met
-     - 0.1942
-     - 321.7
-     - 0.1942
-     - 1.000
-     - met within 10%
-   * - ff_hot, 1.98 V
-     - 0.7838
-     - 0.0146
-     - 170
-     - met
-     - 0.2521
-     - 321.7
-     - 0.2521
-     - 1.000
-     - met within 10%
-
 .. list-table:: A2's decision with VREF forced across VA at ss_cold, signoff's simulation, make turnon at d768769
    :header-rows: 1
 
@@ -281,32 +149,6 @@
      - 0.4311
    * - A2's output at VA - 10 mV (V)
      - 0.4901
-   * - A2's output at VA + 10 mV (V)
-     - 1.711
-   * - A2's output at VA + 50 mV (V)
-     - 1.787
-   * - VREF - VA where A2's output comes within 0.1 V of VDD (mV)
-     - 9.51
-   * - Verdict
-     - met
-
-.. list-table:: A2's decision with VREF forced across VA at ss_cold, second simulation, make turnon at d768769
-   :header-rows: 1
-
-   * - Figure
-     - ss_cold
-   * - VA at the working point (V)
-     - 1.176
-   * - Gap VBG - VA (mV)
-     - 42.03
-   * - Trip point, VREF where A2's output passes VDD / 2 (V)
-     - 1.17823
-   * - Input offset, trip point - VA (mV)
-     - 2.22
-   * - A2's output at VA - 50 mV (V)
-     - 0.4312
-   * - A2's output at VA - 10 mV (V)
-     - 0.4902
    * - A2's output at VA + 10 mV (V)
      - 1.711
    * - A2's output at VA + 50 mV (V)
@@ -345,35 +187,6 @@
      - VBG 1.2241 V, VREF 1.2241 V, VA 1.1813 V, A2 1.780 V
      - met
 
-.. list-table:: Power-up with 1 mV in series with A1's Y input, second simulation, make turnon at d768769
-   :header-rows: 1
-
-   * - Corner
-     - Offset at Y (mV)
-     - t_settle (us)
-     - End state
-     - Verdict, at most 100 us
-   * - ss_cold
-     - +1
-     - 67.8
-     - VBG 1.2112 V, VREF 1.2112 V, VA 1.1700 V, A2 1.781 V
-     - met
-   * - ss_cold
-     - -1
-     - 69.77
-     - VBG 1.2248 V, VREF 1.2248 V, VA 1.1820 V, A2 1.782 V
-     - met
-   * - ff_cold
-     - +1
-     - 41.38
-     - VBG 1.2105 V, VREF 1.2105 V, VA 1.1691 V, A2 1.780 V
-     - met
-   * - ff_cold
-     - -1
-     - 42.24
-     - VBG 1.2241 V, VREF 1.2241 V, VA 1.1813 V, A2 1.780 V
-     - met
-
 .. list-table:: Mismatch power-up, seeds 1 to 30, signoff's simulation, make turnon at d768769
    :header-rows: 1
 
@@ -402,30 +215,3 @@
      - none
      - met
 
-.. list-table:: Mismatch power-up, seeds 1 to 30, second simulation, make turnon at d768769
-   :header-rows: 1
-
-   * - Corner
-     - Samples settled
-     - Fastest (us, seed)
-     - Slowest (us, seed)
-     - Worst sample
-     - Worst sample's end state
-     - Failed seeds
-     - Verdict, at most 100 us
-   * - ss_cold
-     - 30 of 30
-     - 59.28 (5)
-     - 76.03 (30)
-     - seed 30, 76.03
-     - VBG 1.2215 V, VREF 1.2215 V, VA 1.1788 V, A2 1.784 V
-     - none
-     - met
-   * - ff_cold
-     - 30 of 30
-     - 37.1 (24)
-     - 45.07 (30)
-     - seed 30, 45.07
-     - VBG 1.2209 V, VREF 1.2209 V, VA 1.1781 V, A2 1.782 V
-     - none
-     - met

@@ -305,7 +305,7 @@ def unit_deck(unit, head, volts=0.018):
 def unit_ohm(tmp_path_factory):
     """One unit of the core's resistors at tt and 27 C, in an ngspice run with the kit's models."""
     sizes = load_schematics().sizes
-    head = linear_sim.header(linear_sim.Corner("tt", "tt", 1.8, 27), PDK_ROOT, None)
+    head = linear_sim.header(linear_sim.Corner("tt", "tt", 1.8, 27), PDK_ROOT)
     figures, output, status = run_deck(unit_deck(sizes.RES_UNIT, head), tmp_path_factory.mktemp("unit"))
     assert status == 0 and "unit_ohm" in figures, output
     return figures["unit_ohm"]

@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -14,7 +13,6 @@ from zebkit import linear_sim
 
 ROOT = Path(__file__).resolve().parents[1]
 BANDGAP = ROOT / "design" / "bandgap"
-COPY = ROOT / "design" / "models" / "res_xhigh_po_linear.spice"
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 BOLTZMANN = 1.380649e-23
 TYPICAL = linear_sim.Corner("tt", "tt", 1.8, 27)
@@ -24,6 +22,7 @@ TEMPERATURES = {"ff_hot": 125.0, "ss_cold": -40.0}
 
 study = load_script("design/bandgap/noise_study.py")
 branches = load_script("design/bandgap/branches.py")
+pole = load_script("design/bandgap/pole.py")
 
 
 def block_point(root, corner, folder):
@@ -213,13 +212,13 @@ def test_device_outside_a1_fails():
     ("psrr", "psrr_db", False, (55.0, 60.0), (55.0, "ff_hot"))])
 def test_worst(bench, figure, largest, values, found):
     corners = {corner: {figure: value} for corner, value in zip(("ff_hot", "ss_cold"), values)}
-    result = {"figures": {"second": {bench: corners}}}
-    assert study.worst(result, "second", bench, figure, largest) == found
+    result = {"figures": {bench: corners}}
+    assert study.worst(result, bench, figure, largest) == found
 
 
 def test_worst_of_a_corner_without_the_figure():
-    result = {"figures": {"second": {"psrr": {"ff_hot": {"psrr_db": 60.0}, "ss_cold": {"psrr_vbg_db": 58.0}}}}}
-    assert study.worst(result, "second", "psrr", "psrr_db", False) is None
+    result = {"figures": {"psrr": {"ff_hot": {"psrr_db": 60.0}, "ss_cold": {"psrr_vbg_db": 58.0}}}}
+    assert study.worst(result, "psrr", "psrr_db", False) is None
 
 
 def test_worst_follows_the_limits(monkeypatch):
@@ -248,34 +247,29 @@ def thermal(corner):
 
 
 def block_result(density=None, frequency=100.0):
-    """Group runs and Rc of both simulations at the group corners, with Rc's noise on 4kTR unless DENSITY
-    gives it."""
+    """Group runs and Rc at the group corners, with Rc's noise on 4kTR unless DENSITY gives it."""
     density = density or {}
-    return {"groups": {simulation: {corner: {"frequency": frequency,
-                                             "rc_density": density.get((simulation, corner), thermal(corner))}
-                                    for corner in TEMPERATURES}
-                       for simulation in study.SIMULATIONS},
-            "rc": {simulation: dict(RC_OHM) for simulation in study.SIMULATIONS}}
+    return {"groups": {corner: {"frequency": frequency, "rc_density": density.get(corner, thermal(corner))}
+                       for corner in TEMPERATURES},
+            "rc": dict(RC_OHM)}
 
 
 def test_hand_check_rows():
     rows = study.hand_check(block_result(), TEMPERATURES)
-    assert [(simulation, corner) for simulation, corner, *_ in rows] == [
-        (simulation, corner) for simulation in ("signoff", "second") for corner in TEMPERATURES]
-    for _, corner, resistance, expected, simulated in rows:
+    assert [corner for corner, *_ in rows] == list(TEMPERATURES)
+    for corner, resistance, expected, simulated in rows:
         assert resistance == RC_OHM[corner]
         assert expected == pytest.approx(thermal(corner), rel=1e-9)
         assert simulated == thermal(corner)
 
 
-@pytest.mark.parametrize("simulation, corner, factor, fails", [
-    ("second", "ss_cold", 1.049, False), ("second", "ss_cold", 0.951, False),
-    ("second", "ss_cold", 1.051, True), ("second", "ss_cold", 0.949, True),
-    ("second", "ff_hot", 1.051, True), ("second", "ff_hot", 0.949, True),
-    ("signoff", "ss_cold", 0.5, False), ("signoff", "ff_hot", 1.5, False)])
-def test_check_hand(simulation, corner, factor, fails):
-    result = block_result({(simulation, corner): factor * thermal(corner)})
-    rows = study.hand_check(result, TEMPERATURES)
+@pytest.mark.parametrize("corner, factor, fails", [
+    ("ss_cold", 1.049, False), ("ss_cold", 0.951, False),
+    ("ss_cold", 1.051, True), ("ss_cold", 0.949, True),
+    ("ff_hot", 1.051, True), ("ff_hot", 0.949, True),
+    ("ff_hot", 0.05, True)])
+def test_check_hand(corner, factor, fails):
+    rows = study.hand_check(block_result({corner: factor * thermal(corner)}), TEMPERATURES)
     if fails:
         with raises(f"Rc's noise at {corner} is"):
             study.check_hand(rows)
@@ -309,10 +303,9 @@ def test_noise_gain_by_hand():
 
 def gain_result(ratios, frequency=100.0):
     """Group runs whose quad noise is RATIO times A1 alone's pair noise, with a hand gain of 7."""
-    return {"groups": {"second": {corner: {"frequency": frequency, "quad_density": ratio * 50e-9}
-                                  for corner, ratio in ratios.items()}},
-            "a1": {"second": {corner: {"pair_density": {"100.0": 50e-9}, "gain": 7.0}
-                              for corner in ratios}}}
+    return {"groups": {corner: {"frequency": frequency, "quad_density": ratio * 50e-9}
+                       for corner, ratio in ratios.items()},
+            "a1": {corner: {"pair_density": {"100.0": 50e-9}, "gain": 7.0} for corner in ratios}}
 
 
 @pytest.mark.parametrize("ratio, fails", [(7 * 1.149, False), (7 * 0.851, False),
@@ -384,10 +377,9 @@ def test_bench_without_one_full_band_run_fails(runs):
 
 @pytest.fixture(scope="module")
 def rc_ohm(tmp_path_factory):
-    """Rc of the built netlist at tt in the second simulation."""
+    """Rc of the built netlist at tt."""
     folder = tmp_path_factory.mktemp("rc")
-    shutil.copy(COPY, folder / COPY.name)
-    head = linear_sim.header(TYPICAL, PDK_ROOT, folder / COPY.name)
+    head = linear_sim.header(TYPICAL, PDK_ROOT)
     deck = study.rc_deck((ROOT / "build" / "schematic" / "rc_filter.spice").read_text(), head)
     figures, output, status = run_deck(deck, folder)
     assert status == 0 and "rc_ohm" in figures, output
@@ -395,43 +387,42 @@ def rc_ohm(tmp_path_factory):
 
 
 def test_rc_deck(rc_ohm):
-    parameters = Path(PDK_ROOT, "sky130A", "libs.tech", "combined", "continuous", "parameters_res_nom.spice")
-    sheet = float(re.search(r"sw_sky130_fd_pr__res_xhigh_po_rs = \{([\d.]+)", parameters.read_text()).group(1))
-    sizes = sizes_of((BANDGAP / "sizes.py").read_text())
-    unit = sizes["RC_UNIT"]
-
-    # the kit's body is 56 nm narrower than drawn, so Rc comes out some 4 % above this
-    body = sizes["RC_UNITS"] * sheet * unit["l"] / unit["w"]
-    assert unit["model"] == "res_xhigh_po_1p41"
-    assert rc_ohm == pytest.approx(body, rel=0.10)
+    # make pole's Rc at tt, which its own tests hold to AC runs and to the kit's sheet resistance
+    assert rc_ohm == pytest.approx(pole.filter_pole("tt").rc, rel=1e-3)
 
 
-def test_block_noise_by_group_at_tt(tmp_path, rc_ohm):
-    folder = tmp_path / "groups"
-    folder.mkdir()
-    shutil.copy(COPY, folder / COPY.name)
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    """The noise bench at tt with the study's summary per device, and its figures."""
+    folder = tmp_path_factory.mktemp("groups")
     netlist = (ROOT / "build" / "schematic" / "bandgap.spice").read_text()
     (folder / "cells.spice").write_text(netlist)
     bench = study.noise_groups_deck((ROOT / "build" / "bench" / "tb_noise.spice").read_text(), "block")
-    head = linear_sim.header(TYPICAL, PDK_ROOT, folder / COPY.name)
+    head = linear_sim.header(TYPICAL, PDK_ROOT)
     figures, output, status = run_deck(linear_sim.bench_deck(bench, head, "cells.spice", netlist), folder)
     assert status == 0 and "vn_uv" in figures, output
+    return folder, figures
 
+
+def test_block_noise_by_group_at_tt(block):
     # the groups hold every device of the block and add up to its total
+    folder, figures = block
     power, total = study.groups(study.read_raw(folder / "block.integrated.raw"))
     assert math.sqrt(total) * 1e6 == pytest.approx(figures["vn_uv"], rel=1e-4)
     assert power["Rc"] > 0 and power["A1 input quad"] > 0
 
+
+def test_rc_noise_at_tt_is_4ktr(block, rc_ohm):
     # Rc at VREF at 100 Hz, held to 4kTR as the study holds it
+    folder, _ = block
     density = study.read_raw(folder / "block.density.raw")
     rc = study.device_totals(density, "onoise")
     rc_density = math.sqrt(sum(value[0] ** 2 for device, value in rc.items() if study.group_of(device) == "Rc"))
-    result = {"groups": {"signoff": {}, "second": {"tt": {"frequency": density["frequency"][0],
-                                                          "rc_density": rc_density}}},
-              "rc": {"second": {"tt": rc_ohm}}}
+    result = {"groups": {"tt": {"frequency": density["frequency"][0], "rc_density": rc_density}},
+              "rc": {"tt": rc_ohm}}
     rows = study.hand_check(result, {"tt": TYPICAL.temp})
+    assert rows[0][2] == pytest.approx(math.sqrt(4 * BOLTZMANN * (TYPICAL.temp + 273.15) * rc_ohm), rel=1e-9)
     study.check_hand(rows)
-    assert rows[0][3] == pytest.approx(math.sqrt(4 * BOLTZMANN * (TYPICAL.temp + 273.15) * rc_ohm), rel=1e-9)
 
 
 def test_a1_deck_at_tt(tmp_path, monkeypatch):
@@ -440,7 +431,7 @@ def test_a1_deck_at_tt(tmp_path, monkeypatch):
     corner = next(c for c in corners if c.name == "tt")
     point = study.a1_point(block_point(ROOT, corner, tmp_path / "op"), None)
 
-    head = linear_sim.header(corner, PDK_ROOT, None)
+    head = linear_sim.header(corner, PDK_ROOT)
     quad = (ROOT / "build" / "schematic" / "input_quad.spice").read_text()
     sizes = sizes_of((BANDGAP / "sizes.py").read_text())
     folder = tmp_path / "a1"

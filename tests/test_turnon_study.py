@@ -368,31 +368,13 @@ def test_a_study_without_runs_fails():
     assert errors == ["offset: no run"]
 
 
-def test_evaluate_reads_only_the_runs_of_its_simulation():
-    job = decision_job()
-    job.simulation = "second"
-    _, _, errors, _ = study.evaluate([job], {}, PDK_ROOT, ["decision"], "signoff")
-    assert errors == ["decision: no run"]
-    tables, _, errors, _ = study.evaluate([job], {}, PDK_ROOT, ["decision"], "second")
-    assert len(tables) == 1 and errors == []
-
-
 # the filter's parts
 
 def test_filter_parts_are_those_of_make_pole():
     corner = linear_sim.Corner("ff_hot", "ff", 1.8, 125.0, "nom", "nom")
     c, rc = study.filter_parts(corner, PDK_ROOT)
-    found = study.pole.filter_pole("ff_hot", "signoff", pdk_root=PDK_ROOT)
+    found = study.pole.filter_pole("ff_hot", pdk_root=PDK_ROOT)
     assert c == found.c0 + 1e-12 and rc == found.rc
-
-
-def test_filter_parts_of_the_second_simulation_are_its_own():
-    corner = linear_sim.Corner("ff_hot", "ff", 1.8, 125.0, "nom", "nom")
-    c, rc = study.filter_parts(corner, PDK_ROOT, "second")
-    found = study.pole.filter_pole("ff_hot", "second", pdk_root=PDK_ROOT)
-    assert c == found.c0 + 1e-12 and rc == found.rc
-    # the linear copy keeps tc1, so Rc falls at 125 C where the kit's body stays put
-    assert rc < study.filter_parts(corner, PDK_ROOT, "signoff")[1] * 0.9
 
 
 def test_filter_parts_of_an_unknown_corner_fail():
@@ -419,26 +401,20 @@ def setup():
     return {c.name: c for c in corners}, bench, cells
 
 
-@pytest.mark.parametrize("simulation, copies", [("signoff", 0), ("second", 1)])
-def test_plan_reads_the_copy_only_in_the_second_simulation(setup, simulation, copies):
+def test_plan_reads_the_kit_alone(setup):
     corners, bench, cells = setup
-    jobs = study.plan(corners, bench, cells, PDK_ROOT, simulation)
+    jobs = study.plan(corners, bench, cells, PDK_ROOT)
     assert len(jobs) == 5 + 2 + 1 + 4 + 60
+    kit = os.path.join(PDK_ROOT, "sky130A")
     for job in jobs:
-        assert job.simulation == simulation
-        assert job.deck.count("res_xhigh_po_linear.spice") == copies, job.label
-
-
-def test_plan_of_an_unknown_simulation_fails(setup):
-    corners, bench, cells = setup
-    with raises("no simulation third"):
-        study.plan(corners, bench, cells, PDK_ROOT, "third")
+        files = [line.split()[1] for line in job.deck.splitlines() if line.startswith(".include")]
+        assert files[-1] == "cells.spice" and all(name.startswith(kit) for name in files[:-1]), job.label
 
 
 def test_leakage_deck_at_ff_hot(tmp_path, setup):
     corners, _, cells = setup
     corner = corners[study.LEAKAGE_CORNER]
-    deck = study.leakage_deck(linear_sim.header(corner, PDK_ROOT, None), study.channel_current(cells))
+    deck = study.leakage_deck(linear_sim.header(corner, PDK_ROOT), study.channel_current(cells))
     (tmp_path / "cells.spice").write_text(study.with_ammeter(cells))
     found, output, status = run_deck(deck, tmp_path)
     assert status == 0, output
@@ -452,7 +428,7 @@ def test_leakage_deck_at_ff_hot(tmp_path, setup):
 def test_power_up_at_ff_cold(tmp_path, setup):
     corners, bench, cells = setup
     corner = corners[study.SLEW_CORNER]
-    deck = study.power_up_deck(bench, linear_sim.header(corner, PDK_ROOT, None), cells, overshoot=True)
+    deck = study.power_up_deck(bench, linear_sim.header(corner, PDK_ROOT), cells, overshoot=True)
     (tmp_path / "cells.spice").write_text(cells)
     found, output, status = run_deck(deck, tmp_path)
     assert status == 0, output

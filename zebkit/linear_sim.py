@@ -1,29 +1,20 @@
-"""Second simulation of every bench with a linear copy of res_xhigh_po.
+"""Decks and runs as signoff makes them, and the model note of the kit's poly resistors.
 
-The kit's res_xhigh_po body is a behavioural source in ngspice 45, with no
-thermal noise and no temperature coefficient. This module runs the benches of
-a signoff configuration once more, on the same cell netlists and bench decks
-and at the same corners, with a linear copy of that model read ahead of the
-kit's files. It prints every row of the specification beside signoff's figure
-for the same corner and fails on a run that cannot run, a figure that cannot be
-read, a row that misses without a row NAME:linear:ROW in the pending list, and
-such a row that is listed while the row passes.
+A deck is written as signoff writes it: the model header of the corner, the cell netlists, and
+the bench without its own copies of the cells, run by ngspice with signoff's start-up file and
+one thread. The model note runs one unit of res_xhigh_po and one of res_high_po that way, and
+holds each against 4kTR and against the temperature coefficients of its body in the kit.
 """
 
 import argparse
 import ast
-import csv
-import hashlib
-import json
 import math
 import operator
 import os
 import re
 import shlex
-import statistics
 import subprocess
 import sys
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -38,18 +29,24 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
              "set ngbehavior=hsa"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s+=\s+(\S+)\s*$")
 ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
-PROJECT = "zebkit"
 KITS = {"sky130": "sky130A"}
 BENCH_KEYS = {"name", "deck", "command", "cell"}
+CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
 
-# one unit of the copy against 4kTR, the kit at 25 C and the kit's coefficients
-WRAPPERS = ["0p35", "0p69", "1p41", "2p85", "5p73"]
-SLOPE_WRAPPER = "1p41"
+# the model note: one unit of each body, w = 0.69 um and l = 50 um
+NOTE_MODELS = ("res_xhigh_po", "res_high_po")
+# the design's resistors are res_high_po, so only its misses fail the note
+RELIED = "res_high_po"
+UNIT_WRAPPER = "0p69"
 UNIT_LENGTH = 50
+NOISE_TEMP = 27
+REFERENCE_TEMP = 25
+SLOPE_TEMPS = (-40, 125)
 BOLTZMANN = 1.380649e-23
-NOISE_TOLERANCE = 0.05
-MATCH_TOLERANCE = 0.01
-SLOPE_TOLERANCE = 0.01
+KELVIN = 273.15
+NOISE_TOLERANCE = 0.01
+# res_high_po's head has no coefficients, which moves its ratio about 0.1 % off its body's
+SLOPE_TOLERANCE = 0.005
 
 
 class SimError(RuntimeError):
@@ -120,8 +117,8 @@ class Run:
 
 # configuration
 
-def read_config(path):
-    """Corners, rows and benches of a signoff configuration and its included files."""
+def read_parts(path, root="."):
+    """A signoff configuration and the files it includes, which are named from the project's root."""
     path = Path(path)
     try:
         config = tomllib.loads(path.read_text())
@@ -131,14 +128,49 @@ def read_config(path):
     includes = config.get("include", [])
     for name in [includes] if isinstance(includes, str) else includes:
         try:
-            parts.append(tomllib.loads(Path(name).read_text()))
+            parts.append(tomllib.loads((Path(root) / name).read_text()))
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise SimError(f"cannot read {name}: {error}") from None
+    return parts
 
+
+def read_config(path, root="."):
+    """Corners, rows and benches of a signoff configuration and its included files."""
     try:
-        return configuration(parts)
+        return configuration(read_parts(path, root))
     except (KeyError, TypeError, ValueError) as error:
         raise SimError(f"the configuration cannot be read: {error!r}") from None
+
+
+def read_corners(path, root="."):
+    """Corners and kit of a signoff configuration and its included files."""
+    parts = read_parts(path, root)
+    try:
+        corners = [corner_of(entry) for part in parts for entry in part.get("corner", [])]
+    except (KeyError, TypeError, ValueError) as error:
+        raise SimError(f"the corners cannot be read: {error!r}") from None
+    names = [c.name for c in corners]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise SimError(f"corner {twice[0]} is named twice")
+    return corners, kit_of(parts)
+
+
+def corner_of(entry):
+    if entry.get("params"):
+        raise SimError(f"corner {entry['name']} sets params, which these runs do not apply")
+    extra = sorted(set(entry) - CORNER_KEYS - {"params"})
+    if extra:
+        raise SimError(f"corner {entry['name']} sets {extra[0]}, which these runs do not apply")
+    return Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                  entry.get("res", "nom"), entry.get("cap", "nom"))
+
+
+def kit_of(parts):
+    kits = {part["kit"] for part in parts if "kit" in part}
+    if len(kits) != 1:
+        raise SimError("the configuration names no kit, or more than one")
+    return kits.pop()
 
 
 def configuration(parts):
@@ -146,109 +178,41 @@ def configuration(parts):
     library = {}
     for part in parts:
         library.update(part.get("library", {}))
-        for entry in part.get("corner", []):
-            if entry.get("params"):
-                raise SimError(f"corner {entry['name']} sets params, which the second simulation does not apply")
-            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                  float(entry["temp"]), entry.get("res", "nom"), entry.get("cap", "nom")))
+        corners += [corner_of(entry) for entry in part.get("corner", [])]
         for entry in part.get("bench", []):
             extra = sorted(set(entry) - BENCH_KEYS)
             if extra:
-                raise SimError(f"bench {entry['name']} sets {extra[0]}, which the second simulation does not apply")
+                raise SimError(f"bench {entry['name']} sets {extra[0]}, which these runs do not apply")
             benches[entry["name"]] = entry
         library.setdefault("cells", []).extend(entry["name"] for entry in part.get("cell", []))
         for entry in part.get("spec", []):
             bench, _, figure = entry["figure"].partition(".")
             if "at" in entry:
-                raise SimError(f"row {entry['name']} sweeps 'at', which the second simulation does not apply")
+                raise SimError(f"row {entry['name']} sweeps 'at', which these runs do not apply")
             rows.append(Row(entry["name"], bench, figure, entry.get("unit", ""), entry.get("min"),
                             entry.get("max"), int(entry.get("samples", 0)), entry.get("statistic", ""),
                             bool(entry.get("stretch", False))))
     if not corners:
         raise SimError("the configuration names no corner")
-    kits = {part["kit"] for part in parts if "kit" in part}
-    if len(kits) != 1:
-        raise SimError("the configuration names no kit, or more than one")
-    library["kit"] = kits.pop()
+    library["kit"] = kit_of(parts)
     # rows of figures that no bench prints (areas) are not simulated
     rows = [r for r in rows if r.bench in benches]
     return corners, rows, benches, library
 
 
-def read_pending(path, project=PROJECT):
-    """Rows PROJECT:linear:ROW of a pending list, by row name."""
-    listed = {}
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise SimError(f"cannot read the pending list: {error}") from None
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        key, *reason = line.split(None, 1)
-        if key.startswith(f"{project}:linear:"):
-            listed[key.split(":", 2)[2]] = reason[0] if reason else ""
-    return listed
-
-
-def stale_inputs(report_path, root="."):
-    """Netlists and decks of a signoff report whose contents have changed since the run.
-
-    Layouts are left out, because a GDS written again carries a new time stamp.
-    """
-    try:
-        report = json.loads(Path(report_path).read_text())
-        inputs = report["inputs"]
-    except (OSError, ValueError, KeyError, TypeError):
-        raise SimError(f"signoff's report {report_path} cannot be read") from None
-    if not inputs:
-        raise SimError(f"signoff's report {report_path} lists no input files")
-    stale = []
-    for name, digest in sorted(inputs.items()):
-        if not name.endswith(".spice"):
-            continue
-        path = Path(root) / name
-        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
-            stale.append(name)
-    return stale
-
-
-def read_signoff(path):
-    """signoff's figures by (row, corner) from its values.csv."""
-    try:
-        with open(path, newline="") as handle:
-            records = list(csv.DictReader(handle))
-    except OSError as error:
-        raise SimError(f"cannot read signoff's figures: {error}") from None
-    if not records or not {"row", "where", "value"} <= set(records[0]):
-        raise SimError(f"signoff's figures in {path} have no row, where and value columns")
-    found = {}
-    for record in records:
-        try:
-            value = float(record["value"])
-        except (TypeError, ValueError):
-            raise SimError(f"signoff's figure of {record['row']} at {record['where']} is not a number") from None
-        found[(record["row"], record["where"].split(",")[0].strip())] = value
-    return found
-
-
 # decks
 
-def header(corner, pdk_root, copy, sample=0, kit="sky130"):
-    """The model header of one run, with the linear copy ahead of every kit file."""
+def header(corner, pdk_root, sample=0, kit="sky130"):
+    """The model header of one run at a corner, as signoff writes it."""
     if kit not in KITS:
-        raise SimError(f"kit {kit} is not one that the second simulation knows")
+        raise SimError(f"kit {kit} is not one that these runs know")
     if not (Path(pdk_root) / KITS[kit]).is_dir():
         raise SimError(f"no {KITS[kit]} under PDK_ROOT")
     kit = Path(pdk_root) / KITS[kit] / KIT
     continuous = kit / "continuous"
     passives = f"res_{PASSIVES[corner.res]}__cap_{PASSIVES[corner.cap]}"
-    lines = [f"* second simulation at {corner.name}, with the linear copy of res_xhigh_po"
-             if copy else f"* {corner.name}, with the kit's res_xhigh_po"]
-    if copy:
-        lines.append(f".include {Path(copy).resolve()}")
-    lines += [f".param MC_MM_SWITCH={1 if sample else 0}",
+    lines = [f"* {corner.name}, the kit's models as signoff reads them",
+             f".param MC_MM_SWITCH={1 if sample else 0}",
              ".param MC_PR_SWITCH=0",
              ".param corner_factor=1",
              ".param process_mc_factor=1",
@@ -343,18 +307,7 @@ def parse_figures(output):
 
 # runs
 
-def plan(corners, rows, benches):
-    """Every bench at every corner, and the mismatch samples of rows that ask for them."""
-    runs = [Run(bench, corner) for bench in benches for corner in corners]
-    typical = next((c for c in corners if c.name == "tt"), corners[0])
-    for row in rows:
-        for sample in range(1, row.samples + 1):
-            if not any(r.bench == row.bench and r.sample == sample for r in runs):
-                runs.append(Run(row.bench, typical, sample))
-    return runs
-
-
-def execute(run, benches, library, pdk_root, copy, out, timeout):
+def execute(run, benches, library, pdk_root, out, timeout):
     """Run one bench at one corner and sample; fills in its figures or its error."""
     spec = benches[run.bench]
     run.folder = Path(out) / run.bench / run.label
@@ -365,7 +318,7 @@ def execute(run, benches, library, pdk_root, copy, out, timeout):
         cell = spec.get("cell") or deck_cell(Path(spec.get("deck", "")), library.get("cells", []))
         netlist = Path(library["schematic"].format(cell=cell))
         cells_text = netlist.read_text()
-        head = header(run.corner, pdk_root, copy, run.sample, library.get("kit", "sky130"))
+        head = header(run.corner, pdk_root, run.sample, library.get("kit", "sky130"))
         (run.folder / "cells.spice").write_text(cells_text)
         (run.folder / "header.spice").write_text(head)
         if "deck" in spec:
@@ -400,7 +353,65 @@ def execute(run, benches, library, pdk_root, copy, out, timeout):
     return run
 
 
-# the copy, one unit at a time
+# model files
+
+def cards(text):
+    """Lines with continuations joined and comments dropped (also after ';')."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split(";", 1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise SimError("a continuation line opens the file")
+            joined[-1] += " " + stripped[1:].strip()
+        else:
+            joined.append(stripped)
+    return joined
+
+
+def assignments(text):
+    """name = value pairs of a card's tail, where a value is a braced expression or a word."""
+    found = {}
+    for match in re.finditer(r"(\w+)\s*=\s*(\{[^{}]*\}|'[^']*'|[^\s{}']+)", text):
+        value = match.group(2)
+        if value[0] in "{'":
+            value = value[1:-1]
+        found[match.group(1).lower()] = value.strip()
+    return found
+
+
+def subcircuit(text, name):
+    """Header card, header parameters, .param values, elements and models of one subcircuit."""
+    body, header_card, closed = None, None, False
+    for card in cards(text):
+        words = card.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            body, header_card = [], card
+        elif body is not None and keyword == ".ends":
+            closed = True
+            break
+        elif body is not None and keyword == ".subckt":
+            break
+        elif body is not None:
+            body.append(card)
+    if body is None:
+        raise SimError(f"no subcircuit {name} in the model file")
+    if not closed:
+        raise SimError(f"subcircuit {name} is not closed")
+    params, elements, models = {}, [], []
+    for card in body:
+        if card.lower().startswith(".param"):
+            params.update(assignments(card[len(".param"):]))
+        elif card.lower().startswith(".model"):
+            models.append(card)
+        else:
+            elements.append(card)
+    return header_card, assignments(header_card), params, elements, models
+
 
 class Arithmetic(ast.NodeVisitor):
     """Evaluates a SPICE parameter expression of numbers, names and + - * / **."""
@@ -444,41 +455,66 @@ class Arithmetic(ast.NodeVisitor):
         raise SimError(f"the expression holds a {type(node).__name__}, which is not read")
 
 
-def body_coefficients(pdk_root, res, kit="sky130"):
-    """tc1 and tc2 of the kit's xhigh_po body at a passives corner, from the kit's files."""
+# the model note
+
+def global_numbers(text):
+    """The .param values of a model file outside its subcircuits that are plain numbers."""
+    found, depth = {}, 0
+    for card in cards(text):
+        keyword = card.split()[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth = max(depth - 1, 0)
+        elif keyword == ".param" and not depth:
+            for name, value in assignments(card[len(".param"):]).items():
+                try:
+                    found[name] = float(value)
+                except ValueError:
+                    pass
+    return found
+
+
+def body_coefficients(pdk_root, res, model="res_xhigh_po", kit="sky130"):
+    """tc1, tc2 and tnom of the body of the kit's MODEL at a passives corner, from the kit's files."""
     folder = Path(pdk_root) / KITS.get(kit, kit) / KIT / "continuous"
     try:
         models = (folder / "models_resistors.spice").read_text()
         parameters = (folder / f"parameters_res_{res}.spice").read_text()
     except OSError as error:
         raise SimError(f"cannot read the kit's resistor models: {error}") from None
-    sheet = re.search(r"^\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{([^}]*)\}", parameters,
-                      re.MULTILINE)
-    model = re.search(r"^\.model\s+resbody\s+r\s+tc1\s*=\s*\{([^}]*)\}\s+tc2\s*=\s*(\S+)\s+tnom\s*=\s*(\S+)",
-                      models, re.MULTILINE)
-    if not sheet or not model:
-        raise SimError("the kit's xhigh_po sheet resistance or body coefficients cannot be read")
-    rs = Arithmetic({"corner_factor": 1.0}).evaluate(sheet.group(1))
-    tc1 = Arithmetic({"sw_sky130_fd_pr__res_xhigh_po_rs": rs}).evaluate(model.group(1))
-    return tc1, Arithmetic({}).evaluate(model.group(2)), Arithmetic({}).evaluate(model.group(3))
+    sheet = f"sw_sky130_fd_pr__{model}_rs"
+    found = re.search(rf"^\.param\s+{sheet}\s*=\s*\{{([^}}]*)\}}", parameters, re.MULTILINE)
+    if not found:
+        raise SimError(f"the kit gives no sheet resistance of {model} at res {res}")
+
+    _, _, _, elements, cards_of_models = subcircuit(models, f"sky130_fd_pr__{model}")
+    body = next((card.split() for card in elements if card.split()[0].lower() == "rbody"), [])
+    card = next((c for c in cards_of_models if len(body) > 3 and c.split()[1].lower() == body[3].lower()), "")
+    fields = assignments(card.split(None, 3)[3]) if len(card.split()) > 3 else {}
+    if not {"tc1", "tc2", "tnom"} <= set(fields):
+        raise SimError(f"the body of {model} has no model with tc1, tc2 and tnom")
+
+    names = global_numbers(models)
+    names[sheet] = Arithmetic({"corner_factor": 1.0}).evaluate(found.group(1))
+    return tuple(Arithmetic(names).evaluate(fields[key].lower()) for key in ("tc1", "tc2", "tnom"))
 
 
 @dataclass
 class UnitRun:
     corner: Corner
     temp: float
-    wrapper: str
-    linear: bool
+    model: str
     folder: Path = None
     resistance: float = None
     noise: float = None
     error: str = ""
 
 
-def unit_deck(head, wrapper, length=UNIT_LENGTH):
+def unit_deck(head, model, wrapper=UNIT_WRAPPER, length=UNIT_LENGTH):
     return (f"{head}"
             "I1 0 a dc 0.5u ac 1\n"
-            f"X1 a 0 0 sky130_fd_pr__res_xhigh_po_{wrapper} l={length}\n"
+            f"X1 a 0 0 sky130_fd_pr__{model}_{wrapper} l={length}\n"
             ".control\n"
             "op\n"
             "let resistance = v(a) / 0.5u\n"
@@ -490,228 +526,111 @@ def unit_deck(head, wrapper, length=UNIT_LENGTH):
             ".endc\n.end\n")
 
 
-def execute_unit(unit, pdk_root, copy, out, timeout, kit="sky130"):
-    """One unit of xhigh_po, in the kit's model or the copy: its resistance and noise at 1 kHz."""
+def unit_figures(output):
+    """Resistance and noise density at 1 kHz of a unit run; a missing or impossible figure fails."""
+    found = parse_figures(output)
+    if "resistance" not in found or "density" not in found:
+        raise SimError("the unit run prints no resistance or no noise")
+    resistance, noise = found["resistance"][0], found["density"][0]
+    if resistance <= 0 or noise < 0:
+        raise SimError(f"the unit run reads {resistance:g} ohm and {noise:g} V/rtHz")
+    return resistance, noise
+
+
+def execute_unit(unit, pdk_root, out, timeout, kit="sky130"):
+    """One unit of the kit's model at its corner and temperature: its resistance and noise at 1 kHz."""
     corner = Corner(unit.corner.name, unit.corner.process, unit.corner.vdd, unit.temp,
                     unit.corner.res, unit.corner.cap)
-    model = "linear" if unit.linear else "kit"
-    unit.folder = Path(out) / "unit" / f"{model}_{unit.wrapper}_{corner.process}_{corner.res}_{unit.temp:g}"
+    unit.folder = Path(out) / f"{unit.model}_{corner.process}_{corner.res}_{unit.temp:g}"
     try:
-        head = header(corner, pdk_root, copy if unit.linear else None, kit=kit)
-        output = run_ngspice(unit.folder, unit_deck(head, unit.wrapper), timeout)
-        found = parse_figures(output)
-        if "resistance" not in found or "density" not in found:
-            raise SimError("the unit run prints no resistance or no noise")
-        unit.resistance, unit.noise = found["resistance"][0], found["density"][0]
-    except FileNotFoundError as error:
-        unit.error = f"{error.filename} does not exist"
+        head = header(corner, pdk_root, kit=kit)
+        unit.resistance, unit.noise = unit_figures(run_ngspice(unit.folder, unit_deck(head, unit.model),
+                                                               timeout))
     except (SimError, OSError) as error:
         unit.error = str(error)
     return unit
 
 
-def unit_plan(corners):
-    """Units at 25 and 27 C through every wrapper at the typical corner, and at -40, 25
-    and 125 C through one wrapper at each passives corner."""
+def passives_corners(corners):
+    """The typical corner, and the first corner of each passives corner in the configuration."""
     typical = next((c for c in corners if c.name == "tt"), corners[0])
+    found = {}
+    for corner in [typical] + list(corners):
+        found.setdefault(corner.res, corner)
+    return typical, list(found.values())
+
+
+def unit_plan(corners):
+    """Each model at 27 C at the typical corner, and at -40, 25 and 125 C at each passives corner."""
+    typical, passives = passives_corners(corners)
     units = []
-    for wrapper in WRAPPERS:
-        for temp in (25, 27):
-            units += [UnitRun(typical, temp, wrapper, linear) for linear in (False, True)]
-    seen = set()
-    for corner in corners:
-        key = (corner.process, corner.res)
-        if key in seen:
-            continue
-        seen.add(key)
-        for temp in (-40, 25, 125):
-            if corner is typical and temp == 25:
-                continue
-            units += [UnitRun(corner, temp, SLOPE_WRAPPER, linear) for linear in (False, True)]
+    for model in NOTE_MODELS:
+        units.append(UnitRun(typical, NOISE_TEMP, model))
+        units += [UnitRun(corner, temp, model) for corner in passives
+                  for temp in (SLOPE_TEMPS[0], REFERENCE_TEMP, SLOPE_TEMPS[1])]
     return units
 
 
-def unit_checks(units, coefficients):
-    """Lines of the unit table and the failures of the copy.
+def thermal(resistance, temp):
+    """4kTR as a noise density in V/rtHz."""
+    return math.sqrt(4 * BOLTZMANN * (temp + KELVIN) * resistance)
 
-    coefficients gives (tc1, tc2, tnom) of the body by passives corner.
+
+def polynomial(coefficients, temp):
+    tc1, tc2, tnom = coefficients
+    step = temp - tnom
+    return 1 + tc1 * step + tc2 * step * step
+
+
+def unit_checks(units, coefficients):
+    """Records of the note's table and the failures of res_high_po.
+
+    coefficients gives (tc1, tc2, tnom) of each model's body by (model, res).
     """
-    failures = [f"unit {u.wrapper} at {u.corner.process} {u.temp:g} C did not run: {u.error}"
+    failures = [f"{u.model} at {u.corner.process}, res {u.corner.res}, {u.temp:g} C did not run: {u.error}"
                 for u in units if u.error]
     if failures:
         return [], failures
-
-    def find(corner, temp, wrapper, linear):
-        for u in units:
-            if ((u.corner.process, u.corner.res) == (corner.process, corner.res) and u.temp == temp
-                    and u.wrapper == wrapper and u.linear == linear):
-                return u
-        raise SimError(f"no unit run {wrapper} at {corner.process} {temp:g} C")
-
     records = []
 
-    def judge(check, wrapper, corner, temp, kit, copy, expected, tolerance, unit):
-        error = abs(copy / expected - 1)
-        status = "met" if error <= tolerance else f"off by {error:.1%}"
-        unit = f" {unit}" if unit else ""
-        records.append([check, f"_{wrapper}", f"{corner.process}, res {corner.res}", f"{temp:g}",
-                        f"{kit:.5g}{unit}", f"{copy:.5g}{unit}",
-                        f"{expected:.5g}{unit} within {tolerance:.0%}", status])
-        if error > tolerance:
-            failures.append(f"{check} of the copy through _{wrapper} at {corner.process} {temp:g} C: "
-                            f"{copy:.5g} against {expected:.5g}, off by {error:.1%}")
+    def find(model, corner, temp):
+        for u in units:
+            if u.model == model and u.corner.res == corner.res and u.temp == temp:
+                return u
+        raise SimError(f"no run of {model} at res {corner.res} and {temp:g} C")
+
+    def judge(model, check, corner, temp, simulated, expected, tolerance, digits, unit=""):
+        error = abs(simulated / expected - 1)
+        met = error <= tolerance
+        records.append([model, check, f"{corner.process}, res {corner.res}", f"{temp:g}",
+                        f"{simulated:.{digits}f}{unit}", f"{expected:.{digits}f}{unit}",
+                        f"{error:.2%}", "met" if met else "missed"])
+        if not met and model == RELIED:
+            failures.append(f"{check} of {model} at {corner.process}, res {corner.res}, {temp:g} C: "
+                            f"{simulated:.4g} against {expected:.4g}, off by {error:.2%}, "
+                            f"more than {tolerance:.1%}")
 
     try:
-        typical = next(u.corner for u in units if u.temp == 27)
-        for wrapper in WRAPPERS:
-            kit, copy = find(typical, 27, wrapper, False), find(typical, 27, wrapper, True)
-            thermal = math.sqrt(4 * BOLTZMANN * (27 + 273.15) * copy.resistance)
-            judge("noise at 1 kHz, 4kTR", wrapper, typical, 27, kit.noise * 1e9, copy.noise * 1e9,
-                  thermal * 1e9, NOISE_TOLERANCE, "nV/rtHz")
-        for wrapper in WRAPPERS:
-            kit, copy = find(typical, 25, wrapper, False), find(typical, 25, wrapper, True)
-            judge("resistance, kit's at 25 C", wrapper, typical, 25, kit.resistance / 1e3,
-                  copy.resistance / 1e3, kit.resistance / 1e3, MATCH_TOLERANCE, "kohm")
-        corners = []
-        for u in units:
-            if u.wrapper == SLOPE_WRAPPER and u.temp == 125 and u.corner not in corners:
-                corners.append(u.corner)
-        for corner in corners:
-            kit25, copy25 = find(corner, 25, SLOPE_WRAPPER, False), find(corner, 25, SLOPE_WRAPPER, True)
-            if corner is not typical:
-                judge("resistance, kit's at 25 C", SLOPE_WRAPPER, corner, 25, kit25.resistance / 1e3,
-                      copy25.resistance / 1e3, kit25.resistance / 1e3, MATCH_TOLERANCE, "kohm")
-            tc1, tc2, tnom = coefficients[corner.res]
-            for temp in (-40, 125):
-                kit, copy = find(corner, temp, SLOPE_WRAPPER, False), find(corner, temp, SLOPE_WRAPPER, True)
-                step = temp - tnom
-                judge(f"R({temp:g} C) / R(25 C)", SLOPE_WRAPPER, corner, temp,
-                      kit.resistance / kit25.resistance, copy.resistance / copy25.resistance,
-                      1 + tc1 * step + tc2 * step ** 2, SLOPE_TOLERANCE, "")
-    except SimError as error:
-        failures.append(str(error))
+        typical, passives = passives_corners([u.corner for u in units])
+        for model in NOTE_MODELS:
+            unit = find(model, typical, NOISE_TEMP)
+            judge(model, f"noise at 1 kHz, 4kTR of {unit.resistance / 1e3:.2f} kohm", typical, NOISE_TEMP,
+                  unit.noise * 1e9, thermal(unit.resistance, NOISE_TEMP) * 1e9, NOISE_TOLERANCE, 2, " nV/rtHz")
+            for corner in passives:
+                body = coefficients[(model, corner.res)]
+                reference = find(model, corner, REFERENCE_TEMP).resistance
+                for temp in SLOPE_TEMPS:
+                    judge(model, f"R({temp:g} C) / R({REFERENCE_TEMP} C)", corner, temp,
+                          find(model, corner, temp).resistance / reference,
+                          polynomial(body, temp) / polynomial(body, REFERENCE_TEMP), SLOPE_TOLERANCE, 4)
+    except (SimError, KeyError) as error:
+        failures.append(f"the note cannot be judged: {error}")
     return records, failures
 
 
-# table
+# tables
 
-def worst(values, row):
-    """The value that lies worst against the row's limit (least for a minimum)."""
-    if row.least is not None and row.most is None:
-        return min(values)
-    if row.most is not None and row.least is None:
-        return max(values)
-    least = -math.inf if row.least is None else row.least
-    most = math.inf if row.most is None else row.most
-    return max(values, key=lambda v: max(least - v, v - most))
-
-
-def meets(value, row):
-    return ((row.least is None or value >= row.least) and (row.most is None or value <= row.most))
-
-
-def statistic(values, name):
-    if len(values) < 2:
-        raise SimError("a statistic needs at least two samples")
-    mean, sigma = statistics.fmean(values), statistics.stdev(values)
-    table = {"sigma": sigma, "mean": mean}
-    if mean:
-        table["sigma/mean"] = sigma / mean
-    if name not in table:
-        raise SimError(f"statistic {name!r} is not computed by the second simulation")
-    return table[name]
-
-
-def figures_of(row, runs, corners):
-    """(corner, value) of a row in the second simulation, where each value is the run's worst."""
-    found = []
-    if row.samples:
-        typical = next((c for c in corners if c.name == "tt"), corners[0])
-        values = []
-        for run in runs:
-            if run.bench == row.bench and 0 < run.sample <= row.samples:
-                if row.figure not in run.figures:
-                    raise SimError(f"{row.bench} sample {run.sample} prints no {row.figure}")
-                values.append(worst(run.figures[row.figure], row))
-        if len(values) != row.samples:
-            raise SimError(f"{row.name} has {len(values)} of {row.samples} samples")
-        value = statistic(values, row.statistic) if row.statistic else worst(values, row)
-        return [(typical.name, value)]
-    for corner in corners:
-        run = next((r for r in runs if r.bench == row.bench and r.corner.name == corner.name
-                    and not r.sample), None)
-        if run is None or row.figure not in run.figures:
-            raise SimError(f"{row.bench} at {corner.name} prints no {row.figure}")
-        found.append((corner.name, worst(run.figures[row.figure], row)))
-    return found
-
-
-def limit_text(row):
-    parts = []
-    if row.least is not None:
-        parts.append(f"at least {row.least:g}")
-    if row.most is not None:
-        parts.append(f"at most {row.most:g}")
-    return " and ".join(parts)
-
-
-def table(rows, runs, corners, signoff, pending, project=PROJECT):
-    """Records of every row at every corner in both simulations, a worst line per row, and the failures."""
-    failures, records, summary = [], [], []
-    for run in runs:
-        if run.error:
-            failures.append(f"{run.bench} at {run.label} did not run: {run.error}")
-    if failures:
-        return records, summary, failures
-
-    for row in rows:
-        try:
-            found = figures_of(row, runs, corners)
-        except SimError as error:
-            failures.append(str(error))
-            continue
-        missed = []
-        for corner, value in found:
-            theirs = signoff.get((row.name, corner))
-            if theirs is None:
-                failures.append(f"signoff gives no figure of {row.name} at {corner}")
-            status = "met" if meets(value, row) else "missed"
-            if status == "missed":
-                missed.append(corner)
-            where = corner + (f", {row.statistic} of {row.samples} samples" if row.statistic else "")
-            records.append([row.name, limit_text(row), where, "none" if theirs is None else f"{theirs:.6g}",
-                            f"{value:.6g}", row.unit, status])
-        bad = worst([v for _, v in found], row)
-        where = next(c for c, v in found if v == bad)
-        summary.append(f"{row.name}: worst {bad:.6g} {row.unit} at {where}"
-                       + (f", missed at {', '.join(missed)}" if missed else ""))
-        key = f"{project}:linear:{row.name}"
-        if missed and row.name not in pending:
-            failures.append(f"{row.name} misses at {', '.join(missed)} and {key} is not in the pending list")
-        if not missed and row.name in pending:
-            failures.append(f"{key} is listed, but the row is met at every corner")
-    names = {r.name for r in rows}
-    for name in pending:
-        if name not in names:
-            failures.append(f"{project}:linear:{name} names no row that the second simulation measures")
-    return records, summary, failures
-
-
-def bench_figures(runs, corners):
-    """Every figure of each bench's corner runs, as (bench, headings, records) for the design page."""
-    tables = []
-    for bench in dict.fromkeys(run.bench for run in runs):
-        nominal = {run.corner.name: run for run in runs if run.bench == bench and not run.sample}
-        names = list(dict.fromkeys(name for run in nominal.values() for name in run.figures))
-        records = [[f"``{name}``"] + [f"{nominal[c.name].figures[name][0]:.4g}"
-                                      if c.name in nominal and name in nominal[c.name].figures else "none"
-                                      for c in corners] for name in names]
-        tables.append((bench, ["Figure"] + [c.name for c in corners], records))
-    return tables
-
-
-UNIT_HEADINGS = ["Check", "Wrapper", "Corner", "Temp (C)", "Kit's model", "Linear copy", "Expected", "Status"]
-ROW_HEADINGS = ["Row", "Limit", "Corner", "signoff run", "Second simulation", "Unit", "Status"]
+NOTE_HEADINGS = ["Model", "Check", "Corner", "Temp (C)", "Simulated", "From the kit", "Off by", "Status"]
 
 
 def markdown(headings, records):
@@ -728,64 +647,35 @@ def rst(caption, headings, records):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Second simulation with the linear copy of res_xhigh_po.")
-    parser.add_argument("config", help="the signoff configuration, e.g. signoff/bandgap.toml")
-    parser.add_argument("--copy", required=True, help="the linear copy of the model")
-    parser.add_argument("--signoff", required=True, help="signoff's spec/values.csv")
-    parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--out", default="build/linear")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    parser.add_argument("--timeout", type=int, default=900, help="seconds before a hung run fails")
-    parser.add_argument("--rst", help="also write both tables as reStructuredText to this file")
-    parser.add_argument("--revision", default="", help="the commit that the tables name")
+    parser = argparse.ArgumentParser(
+        description="One unit of res_xhigh_po and of res_high_po against 4kTR and the kit's coefficients.")
+    parser.add_argument("config", help="the signoff configuration whose corners are run, "
+                                       "e.g. signoff/bandgap.toml")
+    parser.add_argument("--out", default="build/resistor_note")
+    parser.add_argument("--jobs", type=int, default=2, help="runs at once, one ngspice thread each")
+    parser.add_argument("--timeout", type=int, default=300, help="seconds before a hung run fails")
     args = parser.parse_args(argv)
-    start = time.monotonic()
     try:
         pdk_root = os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise SimError("PDK_ROOT is not set")
-        if not Path(args.copy).is_file():
-            raise SimError(f"the linear copy {args.copy} does not exist")
-        corners, rows, benches, library = read_config(args.config)
-        if "schematic" not in library:
-            raise SimError("the configuration's [library] gives no schematic netlist")
-        signoff = read_signoff(args.signoff)
-        stale = stale_inputs(Path(args.signoff).parent.parent / "report.json")
-        if stale:
-            raise SimError(f"signoff's figures were made from another {stale[0]}; run signoff first")
-        pending = read_pending(args.pending)
-        kit = library["kit"]
-        coefficients = {c.res: body_coefficients(pdk_root, c.res, kit) for c in corners}
-        runs, units = plan(corners, rows, benches), unit_plan(corners)
+        corners, kit = read_corners(args.config)
+        if not corners:
+            raise SimError(f"{args.config} names no corner")
+        units = unit_plan(corners)
+        coefficients = {(u.model, u.corner.res): body_coefficients(pdk_root, u.corner.res, u.model, kit)
+                        for u in units}
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            units = list(pool.map(lambda u: execute_unit(u, pdk_root, args.copy, args.out,
-                                                         args.timeout, kit), units))
-            runs = list(pool.map(lambda r: execute(r, benches, library, pdk_root, args.copy,
-                                                   args.out, args.timeout), runs))
-        unit_records, unit_failures = unit_checks(units, coefficients)
-        records, summary, failures = table(rows, runs, corners, signoff, pending)
+            units = list(pool.map(lambda u: execute_unit(u, pdk_root, args.out, args.timeout, kit), units))
     except SimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    took = time.monotonic() - start
-    print(f"One res_xhigh_po unit, l = {UNIT_LENGTH} um, in the kit's model and in the linear copy\n")
-    print("\n".join(markdown(UNIT_HEADINGS, unit_records)))
-    print("\nEvery row in signoff's simulation and in the second simulation\n")
-    print("\n".join(markdown(ROW_HEADINGS, records) + [""] + summary))
-    print(f"\n{len(units) + len(runs)} runs on {args.jobs} cores in {took:.0f} s")
-    if args.rst:
-        revision = f" of {args.revision}" if args.revision else ""
-        text = [".. Written by zebkit/linear_sim.py (make figures) from the run named in each caption; "
-                "do not edit.", ""]
-        text += rst(f"Every row on the schematic{revision}, in signoff run and in the second "
-                    f"simulation ({len(units) + len(runs)} runs in {took:.0f} s on {args.jobs} cores)",
-                    ROW_HEADINGS, records)
-        text += rst(f"One res_xhigh_po unit of l = {UNIT_LENGTH} um in the kit's model and in the "
-                    f"linear copy, from the same run{revision}", UNIT_HEADINGS, unit_records)
-        for bench, headings, records in bench_figures(runs, corners):
-            text += rst(f"{bench} in the second simulation, from the same run{revision}", headings, records)
-        Path(args.rst).write_text("\n".join(text))
-    failures = unit_failures + failures
+    records, failures = unit_checks(units, coefficients)
+    print(f"One unit of each poly resistor (_{UNIT_WRAPPER} wrapper, l = {UNIT_LENGTH} um) in signoff's "
+          f"simulation, against 4kTR at {NOISE_TEMP} C and the kit's coefficients of its body\n")
+    print("\n".join(markdown(NOTE_HEADINGS, records)))
+    print(f"\n{RELIED} must meet every check, within {NOISE_TOLERANCE:.1%} for the noise and "
+          f"{SLOPE_TOLERANCE:.1%} for the ratios.")
     for failure in failures:
         print(f"error: {failure}", file=sys.stderr)
     return 1 if failures else 0

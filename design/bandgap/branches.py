@@ -311,7 +311,7 @@ def read_point(corner, output, branches):
     return Point(corner, figures, {branch.name: found[branch.figure][0] for branch in branches})
 
 
-def measure(corners, bench, cells, pdk_root, out, copy=None, jobs=2, timeout=600):
+def measure(corners, bench, cells, pdk_root, out, jobs=2, timeout=600):
     """One run of the op bench with the branch sources at each corner; (points, errors) by corner."""
     branches = find_branches(cells)
     metered = with_ammeters(cells, branches)
@@ -320,7 +320,7 @@ def measure(corners, bench, cells, pdk_root, out, copy=None, jobs=2, timeout=600
     def run(corner):
         folder = Path(out) / corner.name
         try:
-            head = sim.header(corner, pdk_root, copy)
+            head = sim.header(corner, pdk_root)
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "cells.spice").write_text(metered)
             output = sim.run_ngspice(folder, branch_deck(bench, head, metered, branches, tail), timeout)

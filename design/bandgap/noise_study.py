@@ -3,9 +3,8 @@
 Each sizing is a set of overrides of sizes.py. For each one the script copies the
 project into its own folder, writes the overrides into the copy's sizes.py, rebuilds
 the schematics and bench netlists there with make, and runs the benches tc, psrr,
-noise and loop at the five corners twice: with the kit's models in decks built as
-signoff builds them, and in the second simulation with the linear copy of
-res_xhigh_po. It also splits the block's noise by device group at ff_hot and
+noise and loop at the five corners with the kit's models in decks built as signoff
+builds them. It also splits the block's noise by device group at ff_hot and
 ss_cold, runs A1 alone as a unity-gain follower, and checks the thermal noise of Rc
 against 4kTR. doc/noise_study_tables.rst is written from the results.
 """
@@ -24,7 +23,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-COPY = "design/models/res_xhigh_po_linear.spice"
 CONFIG = "signoff/bandgap.toml"
 PARTS = ("design", "zebkit", "signoff", "Makefile")
 BENCHES = ("tc", "psrr", "noise", "loop")
@@ -58,7 +56,6 @@ HAND_CHECK_TOLERANCE = 0.05
 # leaves out the change of VEB with the branch currents, about 10 % low.
 GAIN_TOLERANCE = 0.15
 CHARGE = 1.602176634e-19
-SIMULATIONS = {"signoff": None, "second": COPY}
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
@@ -268,7 +265,7 @@ def a1_deck(netlist_text, header_text, sizes, point):
     """A1 alone as a unity-gain follower: X tied to its output, Y at the core's input level."""
     load = sizes["A1_LOAD"]
     devices = "\n".join(
-        f"XML{i} {drain} LD VDD VDD sky130_fd_pr__pfet_01v8 L={load['l']} W={load['w']} nf=1 "
+        f"XML{i} {drain} LD VDD VDD sky130_fd_pr__pfet_01v8_lvt L={load['l']} W={load['w']} nf=1 "
         f"ad='W * 0.29' as='W * 0.29' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' "
         f"nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1" for i, drain in ((1, "LD"), (2, "GATE")))
     return (f"* A1 alone, unity-gain follower\n{header_text}{netlist_text}\n"
@@ -335,16 +332,11 @@ def worker(name, jobs, timeout):
     out = Path("runs")
     result = {"figures": {}, "groups": {}, "a1": {}, "rc": {}, "split": {}}
 
-    # every bench at every corner in both simulations
-    runs = []
-    for simulation, copy in SIMULATIONS.items():
-        for bench in BENCHES:
-            for c in corners:
-                runs.append((simulation, copy, sim.Run(bench, c)))
+    # every bench at every corner
+    runs = [sim.Run(bench, c) for bench in BENCHES for c in corners]
 
-    def bench_run(item):
-        simulation, copy, run = item
-        return simulation, sim.execute(run, benches, library, pdk_root, copy, out / simulation, timeout)
+    def bench_run(run):
+        return sim.execute(run, benches, library, pdk_root, out, timeout)
 
     # the block's noise by device group, the A1 follower and Rc's resistance
     netlist = Path(library["schematic"].format(cell="bandgap")).read_text()
@@ -356,10 +348,10 @@ def worker(name, jobs, timeout):
     points = {}
 
     def extra_run(item):
-        kind, simulation, copy, corner_name = item
+        kind, corner_name = item
         c = corner[corner_name]
-        head = sim.header(c, pdk_root, copy, 0, library.get("kit", "sky130"))
-        folder = out / simulation / kind / corner_name
+        head = sim.header(c, pdk_root, 0, library.get("kit", "sky130"))
+        folder = out / kind / corner_name
         if kind == "groups":
             deck = sim.bench_deck(noise_groups_deck(noise_text, "block"), head, "cells.spice", netlist)
             folder.mkdir(parents=True, exist_ok=True)
@@ -373,9 +365,8 @@ def worker(name, jobs, timeout):
             rc_density = math.sqrt(sum(v[0] ** 2 for d, v in devices.items() if group_of(d) == "Rc"))
             quad_density = math.sqrt(sum(v[0] ** 2 for d, v in devices.items()
                                          if group_of(d) == "A1 input quad"))
-            return kind, simulation, corner_name, {"power": power, "total": total,
-                                                   "frequency": density["frequency"][0],
-                                                   "rc_density": rc_density, "quad_density": quad_density}
+            return kind, corner_name, {"power": power, "total": total, "frequency": density["frequency"][0],
+                                       "rc_density": rc_density, "quad_density": quad_density}
         if kind == "split":
             from zebkit.loop import LoopError, split_netlist
 
@@ -388,11 +379,11 @@ def worker(name, jobs, timeout):
             check_split({k: v[0] for k, v in closed.items()}, {k: v[0] for k, v in opened.items()})
             entry = {k: v[0] for k, v in closed.items()}
             entry["open_db"] = opened["open_db"][0]
-            return kind, simulation, corner_name, entry
+            return kind, corner_name, entry
         if kind == "rc":
             figures = run_deck(folder, rc_deck(filter_text, head), timeout)
-            return kind, simulation, corner_name, figures["rc_ohm"][0]
-        op = points[(simulation, corner_name)]
+            return kind, corner_name, figures["rc_ohm"][0]
+        op = points[corner_name]
         point = a1_point(op, SIZINGS_BY_NAME[name].ideal_tail_ua)
         figures = run_deck(folder, a1_deck(quad, head, sizes, point), timeout)
         check_follower(figures["gate_v"][0], point["y"])
@@ -413,38 +404,34 @@ def worker(name, jobs, timeout):
                 raise StudyError(f"{folder}: A1's groups do not add up to its noise")
             entry["shares"][str(wanted)] = {g: p / total for g, p in power.items()}
             entry.setdefault("pair_density", {})[str(wanted)] = math.sqrt(power.get("pair", 0.0))
-        return kind, simulation, corner_name, entry
+        return kind, corner_name, entry
 
-    def point_run(item):
-        simulation, copy, corner_name = item
+    def point_run(corner_name):
         try:
             found, errors = branches.measure([corner[corner_name]], op_text, netlist, pdk_root,
-                                             out / simulation / "op_point", copy, 1, timeout)
+                                             out / "op_point", 1, timeout)
         except branches.BranchError as error:
             errors = [str(error)]
         if errors:
-            raise StudyError(f"{simulation} op at {corner_name}: {errors[0]}")
-        return simulation, found[corner_name]
+            raise StudyError(f"op at {corner_name}: {errors[0]}")
+        return found[corner_name]
 
     op_text = Path(benches["op"]["deck"]).read_text()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        done = pool.map(bench_run, runs)
-        found = pool.map(point_run, [(simulation, copy, n) for simulation, copy in SIMULATIONS.items()
-                                     for n in GROUP_CORNERS])
-        points.update({(simulation, point.corner): point for simulation, point in found})
-        extras = [(kind, simulation, copy, n) for kind in ("groups", "rc", "a1")
-                  for simulation, copy in SIMULATIONS.items() for n in GROUP_CORNERS]
-        extras += [("split", simulation, copy, SPLIT_CORNER) for simulation, copy in SIMULATIONS.items()]
+        done = list(pool.map(bench_run, runs))
+        points.update({point.corner: point for point in pool.map(point_run, GROUP_CORNERS)})
+        extras = [(kind, n) for kind in ("groups", "rc", "a1") for n in GROUP_CORNERS]
+        extras.append(("split", SPLIT_CORNER))
         extra = list(pool.map(extra_run, extras))
         done = list(done)
 
-    for simulation, run in done:
+    for run in done:
         if run.error:
-            raise StudyError(f"{simulation} {run.bench} at {run.corner.name}: {run.error}")
-        figures = result["figures"].setdefault(simulation, {}).setdefault(run.bench, {})
+            raise StudyError(f"{run.bench} at {run.corner.name}: {run.error}")
+        figures = result["figures"].setdefault(run.bench, {})
         figures[run.corner.name] = {k: v[-1] for k, v in run.figures.items()}
-    for kind, simulation, corner_name, value in extra:
-        result[kind].setdefault(simulation, {})[corner_name] = value
+    for kind, corner_name, value in extra:
+        result[kind][corner_name] = value
     result["sizes"] = {k: v for k, v in sizes.items() if k.isupper()}
     return result
 
@@ -513,11 +500,10 @@ def run_sizing(sizing, base, jobs, timeout):
     return result
 
 
-def worst(result, simulation, bench, figure, largest):
+def worst(result, bench, figure, largest):
     """(value, corner) of the worst corner; None where a corner prints no such figure."""
-    values = [(f[figure], corner) for corner, f in result["figures"][simulation][bench].items()
-              if figure in f]
-    if len(values) != len(result["figures"][simulation][bench]):
+    values = [(f[figure], corner) for corner, f in result["figures"][bench].items() if figure in f]
+    if len(values) != len(result["figures"][bench]):
         return None
     return (max if largest else min)(values)
 
@@ -525,13 +511,12 @@ def worst(result, simulation, bench, figure, largest):
 def hand_check(result, corners):
     """Rc's noise density at VREF at 100 Hz against sqrt(4kTR) of its DC resistance, per corner."""
     rows = []
-    for simulation in SIMULATIONS:
-        for corner_name, entry in result["groups"][simulation].items():
-            if entry["frequency"] != 100.0:
-                raise StudyError(f"the block's noise starts at {entry['frequency']} Hz, not 100 Hz")
-            resistance = result["rc"][simulation][corner_name]
-            expected = math.sqrt(4 * BOLTZMANN * (corners[corner_name] + KELVIN) * resistance)
-            rows.append((simulation, corner_name, resistance, expected, entry["rc_density"]))
+    for corner_name, entry in result["groups"].items():
+        if entry["frequency"] != 100.0:
+            raise StudyError(f"the block's noise starts at {entry['frequency']} Hz, not 100 Hz")
+        resistance = result["rc"][corner_name]
+        expected = math.sqrt(4 * BOLTZMANN * (corners[corner_name] + KELVIN) * resistance)
+        rows.append((corner_name, resistance, expected, entry["rc_density"]))
     return rows
 
 
@@ -545,8 +530,8 @@ def noise_gain(vbg, x, temp, units):
 def gain_check(result):
     """The quad's noise at VREF over A1 alone's pair noise at 100 Hz, against the hand gain, per corner."""
     rows = []
-    for corner_name, entry in result["groups"]["second"].items():
-        a1 = result["a1"]["second"][corner_name]
+    for corner_name, entry in result["groups"].items():
+        a1 = result["a1"][corner_name]
         if entry["frequency"] != 100.0:
             raise StudyError(f"the block's noise starts at {entry['frequency']} Hz, not 100 Hz")
         rows.append((corner_name, entry["quad_density"], a1["pair_density"]["100.0"], a1["gain"]))
@@ -561,11 +546,11 @@ def check_gain(rows):
 
 
 def check_hand(rows):
-    """The second simulation must give 4kTR within the tolerance; signoff's leaves the body out."""
-    for simulation, corner, _, expected, simulated in rows:
-        if simulation == "second" and abs(simulated / expected - 1) > HAND_CHECK_TOLERANCE:
-            raise StudyError(f"Rc's noise at {corner} is {simulated:.4g} V/rtHz in the second "
-                             f"simulation, where 4kTR gives {expected:.4g}")
+    """Rc's noise must give 4kTR within the tolerance at every corner."""
+    for corner, _, expected, simulated in rows:
+        if abs(simulated / expected - 1) > HAND_CHECK_TOLERANCE:
+            raise StudyError(f"Rc's noise at {corner} is {simulated:.4g} V/rtHz, "
+                             f"where 4kTR gives {expected:.4g}")
 
 
 def number(value, digits=3):
@@ -585,66 +570,58 @@ def tables(results, revision):
     source = f" of {revision}" if revision else ""
     text = [".. Written by design/bandgap/noise_study.py from the runs named in each caption; do not edit.", ""]
 
-    headings = ["Sizing", "Simulation"] + [f"{figure} (worst corner)" for _, figure, _ in FIGURES]
+    headings = ["Sizing"] + [f"{figure} (worst corner)" for _, figure, _ in FIGURES]
     rows = []
     for name, result in results.items():
         if "error" in result:
-            rows.append([name, "both", f"no figures: {result['error']}"] + [""] * (len(FIGURES) - 1))
+            rows.append([name, f"no figures: {result['error']}"] + [""] * (len(FIGURES) - 1))
             continue
-        for simulation in SIMULATIONS:
-            cells = []
-            for bench, figure, largest in FIGURES:
-                found = worst(result, simulation, bench, figure, largest)
-                cells.append("a corner prints none" if found is None else f"{number(found[0])} ({found[1]})")
-            rows.append([name, simulation] + cells)
+        cells = []
+        for bench, figure, largest in FIGURES:
+            found = worst(result, bench, figure, largest)
+            cells.append("a corner prints none" if found is None else f"{number(found[0])} ({found[1]})")
+        rows.append([name] + cells)
     text += rst_table(f"Worst corner of each sizing, study run{source}", headings, rows)
 
     group_names = list(dict.fromkeys(group for _, group in GROUPS))
     for name, result in results.items():
         if "error" in result or not SIZINGS_BY_NAME[name].chosen and name != "issue6":
             continue
-        headings = ["Group"] + [f"{simulation}, {corner}" for simulation in SIMULATIONS for corner in GROUP_CORNERS]
+        headings = ["Group"] + list(GROUP_CORNERS)
         rows = []
         for group in group_names + ["total"]:
             cells = []
-            for simulation in SIMULATIONS:
-                for corner in GROUP_CORNERS:
-                    entry = result["groups"][simulation][corner]
-                    if group == "total":
-                        cells.append(f"{math.sqrt(entry['total']) * 1e6:.1f} uV")
-                    else:
-                        cells.append(f"{100 * entry['power'].get(group, 0.0) / entry['total']:.1f} %")
+            for corner in GROUP_CORNERS:
+                entry = result["groups"][corner]
+                if group == "total":
+                    cells.append(f"{math.sqrt(entry['total']) * 1e6:.1f} uV")
+                else:
+                    cells.append(f"{100 * entry['power'].get(group, 0.0) / entry['total']:.1f} %")
             rows.append([group] + cells)
         text += rst_table(f"Share of the noise power from 100 Hz to 10 MHz by device group, sizing {name}, "
                           f"study run{source}", headings, rows)
 
-        headings = ["Simulation, corner", "Gate (V)"] + [
+        headings = ["Corner", "Gate (V)"] + [
             f"{label} at {frequency:g} Hz" for frequency in A1_FREQUENCIES
             for label in ("nV/rtHz", "pair", "load", "tail")]
         rows = []
-        for simulation in SIMULATIONS:
-            for corner in GROUP_CORNERS:
-                entry = result["a1"][simulation][corner]
-                cells = [f"{entry['gate_v']:.3f}"]
-                for frequency in A1_FREQUENCIES:
-                    shares = entry["shares"][str(frequency)]
-                    cells.append(f"{entry['density'][str(frequency)] * 1e9:.1f}")
-                    cells += [f"{100 * shares.get(g, 0.0):.0f} %" for g in ("pair", "load", "tail")]
-                rows.append([f"{simulation}, {corner}"] + cells)
+        for corner in GROUP_CORNERS:
+            entry = result["a1"][corner]
+            cells = [f"{entry['gate_v']:.3f}"]
+            for frequency in A1_FREQUENCIES:
+                shares = entry["shares"][str(frequency)]
+                cells.append(f"{entry['density'][str(frequency)] * 1e9:.1f}")
+                cells += [f"{100 * shares.get(g, 0.0):.0f} %" for g in ("pair", "load", "tail")]
+            rows.append([corner] + cells)
         text += rst_table(f"A1 alone as a unity-gain follower, input noise density and its shares, "
                           f"sizing {name}, study run{source}", headings, rows)
 
-        headings = ["Figure at 10 kHz, " + SPLIT_CORNER] + list(SIMULATIONS)
-        rows = []
-        for label, key in SPLIT_ROWS:
-            cells = []
-            for simulation in SIMULATIONS:
-                entry = dict(result["split"][simulation][SPLIT_CORNER])
-                entry["loop_10k_db"] = result["figures"][simulation]["loop"][SPLIT_CORNER]["loop_10k_db"]
-                entry["required_ppm"] = entry["gds_m1_us"] / entry["gm_m1_us"] * 1e6
-                entry["product_db"] = entry["open_db"] + entry["loop_10k_db"]
-                cells.append(f"{entry[key]:.4g}")
-            rows.append([label] + cells)
+        headings = ["Figure at 10 kHz", SPLIT_CORNER]
+        entry = dict(result["split"][SPLIT_CORNER])
+        entry["loop_10k_db"] = result["figures"]["loop"][SPLIT_CORNER]["loop_10k_db"]
+        entry["required_ppm"] = entry["gds_m1_us"] / entry["gm_m1_us"] * 1e6
+        entry["product_db"] = entry["open_db"] + entry["loop_10k_db"]
+        rows = [[label, f"{entry[key]:.4g}"] for label, key in SPLIT_ROWS]
         text += rst_table(f"Rejection of VDD at {SPLIT_CORNER} split between M1's output conductance, the "
                           f"loop and the filter, sizing {name}, study run{source}", headings, rows)
 
@@ -652,12 +629,12 @@ def tables(results, revision):
                     "G + 1 + R4/R1 by hand"]
         rows = [[corner, f"{block * 1e9:.1f}", f"{alone * 1e9:.2f}", f"{block / alone:.2f}", f"{gain:.2f}"]
                 for corner, block, alone, gain in result["gain_check"]]
-        text += rst_table(f"The quad's noise at VREF at 100 Hz against A1 alone times the noise gain, second "
-                          f"simulation, sizing {name}, study run{source}", headings, rows)
+        text += rst_table(f"The quad's noise at VREF at 100 Hz against A1 alone times the noise gain, "
+                          f"sizing {name}, study run{source}", headings, rows)
 
-        headings = ["Simulation", "Corner", "Rc (kohm)", "sqrt(4kTR) (nV/rtHz)", "Simulated (nV/rtHz)"]
-        rows = [[simulation, corner, f"{resistance / 1e3:.1f}", f"{expected * 1e9:.2f}", f"{simulated * 1e9:.2f}"]
-                for simulation, corner, resistance, expected, simulated in result["hand"]]
+        headings = ["Corner", "Rc (kohm)", "sqrt(4kTR) (nV/rtHz)", "Simulated (nV/rtHz)"]
+        rows = [[corner, f"{resistance / 1e3:.1f}", f"{expected * 1e9:.2f}", f"{simulated * 1e9:.2f}"]
+                for corner, resistance, expected, simulated in result["hand"]]
         text += rst_table(f"Rc's noise at VREF at 100 Hz against 4kTR, sizing {name}, study run{source}",
                           headings, rows)
     return "\n".join(text)
@@ -693,7 +670,7 @@ def main(argv=None):
     sys.path.insert(0, str(ROOT))
     from zebkit.linear_sim import SimError, read_config
     try:
-        corners = {c.name: c.temp for c in read_config(ROOT / CONFIG)[0]}
+        corners = {c.name: c.temp for c in read_config(ROOT / CONFIG, ROOT)[0]}
     except SimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -724,18 +701,16 @@ def summary(name, result):
     if "error" in result:
         print(f"{name}: no figures: {result['error']}")
         return
-    for simulation in SIMULATIONS:
-        cells = []
-        for bench, figure, largest in FIGURES:
-            found = worst(result, simulation, bench, figure, largest)
-            cells.append(f"{figure} -" if found is None else f"{figure} {found[0]:.4g} ({found[1]})")
-        print(f"{name} {simulation}: " + ", ".join(cells))
-    for simulation in SIMULATIONS:
-        for corner, entry in result["groups"][simulation].items():
-            shares = sorted(entry["power"].items(), key=lambda kv: -kv[1])
-            text = ", ".join(f"{g} {100 * p / entry['total']:.0f} %" for g, p in shares
-                             if p > 0.005 * entry["total"])
-            print(f"  {simulation} {corner} {math.sqrt(entry['total']) * 1e6:.1f} uV: {text}")
+    cells = []
+    for bench, figure, largest in FIGURES:
+        found = worst(result, bench, figure, largest)
+        cells.append(f"{figure} -" if found is None else f"{figure} {found[0]:.4g} ({found[1]})")
+    print(f"{name}: " + ", ".join(cells))
+    for corner, entry in result["groups"].items():
+        shares = sorted(entry["power"].items(), key=lambda kv: -kv[1])
+        text = ", ".join(f"{g} {100 * p / entry['total']:.0f} %" for g, p in shares
+                         if p > 0.005 * entry["total"])
+        print(f"  {corner} {math.sqrt(entry['total']) * 1e6:.1f} uV: {text}")
 
 
 SIZINGS_BY_NAME = {s.name: s for s in SIZINGS}

@@ -3,8 +3,8 @@
 Rc and C0 are evaluated from the unit counts and sizes in sizes.py and from the model files
 that a run at the corner reads, in the order that zebkit.linear_sim.header() gives them, so
 the sheet resistance, heads, coefficients and MiM capacitance carry their corner spreads.
-Signoff's simulation reads the kit's res_xhigh_po, and the second simulation reads the linear
-copy ahead of the kit. Each element is applied as ngspice 45 applies it.
+The corners are those of signoff/bandgap.toml and the files it includes, and each element is
+applied as ngspice 45 applies it.
 """
 
 import argparse
@@ -13,7 +13,6 @@ import math
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
@@ -21,21 +20,17 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(ROOT / "design" / "models"))
 sys.path.insert(0, str(ROOT))
 
-import res_xhigh_po_linear as models  # noqa: E402
 import sizes  # noqa: E402
-from zebkit.linear_sim import (KITS, Arithmetic, Corner, SimError, header, markdown,  # noqa: E402
-                               parse_figures, run_ngspice)
+from zebkit.linear_sim import (KITS, Arithmetic, SimError, assignments, cards, header,  # noqa: E402
+                               markdown, parse_figures, read_corners, run_ngspice, subcircuit)
 
-LIMITS = ROOT / "signoff" / "bandgap.limits.toml"
+CONFIG = ROOT / "signoff" / "bandgap.toml"
 CELL = ROOT / "build" / "schematic" / "rc_filter.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "rc_filter.spice"
 STEPS = {CELL: "make schematics", EXTRACTED: "signoff extract signoff/bandgap.toml rc_filter"}
 HALF_POWER_DB = 20 * math.log10(math.sqrt(0.5))
-COPY = ROOT / "design" / "models" / "res_xhigh_po_linear.spice"
-SIMULATIONS = {"signoff": None, "second": COPY}
 PREFIX = "sky130_fd_pr__"
 # ngspice's default nominal temperature of a model without tnom
 DEFAULT_TNOM = 27.0
@@ -48,12 +43,14 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, 
 NUMBER = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)")
 VOLTAGE = re.compile(r"\bv\s*\(", re.IGNORECASE)
 ASSIGNMENT = re.compile(r"\w+\s*=")
-HEADINGS = ["Simulation", "Corner", "Rc (kohm)", "C0 (pF)", "tau (us)", "Pole (kHz)"]
-WIRING_HEADINGS = ["Netlist", "Simulation", "Corner", "Rc (kohm)", "C0 (pF)", "Cw (pF)",
-                   "tau (us)", "Pole (kHz)"]
+# what a resistor's model card may set, and its instance
+MODEL_KEYS = {"rsh", "tc1", "tc2", "tnom"}
+INSTANCE_KEYS = {"r", "w", "l", "tc1", "tc2"}
+HEADINGS = ["Corner", "Rc (kohm)", "C0 (pF)", "tau (us)", "Pole (kHz)"]
+WIRING_HEADINGS = ["Netlist", "Corner", "Rc (kohm)", "C0 (pF)", "Cw (pF)", "tau (us)", "Pole (kHz)"]
 AC_HEADINGS = ["AC run (kHz)", "Difference (%)"]
-UNIT_HEADINGS = ["Simulation", "Corner", "Body (kohm)", "Body tc1", "Heads (ohm)",
-                 "MiM area (fF/um2)", "MiM perimeter (fF/um)"]
+UNIT_HEADINGS = ["Corner", "Body (kohm)", "Body tc1", "Heads (ohm)", "MiM area (fF/um2)",
+                 "MiM perimeter (fF/um)"]
 
 
 class PoleError(RuntimeError):
@@ -125,10 +122,10 @@ class Scope:
 @cache
 def file_cards(path):
     try:
-        return models.cards(Path(path).read_text())
+        return cards(Path(path).read_text())
     except OSError as error:
         raise PoleError(f"cannot read the model file {path}: {error}") from None
-    except models.ModelError as error:
+    except SimError as error:
         raise PoleError(f"{path}: {error}") from None
 
 
@@ -136,13 +133,13 @@ class Library:
     """Global parameters and subcircuits of a model header, as ngspice reads them.
 
     A later global .param replaces an earlier one, and the first definition of a
-    subcircuit stands, which is how the linear copy takes the kit's place.
+    subcircuit stands.
     """
 
     def __init__(self, header_text):
         self.expressions = {}
         self.subcircuits = {}
-        self.read(models.cards(header_text), Path.cwd(), "the header")
+        self.read(cards(header_text), Path.cwd(), "the header")
         self.globals = Scope(self.expressions)
 
     def read(self, cards, folder, where):
@@ -163,7 +160,7 @@ class Library:
             elif keyword == ".param":
                 # a kit parameter's sample term follows its braced value and is left off,
                 # which holds while the header switches sampling off
-                self.expressions.update(models.assignments(card[len(".param"):]))
+                self.expressions.update(assignments(card[len(".param"):]))
             elif keyword == ".include":
                 if len(words) < 2:
                     raise PoleError(f"{where} has an .include card without a file")
@@ -179,8 +176,8 @@ class Library:
             raise PoleError(f"no model file of the run defines {name}")
         where, cards = self.subcircuits[name.lower()]
         try:
-            return models.subcircuit("\n".join(cards), name)
-        except models.ModelError as error:
+            return subcircuit("\n".join(cards), name)
+        except SimError as error:
             raise PoleError(f"{where}: {error}") from None
 
 
@@ -188,7 +185,7 @@ def element(card):
     """The words of an element card ahead of its first assignment, and its assignments."""
     start = ASSIGNMENT.search(card)
     words = (card[:start.start()] if start else card).split()
-    fields = models.assignments(card[start.start():]) if start else {}
+    fields = assignments(card[start.start():]) if start else {}
     return words, fields
 
 
@@ -213,13 +210,17 @@ class Part:
         return self.resistance * (1 + self.tc1 * delta + self.tc2 * delta * delta)
 
 
-def model_card(cards, name):
-    for card in cards:
+def model_card(models, name):
+    for card in models:
         words = card.split()
         if len(words) > 2 and words[1].lower() == name.lower():
             if words[2].lower() != "r":
                 raise PoleError(f"model {name} is of type {words[2]}, not a resistor")
-            return models.assignments(card.split(None, 3)[3] if len(words) > 3 else "")
+            fields = assignments(card.split(None, 3)[3] if len(words) > 3 else "")
+            unread = sorted(set(fields) - MODEL_KEYS)
+            if unread:
+                raise PoleError(f"model {name} sets {unread[0]}, which the pole code does not read")
+            return fields
     raise PoleError(f"no resistor model {name} in the subcircuit")
 
 
@@ -228,7 +229,7 @@ def series(library, name, values, caller):
 
     values are the instance parameters as the caller's scope evaluates them.
     """
-    header_card, defaults, params, elements, cards = library.subcircuit(name)
+    header_card, defaults, params, elements, models = library.subcircuit(name)
     unknown = sorted(set(values) - set(defaults))
     if unknown:
         raise PoleError(f"{name} has no parameter {unknown[0]}")
@@ -243,20 +244,36 @@ def series(library, name, values, caller):
         if kind == "c":
             continue
         if kind == "r":
-            if len(words) < 3 or "r" not in fields:
-                raise PoleError(f"{name}: resistor {words[0]} has no two nodes or no r= value")
-            value = fields["r"]
-            part = Part(words[0], scope.evaluate(value, f"{name}.{words[0]}"), width=width)
+            if len(words) < 3:
+                raise PoleError(f"{name}: resistor {words[0]} has no two nodes")
+            unread = sorted(set(fields) - INSTANCE_KEYS)
+            if unread:
+                raise PoleError(f"{name}: resistor {words[0]} sets {unread[0]}, "
+                                "which the pole code does not read")
+            label = words[3] if len(words) > 3 else f"{name}.{words[0]}"
+            model = model_card(models, words[3]) if len(words) > 3 else {}
+            where = f"{name}.{words[0]}"
+            if "r" in fields:
+                expressions = [fields["r"]]
+                resistance = scope.evaluate(fields["r"], where)
+            elif "rsh" in model and {"w", "l"} <= set(fields):
+                # the sheet form, R = rsh l / w, as the kit's res_high_po draws its head and body
+                expressions = [model["rsh"], fields["w"], fields["l"]]
+                resistance = (scope.evaluate(model["rsh"], f"{label}.rsh") * scope.evaluate(fields["l"], where)
+                              / scope.evaluate(fields["w"], where))
+            else:
+                raise PoleError(f"{name}: resistor {words[0]} has no r= value, "
+                                "nor w= and l= with a model that gives rsh")
+            part = Part(words[0], resistance, width=width)
 
             # ngspice 45 turns a resistor whose value reads node voltages into a behavioural
             # source, which takes no temperature coefficients from its model
-            part.behavioural = bool(VOLTAGE.search(value))
-            if len(words) > 3 and not part.behavioural:
-                coefficients = model_card(cards, words[3])
-                coefficients.update({k: fields[k] for k in ("tc1", "tc2") if k in fields})
+            part.behavioural = any(VOLTAGE.search(text) for text in expressions)
+            if not part.behavioural:
+                coefficients = dict(model, **{k: fields[k] for k in ("tc1", "tc2") if k in fields})
                 for key in ("tc1", "tc2", "tnom"):
                     if key in coefficients:
-                        setattr(part, key, scope.evaluate(coefficients[key], f"{words[3]}.{key}"))
+                        setattr(part, key, scope.evaluate(coefficients[key], f"{label}.{key}"))
             branches.append((words[1].lower(), words[2].lower(), [part]))
         elif kind == "x":
             if len(words) < 4:
@@ -348,8 +365,8 @@ def wiring(cell=EXTRACTED):
     """
     need(cell)
     try:
-        header_card, _, _, elements, _ = models.subcircuit(Path(cell).read_text(), "rc_filter")
-    except models.ModelError as error:
+        header_card, _, _, elements, _ = subcircuit(Path(cell).read_text(), "rc_filter")
+    except SimError as error:
         raise PoleError(f"{cell} holds no rc_filter the pole code reads: {error}") from None
     if ports(header_card) != ["vbg", "vref", "vss"]:
         raise PoleError(f"{cell}: rc_filter's ports are not VBG VREF VSS")
@@ -372,7 +389,6 @@ def wiring(cell=EXTRACTED):
 @dataclass
 class Pole:
     corner: str
-    simulation: str
     temp: float
     parts: list
     rc: float
@@ -391,35 +407,26 @@ class Pole:
         return 1 / (2 * math.pi * self.tau)
 
 
-def corners(limits=LIMITS):
-    """Corners and kit of the specification."""
+def corners(config=CONFIG):
+    """Corners by name and the kit of a signoff configuration with the files it includes."""
     try:
-        config = tomllib.loads(Path(limits).read_text())
-        entries, kit = config["corner"], config["kit"]
-        found = {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                       float(entry["temp"]), entry.get("res", "nom"),
-                                       entry.get("cap", "nom"))
-                 for entry in entries}
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise PoleError(f"cannot read the corners of {Path(limits).name}: {error!r}") from None
-    for entry in entries:
-        if entry.get("params"):
-            raise PoleError(f"corner {entry['name']} sets params, which the pole does not apply")
-    return found, kit
+        found, kit = read_corners(config, ROOT)
+    except SimError as error:
+        raise PoleError(f"the corners of {Path(config).name}: {error}") from None
+    if not found:
+        raise PoleError(f"{Path(config).name} names no corner")
+    return {corner.name: corner for corner in found}, kit
 
 
-def filter_pole(corner, simulation, zo=0.0, cw=0.0, pdk_root=None, kit=None, copy=COPY,
-                limits=LIMITS):
-    """The filter's pole at a corner of the specification, in signoff's or the second simulation.
+def filter_pole(corner, zo=0.0, cw=0.0, pdk_root=None, kit=None, config=CONFIG):
+    """The filter's pole at a corner of the configuration.
 
     zo is the output impedance at VBG in ohm, in series with Rc, and cw the wiring capacitance
     from VREF to VSS in F, in parallel with C0.
     """
-    if simulation not in SIMULATIONS:
-        raise PoleError(f"no simulation {simulation}; the pole knows {', '.join(SIMULATIONS)}")
-    known, default_kit = corners(limits)
+    known, default_kit = corners(config)
     if corner not in known:
-        raise PoleError(f"no corner {corner} in {Path(limits).name}; it has {', '.join(known)}")
+        raise PoleError(f"no corner {corner} in {Path(config).name}; it has {', '.join(known)}")
     kit = kit or default_kit
     if kit not in KITS:
         raise PoleError(f"kit {kit} is unknown; the pole knows {', '.join(KITS)}")
@@ -428,7 +435,7 @@ def filter_pole(corner, simulation, zo=0.0, cw=0.0, pdk_root=None, kit=None, cop
         raise PoleError("PDK_ROOT is not set")
 
     try:
-        text = header(known[corner], pdk_root, copy if SIMULATIONS[simulation] else None, kit=kit)
+        text = header(known[corner], pdk_root, kit=kit)
     except SimError as error:
         raise PoleError(str(error)) from None
     library = Library(text)
@@ -437,24 +444,23 @@ def filter_pole(corner, simulation, zo=0.0, cw=0.0, pdk_root=None, kit=None, cop
     parts = resistor_unit(library, sizes.RC_UNIT)
     c_unit, per_area, per_perimeter = capacitor_terms(library, sizes.C0_UNIT)
     rc = sizes.RC_UNITS * sum(part.at(temp) for part in parts)
-    return Pole(corner, simulation, temp, parts, rc, sizes.C0_UNITS * c_unit, per_area,
-                per_perimeter, float(zo), float(cw))
+    return Pole(corner, temp, parts, rc, sizes.C0_UNITS * c_unit, per_area, per_perimeter, float(zo),
+                float(cw))
 
 
 # AC run of the cell
 
-def ac_deck(corner, simulation, cell=CELL, pdk_root=None, limits=LIMITS):
+def ac_deck(corner, cell=CELL, pdk_root=None, config=CONFIG):
     """A deck that drives rc_filter from an ideal source at VBG and prints its -3 dB frequency."""
-    known, kit = corners(limits)
+    known, kit = corners(config)
     if corner not in known:
-        raise PoleError(f"no corner {corner} in {Path(limits).name}")
+        raise PoleError(f"no corner {corner} in {Path(config).name}")
     need(cell)
     try:
-        head = header(known[corner], pdk_root or os.environ.get("PDK_ROOT", ""),
-                      SIMULATIONS[simulation], kit=kit)
+        head = header(known[corner], pdk_root or os.environ.get("PDK_ROOT", ""), kit=kit)
     except SimError as error:
         raise PoleError(str(error)) from None
-    return (f"* rc_filter from an ideal source at VBG, {simulation} at {corner}\n"
+    return (f"* rc_filter from an ideal source at VBG, {corner}\n"
             f"{head}{Path(cell).read_text()}"
             "V1 vbg 0 dc 0 ac 1\n"
             "X1 vbg vref 0 rc_filter\n"
@@ -476,9 +482,9 @@ def parse_ac(output):
     return found[0]
 
 
-def ac_pole(corner, simulation, folder, cell=CELL, timeout=300):
+def ac_pole(corner, folder, cell=CELL, timeout=300):
     """The -3 dB frequency of an AC run of the cell, one ngspice thread, in folder."""
-    deck = ac_deck(corner, simulation, cell)
+    deck = ac_deck(corner, cell)
     try:
         return parse_ac(run_ngspice(folder, deck, timeout))
     except SimError as error:
@@ -488,20 +494,20 @@ def ac_pole(corner, simulation, folder, cell=CELL, timeout=300):
 # table
 
 def record(pole):
-    return [pole.simulation, pole.corner, f"{pole.rc / 1e3:.1f}", f"{pole.c0 * 1e12:.2f}",
-            f"{pole.tau * 1e6:.2f}", f"{pole.frequency / 1e3:.3f}"]
+    return [pole.corner, f"{pole.rc / 1e3:.1f}", f"{pole.c0 * 1e12:.2f}", f"{pole.tau * 1e6:.2f}",
+            f"{pole.frequency / 1e3:.3f}"]
 
 
 def wiring_record(netlist, pole):
     fields = record(pole)
-    return [netlist] + fields[:4] + [f"{pole.cw * 1e12:.3f}"] + fields[4:]
+    return [netlist] + fields[:3] + [f"{pole.cw * 1e12:.3f}"] + fields[3:]
 
 
 def unit_record(pole):
     body = max(pole.parts, key=lambda part: part.resistance)
     heads = [part for part in pole.parts if part is not body]
     tc1 = "none" if body.behavioural else f"{body.tc1:.3e}"
-    return [pole.simulation, pole.corner, f"{body.at(pole.temp) / 1e3:.2f}", tc1,
+    return [pole.corner, f"{body.at(pole.temp) / 1e3:.2f}", tc1,
             f"{sum(part.at(pole.temp) for part in heads):.1f}", f"{pole.per_area * 1e15:.4f}",
             f"{pole.per_perimeter * 1e15:.4f}"]
 
@@ -515,19 +521,17 @@ def main(argv=None):
     parser.add_argument("--ac", metavar="FOLDER",
                         help="also run an AC run of the rc_filter netlist per pole, in FOLDER")
     parser.add_argument("--extracted", metavar="FILE",
-                        help="also give the poles of this extracted rc_filter in both "
-                             "simulations, with its wiring from VREF to VSS beside C0")
+                        help="also give the poles of this extracted rc_filter, with its wiring "
+                             "from VREF to VSS beside C0")
     args = parser.parse_args(argv)
 
     try:
         names = list(corners()[0])
-        poles = [filter_pole(name, simulation, args.zo) for simulation in SIMULATIONS
-                 for name in names]
+        poles = [filter_pole(name, args.zo) for name in names]
         rows = [("schematic", CELL, pole) for pole in poles]
         if args.extracted:
             cw = wiring(args.extracted)
-            rows += [("extracted", args.extracted, filter_pole(name, simulation, args.zo, cw))
-                     for simulation in SIMULATIONS for name in names]
+            rows += [("extracted", args.extracted, filter_pole(name, args.zo, cw)) for name in names]
             headings = WIRING_HEADINGS
             records = [wiring_record(netlist, pole) for netlist, _, pole in rows]
         else:
@@ -537,8 +541,8 @@ def main(argv=None):
         if args.ac:
             headings = headings + AC_HEADINGS
             for (netlist, cell, pole), fields in zip(rows, records):
-                folder = f"{pole.simulation}_{pole.corner}" + ("" if netlist == "schematic" else "_extracted")
-                measured = ac_pole(pole.corner, pole.simulation, Path(args.ac) / folder, cell)
+                folder = pole.corner + ("" if netlist == "schematic" else "_extracted")
+                measured = ac_pole(pole.corner, Path(args.ac) / folder, cell)
                 fields += [f"{measured / 1e3:.3f}", f"{(pole.frequency / measured - 1) * 100:+.3f}"]
     except PoleError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,8 +1,4 @@
-"""Studies of the bandgap's turn-on path and start-up, on the schematic in both simulations.
-
-Signoff's simulation reads the kit's models, and the second simulation (make linear) reads the
-linear copy of res_xhigh_po ahead of them, since every figure that rests on Rc must stand
-beside its figure from the second simulation.
+"""Studies of the bandgap's turn-on path and start-up, on the schematic in signoff's simulation.
 
 Every run is built as signoff builds it, from the cell netlist of the top cell and, for a
 power-up, the tran bench, and the study puts its own sources and measures into that text:
@@ -42,13 +38,11 @@ LEAKAGE_SUPPLIES = (1.8, 1.98)
 DECISION_CORNER = "ss_cold"
 SAMPLES = range(1, 31)
 OFFSET = 1e-3
-# signoff's simulation reads the kit's res_xhigh_po, the second the linear copy ahead of it
-SIMULATIONS = {"signoff": "signoff's simulation", "second": "second simulation"}
 
 # limits
 MARGIN_MV = 10.0
-# under the plan's 0.2 nA; with Rc at 547 kohm (high passives at 125 C, signoff's simulation,
-# 419 kohm in the second) it keeps leakage x Rc under 0.1 mV
+# under the plan's 0.2 nA; with Rc at 547 kohm (high passives at 125 C) it keeps leakage x Rc
+# under 0.1 mV
 LEAKAGE_LIMIT = 0.17e-9
 SETTLE_LIMIT_US = 100.0
 HIGH_LEVEL = 0.1
@@ -449,14 +443,13 @@ class Job:
     names: tuple = ()
     # the supply, offset or seed of the run
     key: float = None
-    simulation: str = "signoff"
     figures: dict = None
     output: str = ""
     error: str = ""
 
 
 def execute(job, out, timeout):
-    folder = Path(out) / job.simulation / job.study / job.label
+    folder = Path(out) / job.study / job.label
     try:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "cells.spice").write_text(job.cells)
@@ -467,39 +460,34 @@ def execute(job, out, timeout):
     return job
 
 
-def plan(corners, bench, cells, pdk_root, simulation="signoff"):
-    """Every run of the five studies in one simulation."""
-    if simulation not in SIMULATIONS:
-        raise StudyError(f"no simulation {simulation}; the study knows {', '.join(SIMULATIONS)}")
-    copy = pole.SIMULATIONS[simulation]
+def plan(corners, bench, cells, pdk_root):
+    """Every run of the five studies."""
     metered = with_ammeter(cells)
     jobs = []
     for name in CORNERS:
-        head = sim.header(corners[name], pdk_root, copy)
+        head = sim.header(corners[name], pdk_root)
         jobs.append(Job("overshoot", name, power_up_deck(bench, head, cells, overshoot=True), cells,
                         END_STATE + OVERSHOOT_FIGURES))
 
     for vdd in LEAKAGE_SUPPLIES:
-        head = sim.header(dataclasses.replace(corners[LEAKAGE_CORNER], vdd=vdd), pdk_root, copy)
+        head = sim.header(dataclasses.replace(corners[LEAKAGE_CORNER], vdd=vdd), pdk_root)
         jobs.append(Job("leakage", f"{LEAKAGE_CORNER}_{vdd:g}v", leakage_deck(head, channel_current(cells)), metered,
                         LEAKAGE_FIGURES, vdd))
 
-    head = sim.header(corners[DECISION_CORNER], pdk_root, copy)
+    head = sim.header(corners[DECISION_CORNER], pdk_root)
     jobs.append(Job("decision", DECISION_CORNER, decision_deck(head), cells, DECISION_FIGURES))
 
     for name in COLD_CORNERS:
-        head = sim.header(corners[name], pdk_root, copy)
+        head = sim.header(corners[name], pdk_root)
         for offset in (OFFSET, -OFFSET):
             shifted = with_offset(cells, offset)
             label = f"{name}_{'plus' if offset > 0 else 'minus'}"
             jobs.append(Job("offset", label, power_up_deck(bench, head, shifted), shifted, END_STATE, offset))
     for name in COLD_CORNERS:
         for seed in SAMPLES:
-            head = sim.header(corners[name], pdk_root, copy, sample=seed)
+            head = sim.header(corners[name], pdk_root, sample=seed)
             jobs.append(Job("mismatch", f"{name}_sample_{seed}", power_up_deck(bench, head, cells), cells,
                             END_STATE, seed))
-    for job in jobs:
-        job.simulation = simulation
     return jobs
 
 
@@ -666,25 +654,24 @@ STUDIES = {"overshoot": overshoot_study, "leakage": leakage_study, "decision": d
            "offset": offset_study, "mismatch": mismatch_study}
 
 
-def filter_parts(corner, pdk_root, simulation="signoff"):
-    """C0 with the bench's load, and Rc, as make pole computes them for the simulation."""
+def filter_parts(corner, pdk_root):
+    """C0 with the bench's load, and Rc, as make pole computes them."""
     try:
-        found = pole.filter_pole(corner.name, simulation, pdk_root=pdk_root)
+        found = pole.filter_pole(corner.name, pdk_root=pdk_root)
     except pole.PoleError as error:
         raise StudyError(f"the filter at {corner.name}: {error}") from None
     return found.c0 + LOAD, found.rc
 
 
-def evaluate(jobs, corners, pdk_root, studies=tuple(STUDIES), simulation="signoff"):
-    """Tables, missed limits, errors and results of the studies in one simulation.
+def evaluate(jobs, corners, pdk_root, studies=tuple(STUDIES)):
+    """Tables, missed limits, errors and results of the studies.
 
     A run that failed voids its study.
     """
     tables, failures, errors, results = [], [], [], {}
-    jobs = [job for job in jobs if job.simulation == simulation]
 
     def kit(corner):
-        return filter_parts(corner, pdk_root, simulation)
+        return filter_parts(corner, pdk_root)
 
     for study in studies:
         own = [job for job in jobs if job.study == study]
@@ -712,8 +699,6 @@ def main(argv=None):
     parser.add_argument("--timeout", type=int, default=900, help="seconds before a hung run fails")
     parser.add_argument("--rst", help="also write the tables as reStructuredText to this file")
     parser.add_argument("--revision", default="", help="the commit that the captions name")
-    parser.add_argument("--simulation", choices=[*SIMULATIONS, "both"], default="both",
-                        help="signoff's simulation, the second simulation or both (default)")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MOST_JOBS:
         parser.error(f"--jobs must lie between 1 and {MOST_JOBS}")
@@ -739,9 +724,7 @@ def main(argv=None):
         bench = Path(benches[TRAN]["deck"]).read_text()
         cells = Path(library["schematic"].format(cell="bandgap")).read_text()
         studies = args.studies or list(STUDIES)
-        simulations = list(SIMULATIONS) if args.simulation == "both" else [args.simulation]
-        jobs = [job for simulation in simulations for job in plan(corners, bench, cells, pdk_root, simulation)
-                if job.study in studies]
+        jobs = [job for job in plan(corners, bench, cells, pdk_root) if job.study in studies]
     except (StudyError, sim.SimError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -749,16 +732,8 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         jobs = list(pool.map(lambda job: execute(job, args.out, args.timeout), jobs))
     run = f"make turnon at {args.revision}" if args.revision else "make turnon"
-    tables, failures, errors, results = [], [], [], {}
-    # each study's tables of both simulations side by side
-    for study in studies:
-        for simulation in simulations:
-            found, missed, broken, done = evaluate(jobs, corners, pdk_root, [study], simulation)
-            results.setdefault(simulation, {}).update(done)
-            tables += [(f"{title}, {SIMULATIONS[simulation]}, {run}", headings, records)
-                       for title, headings, records in found]
-            failures += [f"{simulation}: {failure}" for failure in missed]
-            errors += [f"{simulation}: {error}" for error in broken]
+    found, failures, errors, results = evaluate(jobs, corners, pdk_root, studies)
+    tables = [(f"{title}, {run}", headings, records) for title, headings, records in found]
     took = time.monotonic() - start
 
     for title, headings, records in tables:

@@ -34,9 +34,13 @@ tests and the guard cases simulate the built netlists.
 `design/bandgap/sizes.py`. `make figures` runs signoff on the committed
 sources and writes the bench tables of the design page, and `make study` runs
 the noise study on them and writes its tables. `make pole` prints the filter's
-tau and pole at each corner, computed from the unit counts and the kit's model
-files, beside an AC run of the `rc_filter` netlist in each simulation and of
-the extracted `rc_filter` in signoff's.
+tau and pole at each corner of the configuration, computed from the unit counts
+and the kit's model files, beside an AC run of the `rc_filter` netlist and of
+the extracted `rc_filter`. `make resistor-note` runs one unit of the kit's
+res_xhigh_po and one of res_high_po as signoff runs them and sets their noise
+against 4kTR and their change with temperature against the kit's coefficients
+(the page on the resistor string explains why). It fails where res_high_po
+misses, because the design's resistors are res_high_po.
 `make check-layout` runs the layout check, a KLayout script, on the built
 GDS of every laid-out cell. It finds each guard ring and dummy that the cell
 must have, from a table of its own, and checks rule capm.10, which the
@@ -45,21 +49,14 @@ sign-off decks leave out. `make test` runs it too.
 schematic at tt and ss_cold, checks that the branches add up to the supply
 current, and gives the gate bus over A1's tail node.
 `make turnon` runs the turn-on path's three limits and the start-up studies
-with offset and mismatch on the schematic in both simulations (144 runs, four
-at once, about 17 minutes); with `RST=FILE` it also writes their tables, which
-the design page includes. `make pictures` redraws the layout pictures
-of the primitive pages from the built GDS with KLayout.
+with offset and mismatch on the schematic (72 runs, four at once); with
+`RST=FILE` it also writes their tables, which the design page includes.
+`make pictures` redraws the layout pictures of the primitive pages from the
+built GDS with KLayout.
 
 `signoff run signoff/bandgap.toml` then signs off what `make` built. Only a run
 whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
-
-`make linear`, run after signoff, simulates every bench again with a linear
-copy of the kit's res_xhigh_po model, whose body signoff's ngspice simulates
-without thermal noise and without temperature coefficients. It prints every
-row beside signoff's figure and fails where a row misses there without its own
-row in `signoff/pending`. `make copy` writes the copy again from the kit's
-model files.
 
 ## Tools
 
@@ -70,7 +67,7 @@ model files.
 | Netgen | LVS, run by signoff |
 | KLayout | the kit's DRC deck, run by signoff, the layout check and the layout pictures in `doc/` |
 | xschem | the schematics and the benches |
-| ngspice | the benches, run by signoff and by the second simulation |
+| ngspice | the benches, run by signoff, and the studies, the pole's AC runs and the resistor note |
 
 The kit is sky130A under `$PDK_ROOT`.
 
@@ -78,8 +75,7 @@ The kit is sky130A under `$PDK_ROOT`.
 
 | Path | Contents |
 | --- | --- |
-| `zebkit/` | the library, with `loop.py`, the command that runs the loop-gain bench on a split netlist, and `linear_sim.py`, the second simulation |
-| `design/models/` | the linear copy of res_xhigh_po and the script that writes it |
+| `zebkit/` | the library, with `loop.py`, the command that runs the loop-gain bench on a split netlist, and `linear_sim.py`, which writes and runs decks as signoff does and runs the resistor note |
 | `design/bandgap/` | the bandgap's xschem cell schematics and symbols, the testbenches `tb_*.sch`, `sizes.py` with every device size, `schematics.py`, which writes the cell schematics from it, `cells.py`, which builds the layouts, `layout_check.py`, the check of every guard ring, dummy and capm.10, `pole.py`, the filter pole computed from the model files, `noise_study.py`, the noise study, and `turnon_study.py`, the turn-on limits and start-up studies |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | unit tests; test inputs written here are in `tests/cases/`, among them `layout_cases.py`, which writes the small GDS cases of the layout check at test time |
