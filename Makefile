@@ -90,6 +90,12 @@ turnon: all
 	$(PYTHON) $(BANDGAP)/turnon_study.py --out $(BUILD)/turnon --revision $$(git describe --always --dirty) \
 		$(if $(RST),--rst $(RST))
 
+# the count of solver failures on the schematic at every corner and supply, outside CI;
+# RST=FILE also writes its tables, whose first caption names the commit
+solver-count: all
+	$(PYTHON) $(BANDGAP)/solver_count.py --out $(BUILD)/solver_count --revision $$(git describe --always --dirty) \
+		$(if $(RST),--rst $(RST))
+
 pictures: doc/pnp_core.png doc/rstring.png doc/rc_filter.png
 
 doc/%.png: $(BUILD)/gds/%.gds doc/render_layout.py
@@ -101,4 +107,4 @@ WINDOW_rstring := -6,-14,30,14
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all layouts schematics benches drawn extracted check-layout test signoff resistor-note figures study pole branches turnon pictures clean
+.PHONY: all layouts schematics benches drawn extracted check-layout test signoff resistor-note figures study pole branches turnon solver-count pictures clean

@@ -517,6 +517,57 @@ and settling) shows that these runs rest on it.
 
 .. include:: turnon_study_tables.rst
 
+Solver failures
+---------------
+
+A Newton step can void a run with an ngspice error, and a false operating
+point can converge without one, so ``make solver-count``
+(``design/bandgap/solver_count.py``) counts both over the supply range on
+the schematic, outside CI. It runs ``signoff sim --schematic`` twice, two
+simulations at a time. The first run is the ``op`` bench with 100 mismatch
+samples (signoff's samples 1 to 100 of seed 0) at the five corners of the
+specification, each at 1.62, 1.8 and 1.98 V. The second is every other bench
+of ``signoff/bandgap.toml`` once at the same 15 points without mismatch. That
+makes 1,590 runs.
+
+The count reads the log of each run and counts three kinds of failure:
+
+- an ngspice error line, which starts with ``Error`` or ``Fatal`` or reports
+  an aborted simulation or a time step too small (a failed measure counts
+  too);
+- figures that the bench withheld, which is its own guard line ("so no
+  figure is printed"), a figure that a row of the specification reads and the
+  run does not print, a figure printed without a number, a node that other
+  runs of the bench print and this one does not, or no figure at all;
+- a node voltage printed as ``vref``, ``vbg``, ``va``, ``x``, ``y``, ``gate``
+  or ``a2out`` that lies more than 0.5 V below VSS or above the supply of its
+  point. Current figures such as ``idd_ua`` are not held to the rails.
+
+A log that is missing, stops before ngspice finished or is no ngspice log
+counts as unread, and so does a sample without a folder. The script exits
+non-zero on any failure or unread run, and with ``RST=FILE`` it writes the
+tables below, whose first caption names the commit and the time of the run.
+``tests/test_solver_count.py`` checks each count on logs in ``tests/cases``,
+with a node just past and just inside each rail at each supply.
+
+The run in the tables took 18 minutes. The ``op`` bench of that commit
+prints the gate and A2's output as ``gate_v`` and ``a2out_v``, so only the
+five nodes in the first table were held to the rails. One of the 1,500
+``op`` runs failed with an error line, at ss_cold and 1.98 V (sample 92),
+where Newton's steps overflowed the body of an Rc unit in res_xhigh_po
+(``out of range for ^``). The run still printed VREF at 1.224 V after gmin
+stepping. No node of any run lay outside the rails. The eight runs that
+withheld their figures are those of ``loop``, ``psrr``, ``noise`` and
+``tran`` at ss_cold and ff_cold at 1.62 V, and each was withheld by the
+bench's own guard. The core runs there (VBG 1.2136 to 1.2145 V, M1 at 6.3 to 8.2 uA in the
+operating points of ``psrr`` and ``noise``), but A2's output stays at 0.53 to
+0.64 V instead of within 0.1 V of VDD. M11 therefore still feeds VREF, and
+at ff_cold the power-up ends with VREF at 1.252 V against VBG at 1.214 V.
+These are failures of the running-core test at the low supply, not of the
+solver.
+
+.. include:: solver_count_tables.rst
+
 Open
 ----
 

@@ -10,7 +10,12 @@ import re
 import sys
 from pathlib import Path
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from zebkit.linear_sim import SimError, read_corners, read_parts  # noqa: E402
+
+CONFIG = "signoff/bandgap.toml"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 SOURCES = {
     "tc": ("build/signoff/bandgap/spec/tc/{corner}/run.log", "signoff run"),
@@ -52,11 +57,25 @@ def read_figures(text, names, where):
     return found
 
 
+def corner_names(root):
+    """The corners of the configuration, those of its included limits file first."""
+    try:
+        corners, _ = read_corners(Path(root) / CONFIG, root)
+        included = [entry["name"] for part in read_parts(Path(root) / CONFIG, root)[1:]
+                    for entry in part.get("corner", [])]
+    except (SimError, KeyError) as error:
+        raise FigureError(str(error)) from None
+    if not corners:
+        raise FigureError(f"{CONFIG} names no corner")
+    names = [corner.name for corner in corners]
+    return [name for name in names if name in included] + [name for name in names if name not in included]
+
+
 def collect(root):
     tables = {}
     for bench, (pattern, _) in SOURCES.items():
         tables[bench] = {}
-        for corner in CORNERS:
+        for corner in corner_names(root):
             path = Path(root) / pattern.format(corner=corner)
             if not path.is_file():
                 raise FigureError(f"no log {path}")
@@ -68,11 +87,11 @@ def rst(tables, revision):
     lines = [".. Written by doc/figures.py from the runs named in each caption; do not edit.", ""]
     for bench, rows in tables.items():
         lines += [f".. list-table:: {bench}, from {SOURCES[bench][1]} on the schematic of {revision}",
-                  "   :header-rows: 1", "", "   * - Figure"]
-        lines += [f"     - {corner}" for corner in CORNERS]
-        for name in TABLES[bench]:
-            lines.append(f"   * - ``{name}``")
-            lines += [f"     - {rows[corner][name]:.4g}" for corner in CORNERS]
+                  "   :header-rows: 1", "", "   * - Corner"]
+        lines += [f"     - ``{name}``" for name in TABLES[bench]]
+        for corner, figures in rows.items():
+            lines.append(f"   * - {corner}")
+            lines += [f"     - {figures[name]:.4g}" for name in TABLES[bench]]
         lines.append("")
     return "\n".join(lines)
 
@@ -90,13 +109,14 @@ def devices():
          f"{sizes.RC_UNITS} in series"),
         ("rc_filter", "C0", sizes.C0_UNIT["model"], sizes.C0_UNIT["w"], sizes.C0_UNIT["l"],
          f"{sizes.C0_UNITS} in parallel"),
-        ("pmos_mirror", "M1", "pfet_01v8", sizes.MIRROR_UNIT["w"], sizes.MIRROR_UNIT["l"], sizes.M1_UNITS),
-        ("pmos_mirror", "M2 (A1 tail reference)", "pfet_01v8", sizes.TAIL_REFERENCE["w"],
+        ("pmos_mirror", "M1", "pfet_01v8_lvt", sizes.MIRROR_UNIT["w"], sizes.MIRROR_UNIT["l"], sizes.M1_UNITS),
+        ("pmos_mirror", "M2 (A1 tail reference)", "pfet_01v8_lvt", sizes.TAIL_REFERENCE["w"],
          sizes.TAIL_REFERENCE["l"], 1),
-        ("pmos_mirror", "M3, M4", "pfet_01v8", sizes.QUARTER_UNIT["w"], sizes.QUARTER_UNIT["l"], "1 each"),
-        ("pmos_mirror", "ML1, ML2 (A1 load)", "pfet_01v8", sizes.A1_LOAD["w"], sizes.A1_LOAD["l"], "1 each"),
-        ("pmos_mirror", "ML3, ML4 (A2 load)", "pfet_01v8", sizes.A2_LOAD["w"], sizes.A2_LOAD["l"], "1 each"),
-        ("pmos_mirror", "MC (gate capacitor)", "pfet_01v8", sizes.CDOM_UNIT["w"], sizes.CDOM_UNIT["l"],
+        ("pmos_mirror", "M3, M4", "pfet_01v8_lvt", sizes.QUARTER_UNIT["w"], sizes.QUARTER_UNIT["l"], "1 each"),
+        ("pmos_mirror", "ML1, ML2 (A1 load)", "pfet_01v8_lvt", sizes.A1_LOAD["w"], sizes.A1_LOAD["l"], "1 each"),
+        ("pmos_mirror", "ML3, ML4 (A2 load)", "pfet_01v8_lvt", sizes.A2_LOAD["w"], sizes.A2_LOAD["l"], "1 each"),
+        ("pmos_mirror", "MD (A2's second stage)", "pfet_01v8_lvt", sizes.A2_DRIVER["w"], sizes.A2_DRIVER["l"], 1),
+        ("pmos_mirror", "MC (gate capacitor)", "pfet_01v8_lvt", sizes.CDOM_UNIT["w"], sizes.CDOM_UNIT["l"],
          sizes.CDOM_UNITS),
         ("input_quad", "MA1, MA2 (Y), MB1, MB2 (X)", "nfet_01v8_lvt", sizes.A1_INPUT["w"], sizes.A1_INPUT["l"],
          "4"),
@@ -106,7 +126,9 @@ def devices():
         ("turnon", "MP1, MP2 (VREF), MN1, MN2 (VA)", "nfet_01v8", sizes.A2_INPUT["w"], sizes.A2_INPUT["l"], "4"),
         ("turnon", "MB0 (diode), MB1, MB2 (A2 tail)", "nfet_01v8", sizes.A2_TAIL_UNIT["w"],
          sizes.A2_TAIL_UNIT["l"], f"1 and {sizes.A2_TAIL_UNITS}"),
-        ("turnon", "M10", "pfet_01v8", sizes.MIRROR_UNIT["w"], sizes.MIRROR_UNIT["l"], sizes.M10_UNITS),
+        ("turnon", "MK1 (sink of A2's second stage)", "nfet_01v8", sizes.A2_TAIL_UNIT["w"], sizes.A2_TAIL_UNIT["l"],
+         sizes.A2_SINK_UNITS),
+        ("turnon", "M10", "pfet_01v8_lvt", sizes.MIRROR_UNIT["w"], sizes.MIRROR_UNIT["l"], sizes.M10_UNITS),
         ("turnon", "M11", "pfet_01v8", sizes.M11["w"], sizes.M11["l"], 1),
         ("turnon", "MS0 (diode), MS1 to MS4 (sense)", "nfet_01v8", sizes.SENSE_UNIT["w"], sizes.SENSE_UNIT["l"],
          f"1 and {sizes.SENSE_COPIES}"),

@@ -9,9 +9,12 @@ figures = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(figures)
 
 
+CORNERS = figures.corner_names(ROOT)
+
+
 def write_logs(root, bench, text):
     pattern = figures.SOURCES[bench][0]
-    for corner in figures.CORNERS:
+    for corner in CORNERS:
         path = root / pattern.format(corner=corner)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
@@ -38,15 +41,34 @@ def test_garbled_figure_fails():
         figures.read_figures("tc_ppm = 2x5\n", ["tc_ppm"], "log")
 
 
+def with_configuration(root):
+    for name in ("bandgap.toml", "bandgap.limits.toml"):
+        (root / "signoff").mkdir(exist_ok=True)
+        (root / "signoff" / name).write_text((ROOT / "signoff" / name).read_text())
+
+
+def test_corners_are_the_twelve_of_the_configuration():
+    assert CORNERS[:5] == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+    assert len(CORNERS) == 12 and "ss_hot_1v62" in CORNERS
+
+
 def test_missing_log_fails(tmp_path):
+    with_configuration(tmp_path)
     full_logs(tmp_path)
-    (tmp_path / figures.SOURCES["gate"][0].format(corner="ff_hot")).unlink()
+    (tmp_path / figures.SOURCES["gate"][0].format(corner="ff_hot_1v62")).unlink()
     with pytest.raises(figures.FigureError, match="no log"):
         figures.collect(tmp_path)
 
 
+def test_missing_configuration_fails(tmp_path):
+    full_logs(tmp_path)
+    with pytest.raises(figures.FigureError):
+        figures.collect(tmp_path)
+
+
 def test_table_names_the_run(tmp_path):
+    with_configuration(tmp_path)
     full_logs(tmp_path)
     text = figures.rst(figures.collect(tmp_path), "abc1234")
     assert "from signoff run on the schematic of abc1234" in text
-    assert text.count("     - 1.5") == 5 * sum(len(names) for names in figures.TABLES.values())
+    assert text.count("     - 1.5") == 12 * sum(len(names) for names in figures.TABLES.values())

@@ -51,6 +51,10 @@ current, and gives the gate bus over A1's tail node.
 `make turnon` runs the turn-on path's three limits and the start-up studies
 with offset and mismatch on the schematic (72 runs, four at once); with
 `RST=FILE` it also writes their tables, which the design page includes.
+`make solver-count` counts ngspice errors, withheld figures and nodes outside
+the rails over 1,590 runs on the schematic (`op` with 100 mismatch samples and
+every other bench once, at the five locked corners and at 1.62, 1.8 and
+1.98 V, two at a time); with `RST=FILE` it also writes its tables.
 `make pictures` redraws the layout pictures of the primitive pages from the
 built GDS with KLayout.
 
