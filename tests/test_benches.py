@@ -348,3 +348,20 @@ def test_r4_check_shows_a_change_of_units(unit_ohm):
 @pytest.mark.parametrize("value, missed", [(1.0195, False), (1.0205, True), (0.9805, False), (0.9795, True)])
 def test_r4_check_just_past_two_percent(value, missed):
     assert bool(r4_misses({"tb_x": [3 * 2000.0 * value]}, 3, 2000.0)) == missed
+
+
+# every bench reads labelled nets only, so that one deck runs on the extracted netlist
+
+DEVICE_READ = re.compile(r"@\w|savecurrents", re.IGNORECASE)
+
+
+def test_device_read_is_found():
+    assert DEVICE_READ.search("let i = @m.xdut.xmir.xm1_1.msky130_fd_pr__pfet_01v8_lvt[id]")
+    assert DEVICE_READ.search(".option savecurrents")
+    assert not DEVICE_READ.search("let i_m1 = (v(xdut.vbg) - v(xdut.va)) / r4_ohm")
+
+
+@pytest.mark.parametrize("bench", sorted(path.stem for path in BANDGAP.glob("tb_*.sch")))
+def test_bench_reads_no_device(bench):
+    text = (BANDGAP / f"{bench}.sch").read_text()
+    assert not DEVICE_READ.search(text), f"{bench} reads a device: {DEVICE_READ.search(text).group(0)}"

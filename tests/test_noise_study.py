@@ -182,7 +182,9 @@ def test_every_device_of_the_block_has_a_group():
     ("r.xdut.xfilt.xrc_7.x0.rend2", "Rc"),
     ("m.xdut.xton.xmr3.msky130_fd_pr__pfet_01v8", "start-up"),
     ("m.xdut.xton.xmpd.msky130_fd_pr__nfet_01v8", "start-up"),
-    ("m.xdut.xton.xm10_1.msky130_fd_pr__pfet_01v8", "A2 and turn-on")])
+    ("m.xdut.xton.xm10_1.msky130_fd_pr__pfet_01v8", "A2 and turn-on"),
+    ("m.xdut.xmir.xmd.msky130_fd_pr__pfet_01v8_lvt", "A2 and turn-on"),
+    ("m.xdut.xton.xmk1.msky130_fd_pr__nfet_01v8", "A2 and turn-on")])
 def test_group_of(device, group):
     assert study.group_of(device) == group
 

@@ -78,7 +78,7 @@ GROUPS = (
     (r"xfilt\.xrc_", "Rc"),
     (r"xton\.xm(r\d|s\d|pd)", "start-up"),
     (r"xton\.", "A2 and turn-on"),
-    (r"xmir\.xml[34]\.", "A2 and turn-on"),
+    (r"xmir\.x(ml[34]|md)\.", "A2 and turn-on"),
 )
 
 
@@ -108,7 +108,7 @@ ISSUE6 = {"MIRROR_UNIT": unit(20.0, 4.0), "QUARTER_UNIT": unit(5.0, 4.0), "TAIL_
           "RES_UNIT": {"model": "res_high_po_1p41", "w": 1.41, "l": 7.5}, "M1_UNITS": 8}
 MIRROR16 = {"MIRROR_UNIT": unit(20.0, 16.0), "QUARTER_UNIT": unit(5.0, 16.0), "TAIL_REFERENCE": unit(20.0, 16.0)}
 HALF_REFERENCE = dict(MIRROR16, TAIL_REFERENCE=unit(10.0, 16.0), A1_TAIL_UNITS=14)
-CHOSEN = dict(HALF_REFERENCE, A1_LOAD=unit(35.0, 8.0), A1_INPUT=unit(60.0, 8.0), RC_UNITS=7)
+CHOSEN = dict(HALF_REFERENCE, A1_LOAD=unit(35.0, 8.0), A1_INPUT=unit(60.0, 8.0), RC_UNITS=8)
 
 SIZINGS = [
     Sizing("issue6", "sizes before this study"),
@@ -133,7 +133,7 @@ SIZINGS = [
            dict(HALF_REFERENCE, A1_LOAD=unit(35.0, 8.0), A1_INPUT=unit(80.0, 8.0), RC_UNITS=7)),
     Sizing("half_ref_rc7_load28", "half_ref_rc7 with load 28/8",
            dict(HALF_REFERENCE, A1_LOAD=unit(28.0, 8.0), A1_INPUT=unit(80.0, 8.0), RC_UNITS=7)),
-    Sizing("chosen", "half_ref_rc7 with input 60/8", CHOSEN, chosen=True),
+    Sizing("chosen", "half_ref with input 60/8 and Rc of 8 units", CHOSEN, chosen=True),
     Sizing("chosen_load16", "chosen with load 35/16", dict(CHOSEN, A1_LOAD=unit(35.0, 16.0))),
     Sizing("chosen_r2r1_2", "chosen with R2/R1 = 2 (R1 to R4 of 32, 64, 12 and 3 units)",
            dict(CHOSEN, R_UNITS={"R1": 32, "R2": 64, "R3": 12, "R4": 3})),
@@ -279,7 +279,7 @@ def a1_deck(netlist_text, header_text, sizes, point):
 
 def closed_split_deck(netlist_text, header_text, m1_units):
     """The closed loop at 10 kHz: VDD to VBG, the filter, and M1's output conductance."""
-    gds, gm = (" + ".join(f"(@m.xdut.xmir.xm1_{i}.msky130_fd_pr__pfet_01v8[{p}])" for i in range(1, m1_units + 1))
+    gds, gm = (" + ".join(f"(@m.xdut.xmir.xm1_{i}.msky130_fd_pr__pfet_01v8_lvt[{p}])" for i in range(1, m1_units + 1))
                for p in ("gds", "gm"))
     return (f"* PSRR split, closed loop\n{header_text}{netlist_text}\n"
             "xdut VDD 0 VREF bandgap\nVdd VDD 0 dc {vdd} ac 1\nCl VREF 0 1p\n"

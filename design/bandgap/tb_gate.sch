@@ -19,8 +19,8 @@ C {gnd.sym} -100 30 0 0 {name=l5 lab=GND}
 C {code_shown.sym} 300 -100 0 0 {name=bench only_toplevel=false value="
 * Vg reaches the gate bus inside the cell by its flattened name.
 Vg xdut.gate 0 0
-* Newton starts from VBG and VREF at 1.2 V: from an all-zero start its steps can
-* reach hundreds of volts, where the kit's res_xhigh_po body overflows.
+* Newton starts from VBG and VREF at 1.2 V, near the working point and away from
+* the core's zero-current state.
 .nodeset v(xdut.vbg)=1.2 v(vref)=1.2
 .control
 dc vg 0 1.8 0.01

@@ -26,8 +26,8 @@ C {isource.sym} 480 0 0 0 {name=Ii value="dc 0 ac 0"}
 C {gnd.sym} 480 -30 2 0 {name=l10 lab=GND}
 C {lab_pin.sym} 480 30 0 0 {name=l11 sig_type=std_logic lab=GATE}
 C {code_shown.sym} 600 -100 0 0 {name=bench only_toplevel=false value="
-* Newton starts from VBG and VREF at 1.2 V: from an all-zero start its steps can
-* reach hundreds of volts, where the kit's res_xhigh_po body overflows.
+* Newton starts from VBG and VREF at 1.2 V, near the working point and away from
+* the core's zero-current state.
 .nodeset v(xdut.vbg)=1.2 v(vref)=1.2
 .control
 ac dec 20 1 100meg

@@ -17,8 +17,8 @@ C {vsource.sym} -100 0 0 0 {name=Vdd value="dc \{vdd\}"}
 C {lab_pin.sym} -100 -30 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {gnd.sym} -100 30 0 0 {name=l5 lab=GND}
 C {code_shown.sym} 300 -100 0 0 {name=bench only_toplevel=false value="
-* Newton starts from VBG and VREF at 1.2 V: from an all-zero start its steps can
-* reach hundreds of volts, where the kit's res_xhigh_po body overflows.
+* Newton starts from VBG and VREF at 1.2 V, near the working point and away from
+* the core's zero-current state.
 .nodeset v(xdut.vbg)=1.2 v(vref)=1.2
 .control
 * A failed op must not fall back on ngspice's short transient, whose end state

@@ -24,8 +24,8 @@ C {capa.sym} 240 60 0 0 {name=Cl value=1p}
 C {lab_pin.sym} 240 30 0 0 {name=l6 sig_type=std_logic lab=VREF}
 C {gnd.sym} 240 90 0 0 {name=l7 lab=GND}
 C {code_shown.sym} 400 -100 0 0 {name=bench only_toplevel=false value="
-* Newton starts from VBG and VREF at 1.2 V: from an all-zero start its steps can
-* reach hundreds of volts, where the kit's res_xhigh_po body overflows.
+* Newton starts from VBG and VREF at 1.2 V, near the working point and away from
+* the core's zero-current state.
 .nodeset v(xdut.vbg)=1.2 v(vref)=1.2
 .control
 * A failed op must not fall back on ngspice's short transient, whose end state

@@ -16,10 +16,9 @@ C {vsource.sym} -100 0 0 0 {name=Vdd value="dc \{vdd\}"}
 C {lab_pin.sym} -100 -30 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {gnd.sym} -100 30 0 0 {name=l5 lab=GND}
 C {code_shown.sym} 300 -100 0 0 {name=bench only_toplevel=false value="
-* One operating point per temperature, each started from VBG and VREF at 1.2 V. From an
-* all-zero start, and in a continued dc sweep of temp, Newton's steps can reach
-* hundreds of volts, where the kit's res_xhigh_po body overflows or turns
-* negative and ngspice reports an error or settles on a false solution.
+* One operating point per temperature, each started from VBG and VREF at 1.2 V, near
+* the working point. A continued dc sweep of temp can fall into the core's
+* zero-current state at one temperature and climb out at the next.
 .nodeset v(xdut.vbg)=1.2 v(vref)=1.2
 .control
 * A failed op must not fall back on ngspice's short transient, whose end state

@@ -231,7 +231,7 @@ def leakage_deck(head, current):
 xdut VDD 0 VREF bandgap
 Vdd VDD 0 dc {{vdd}}
 Cl VREF 0 1p
-* Newton starts from VBG and VREF at 1.2 V, away from the overflow of the kit's res_xhigh_po
+* Newton starts from VBG and VREF at 1.2 V, near the working point
 .nodeset v(xdut.vbg)=1.2 v(vref)=1.2
 .control
 * no fallback on a short transient when the operating point fails
@@ -261,7 +261,7 @@ def decision_deck(head):
 xdut VDD 0 VREF bandgap
 Vdd VDD 0 dc {{vdd}}
 Vforce VREF 0 dc 1.2
-* Newton starts from VBG at 1.2 V, away from the overflow of the kit's res_xhigh_po
+* Newton starts from VBG at 1.2 V, near the working point
 .nodeset v(xdut.vbg)=1.2
 .control
 optran 1 1 1 0 10u 0
