@@ -13,7 +13,7 @@ sources.
 Circuit
 -------
 
-M1 (eight 20/16 pfet_01v8 units) feeds VBG. R4 drops from VBG to VA, and from
+M1 (eight 20/16 pfet_01v8_lvt units) feeds VBG. R4 drops from VBG to VA, and from
 VA one branch runs through R1 into Q1 (four pnp_05v5 units of 0.68 um, at node
 X) and the other through R2 and R3 into Q2 (thirty-two units, Y is between R2
 and R3). A1 holds X equal to Y, so I1 R1 = I2 R2 and I2 R3 = VT ln(8 R2/R1).
@@ -32,57 +32,53 @@ window of the plan needs.
 We took R2 = 112. In a sweep of R2 with R1 held at 28 (design runs of the tc bench's deck on this netlist at tt, ss_cold and ff_cold, not
 committed) 112 units gave at most 34.1 ppm/C and 113 units 44.5 ppm/C, both at
 ff_cold. 111 units gave 27.5 ppm/C at tt and 25.4 ppm/C at ff_cold, but its
-ss_cold run landed on a false solution of the simulator (see below), and an
+ss_cold run landed on a false solution of the simulator (section Operating
+points and false solutions), and an
 earlier sizing had put it 10 ppm/C above 112 units at ss_cold, so it was not
 taken.
 
 A1 is a single-stage amplifier. Its input is an nfet_01v8_lvt quad of four
 60/8 devices (960 um2 of gate per side) in ABBA order, the Y side draining into
-the diode of a 35/8 pfet load and the X side into the load's output, which is
-the gate bus GATE of M1 to M4. A rise at Y therefore raises the gates and cuts
-the core current, which closes the negative loop (finding DR-10 of the design
-review of the plan). The tail is a 1 : 14 nfet_01v8 mirror fed by M2, a half
-mirror unit of 10/16, and carries 8.0 uA at tt, 4.0 uA per side (``xmir.XML1``
-and ``xmir.XML2`` in the table of ``make branches``). The noise study (its own
-page) chose these sizes, the 20/16 mirror units and the seventh unit of Rc.
-The mirror units run near the current density of A1's load, so the load's
-diode and the gate bus sit at nearly the same level and the two halves of the
-pair see the same drain-source voltage, which the PSRR needs at the cold
-corners. The gate bus carries 32 pfet_01v8 MOS
-capacitors of 20/8 returned to VDD, which set the dominant pole together with
-the gates of the mirror. Above that pole the gates follow VDD, as the plan's
-PSRR argument needs (section PSRR below).
+the diode of a 35/8 pfet_01v8_lvt load and the X side into the load's output,
+which is the gate bus GATE of M1 to M4. A rise at Y therefore raises the gates
+and cuts the core current, which closes the negative loop (finding DR-10 of the
+design review of the plan). The tail is a 1 : 14 nfet_01v8 mirror fed by M2, a
+half mirror unit of 10/16, and carries 7.7 uA at tt, 3.8 uA per side
+(``xmir.XML1`` and ``xmir.XML2`` in the table of ``make branches``). The noise
+study (its own page) chose these sizes and the 20/16 mirror units. The mirror
+units run near the current density of A1's load, so the load's diode and the
+gate bus sit at nearly the same level and the two halves of the pair see the
+same drain-source voltage, which the PSRR needs at the cold corners. The gate
+bus carries 32 pfet_01v8_lvt MOS capacitors of 20/8 returned to VDD, which set
+the dominant pole together with the gates of the mirror. Above that pole the
+gates follow VDD, as the plan's PSRR argument needs (section PSRR below).
 
-The filter is Rc, seven res_xhigh_po units of 1.41 by 46 um, and C0, 49
-cap_mim_m3_1 units of 25 by 25 um with the top plate on VREF.
-``design/bandgap/pole.py`` (``make pole``) computes Rc, C0, tau and the pole at
-each corner from the unit counts in ``sizes.py`` and from the model files that a
-run at that corner reads: the sheet resistance and heads of the resistor, its
-temperature coefficients, the passives spreads, and the MiM capacitance per
-area and per perimeter. It applies Rc's model as ngspice 45 does, which turns
-the body of the kit's res_xhigh_po into a behavioural source, so only the heads
-move with temperature and the ss and ff poles stay put from -40 to 125 C. The
-corners are those of ``signoff/bandgap.toml`` and the file it includes, so the
-project's own corners join the table once they are written there.
-``tests/test_pole.py`` compares each computed pole with an AC run of the
-``rc_filter`` netlist, driven from an ideal source at VBG, and passes within
-0.5 %. It also holds Rc in res_high_po units, whose head and body are plain
-resistors of a sheet model, to a hand calculation from the kit's sheet
-resistance and to AC runs at ss_hot and ff_cold. The table below is the output
-of ``make pole``, which runs the same AC runs beside the computed poles. It gives the filter
-alone, without the benches' 1 pF on VREF and without the output impedance at
-VBG. The largest difference is 0.028 %, the poly-to-substrate capacitance of
-Rc, which the code leaves out.
+Every p-channel device of the mirror is pfet_01v8_lvt: M1 to M4, M10, the gate
+capacitor and the loads of A1 and A2. With pfet_01v8 units the gate bus needs
+about 1.27 V of VSG at -40 C, and at 1.62 V it sat only 0.03 V above A1's tail
+node, so the pair fell into triode (DR-34). With lvt units the gate bus sits
+0.48 V above the tail at ss_cold_1v62 and 0.59 V at ff_cold_1v62, the two
+lowest of the twelve corners (``make branches`` with every corner). A1's
+loads follow the mirror, because a pfet_01v8 load under an lvt mirror holds the
+load's diode node low.
 
-The laid-out ``rc_filter`` is compared the same way. ``make pole`` reads the
-wiring capacitance that Magic's extraction adds from VREF to VSS, 2.808 pF,
-from ``build/extracted/rc_filter.spice`` and adds it to C0 (the page on MiM
-arrays explains where it comes from). The extracted pole is then 5.161 kHz at
-tt, 4.014 and 4.015 kHz at ss and 6.834 and 6.836 kHz at ff (-40 and 125 C),
-3.9 to 4.9 % below the schematic's. Each lies within 0.030 % of the AC run of
-the extracted netlist.
+The filter is Rc, eight res_high_po units of 0.35 by 47 um, and C0, 49
+cap_mim_m3_1 units of 25 by 25 um with the top plate on VREF. Rc is sized for
+a tau of at most 35 us at ss, 125 C and high passives, where the settling
+budget binds (DR-36). ``design/bandgap/pole.py`` (``make pole``) computes Rc,
+C0, tau and the pole at each corner of ``signoff/bandgap.toml`` from the unit
+counts in ``sizes.py`` and from the model files that a run at that corner
+reads: the sheet resistance and heads of the resistor, its temperature
+coefficients, the passives spreads, and the MiM capacitance per area and per
+perimeter. ``tests/test_pole.py`` compares each computed pole with an AC run of
+the ``rc_filter`` netlist, driven from an ideal source at VBG, and passes
+within 0.5 %. It also holds a res_high_po Rc to a hand calculation from the
+kit's sheet resistance. The table below is the output of ``make pole`` at
+6d9dd38, which runs the same AC runs beside the computed poles. It gives the
+filter alone, without the benches' 1 pF on VREF and without the output
+impedance at VBG. Each pole lies within 0.008 % of its AC run.
 
-.. list-table::
+.. list-table:: Filter pole, from ``make pole`` at 6d9dd38 (schematic)
    :header-rows: 1
 
    * - Corner
@@ -90,56 +86,75 @@ the extracted netlist.
      - C0 (pF)
      - tau (us)
      - Pole (kHz)
-     - AC run (kHz)
    * - tt
-     - 476.0
+     - 381.8
      - 61.99
-     - 29.50
-     - 5.394
-     - 5.393
-   * - ss_cold
-     - 547.3
+     - 23.67
+     - 6.725
+   * - ss_cold, ss_cold_1v62
+     - 408.7
      - 69.64
-     - 38.11
-     - 4.176
-     - 4.175
-   * - ss_hot
-     - 547.2
+     - 28.46
+     - 5.592
+   * - ss_hot, ss_hot_1v62
+     - 445.9
      - 69.64
-     - 38.10
-     - 4.177
-     - 4.176
-   * - ff_cold
-     - 404.6
+     - 31.05
+     - 5.125
+   * - ff_cold, ff_cold_1v62
+     - 327.4
      - 54.75
-     - 22.15
-     - 7.185
-     - 7.183
-   * - ff_hot
-     - 404.5
+     - 17.93
+     - 8.879
+   * - ff_hot, ff_hot_1v62, ff_hot_1v98
+     - 357.2
      - 54.75
-     - 22.14
-     - 7.187
-     - 7.185
+     - 19.56
+     - 8.137
+   * - ss_cold_low_rc
+     - 306.1
+     - 54.75
+     - 16.76
+     - 9.495
+   * - ff_hot_high_rc
+     - 476.9
+     - 69.64
+     - 33.21
+     - 4.792
 
-The turn-on path follows the plan's section Fast turn-on. A2 is an nfet_01v8
-quad of 2/2 devices with VREF on the side of its load's diode and VA on the
-output side, so A2's output (A2OUT) is low only while VREF is below VA. A2's
-tail is a 1 : 2 mirror of M3, a quarter unit. M10 is five mirror units on the
-gate bus, which give about 4.0 uA at ss_cold (the unit current there is M1's
-branch over 8 in the table of ``make branches``), above the 3.3 uA of DR-32.
-M11 (2/2) switches it onto VREF, and both use long channels.
+The laid-out ``rc_filter`` is compared the same way. ``make pole`` reads the
+wiring capacitance that Magic's extraction adds from VREF to VSS, 2.809 pF,
+from ``build/extracted/rc_filter.spice`` and adds it to C0 (the page on MiM
+arrays explains where it comes from). The extracted tau is then 32.31 us at
+ss_hot and 34.55 us at ff_hot_high_rc, and each extracted pole lies within
+0.010 % of the AC run of the extracted netlist.
+
+The turn-on path follows the plan's section Fast turn-on. A2's first stage is
+an nfet_01v8 quad of 2/2 devices on a pfet_01v8_lvt load of 4/2, with VA on
+the side of the load's diode (A2D) and VREF on the output side (A2S). A2S
+therefore rises while VREF is below VA. A second stage swings M11's gate
+(A2OUT) from rail to rail: MD, a pfet_01v8_lvt of the load's size with its
+gate on A2S, against MK1, one unit of A2's tail mirror. While VREF is below VA,
+MD is off and MK1 pulls A2OUT to VSS. Once VREF passes VA, MD pulls A2OUT to
+within a few mV of VDD (``a2out`` in the op table). MD at the load's size
+into one unit of a two-unit tail keeps the stage balanced, so the second
+stage adds no offset of its own. A2's tail is a 1 : 2 mirror of M3, a quarter
+unit. M10 is five mirror units on the gate bus, which give about 4.0 uA at
+ss_cold (M1's branch over 8 in the table of ``make branches``), above the
+3.3 uA of DR-32. M11, a pfet_01v8 of 2/2, switches it onto VREF. It is a
+standard-threshold device so that it stays off with its gate at VDD (DR-38).
 
 The start-up senses current, as the plan asks. M4, a quarter unit on the gate
 bus, feeds the diode MS0, which MS1 to MS4 mirror four times onto the node ST.
 Three 0.42/16 pfets in series with their gates on VSS pull ST up with a weak
 fixed current. While the mirror current is small, ST is high and MPD pulls the
 gate bus down. Once four times M4's current exceeds the reference, ST falls and
-MPD lets go. At ss_cold the reference is 0.22 uA against 0.96 uA of mirrored
-sense current, so the start-up releases at about a fifth of the working
+MPD lets go. At ss_cold the reference is 0.22 uA against 0.86 uA of mirrored
+sense current, so the start-up releases at about a quarter of the working
 current (``xton.XMR1`` and four times ``xmir.XM4`` in the table of
 ``make branches``). Once released it leaves only the reference current, at
-most 0.26 uA over the corners, and it adds nothing at VREF.
+most 0.34 uA over the twelve corners (ff_hot_1v98), and it adds nothing at
+VREF.
 
 Devices
 -------
@@ -166,33 +181,36 @@ two again, the second with the gate bus near 0.11 V. With the noise study's
 sizes (20/16 mirror units, M2 a half unit) the copy no longer latches at any
 corner, so that case now stands as a listed miss in ``make test`` (an expected
 failure). The bench's ability to tell the states apart has no passing case
-with the present sizes, and MLIM may no longer be needed. We keep it until the
-power-up bench shows the start-up without it.
+with the present sizes. The power-up bench shows the start-up working without
+MLIM (section Power-up and settling), and MLIM stays as a cheap guard against
+the latch.
 
-Simulation hazard of res_xhigh_po
----------------------------------
+Operating points and false solutions
+------------------------------------
 
-The body of the kit's res_xhigh_po is a resistor whose value falls with the
-voltage across it and turns negative above about 275 V across one of our Rc
-units. With signoff's ngspice settings, Newton's steps from an all-zero start
-sometimes reach such voltages. ngspice then reports an overflow, which voids the
-run, or settles on a false point with VBG near -4000 V. A continued DC sweep
-of temperature did the same at 5 C and above 110 C. Every bench therefore
-starts Newton from VBG and VREF at 1.2 V with ``.nodeset``, and ``tb_tc``
-solves one operating point per temperature. A nodeset is only the starting
-guess, so the result is still a solution of the circuit, and the tc bench still
-withholds its figures when VBG ends below 1.0 V. The guard cases start VBG at
-0 V to show that. ``tb_tc``, ``tb_op``, ``tb_psrr`` and ``tb_noise`` also
-withhold their figures when an operating point fails or when VREF or a labelled
-net lies more than 0.5 V outside the rails. Each turns off ngspice's fallback
-for a failed operating point, a short transient whose end state would
-otherwise pass as one.
+While Rc was res_xhigh_po, the kit's body model made the operating point
+fragile. Its value falls with the voltage across it and turns negative above
+about 275 V across one Rc unit, and with signoff's ngspice settings Newton's
+steps from an all-zero start sometimes reached such voltages. ngspice then
+reported an overflow, which voids the run, or settled on a false point with
+VBG near -4000 V. With R2 at 111 units the ss_cold run of ``tc`` found VBG at
+-2217 V at one temperature, which is why that sizing was not taken. Rc is now
+res_high_po (section Resistor model), and no simulated cell holds an xhigh_po
+device.
 
-The nodeset lowers the risk but does not remove it. With R2 at 111 units the
-ss_cold run still found VBG at -2217 V at one temperature. Such a point never
-passes a row, because the rails check or the VREF limits catch it, but a change
-of sizing can make a bench fail that way, and the benches still to be built
-will meet the same model.
+The benches keep their defences, because a false solution can converge
+without an error line. Every bench starts Newton from VBG and VREF at 1.2 V
+with ``.nodeset``, and ``tb_tc`` solves one operating point per temperature,
+because a continued DC sweep of temperature can fall into the core's
+zero-current state at one temperature and climb out at the next. A nodeset is
+only the starting guess, so the result is still a solution of the circuit.
+``tb_tc`` withholds its figures when VBG ends below 1.0 V, and the guard cases
+start VBG at 0 V to show that. ``tb_tc``, ``tb_op``, ``tb_psrr`` and
+``tb_noise`` also withhold their figures when an operating point fails or when
+VREF or a labelled net lies more than 0.5 V outside the rails. Each turns off
+ngspice's fallback for a failed operating point, a short transient whose end
+state would otherwise pass as one. ``make solver-count`` counts the failures
+that remain (section Solver failures).
 
 Benches
 -------
@@ -273,17 +291,71 @@ injections give the return ratio exactly, whatever loads the break.
 Results on the schematic
 ------------------------
 
-At every corner the rows that these benches measure are met on the schematic:
-VREF stays between 1.216 and 1.224 V, the TC is 26 to 31 ppm/C, the supply
-current is at most 28.1 uA (ff corners), the PSRR at 10 kHz is at least
-56.4 dB (ff_cold), the noise from 100 Hz to 10 MHz at most 33.5 uV and from
-100 kHz to 10 MHz at most 6.3 uV (both ff_hot), and the loop has 59 to 64
-degrees of phase margin with a unity-gain frequency of 146 to 195 kHz, above
-the 100 kHz that the plan asks at ff_hot. The tables below give each corner.
-The gate bus sits 0.21 V above A1's tail node at ss_cold (``make branches``), above the
-0.15 V of DR-31. A1's tail node is lowest at ss_hot, 0.177 V. ss_cold and
-ss_hot give the same tc figures, and so do ff_cold and ff_hot, because each
-sweep spans both temperatures at its process.
+signoff holds the schematic to every row at the twelve corners of
+``signoff/bandgap.toml``: the locked five at 1.8 V, and the project's own
+seven, which are ss and ff at -40 C and 125 C at 1.62 V, ff at 125 C at 1.98 V,
+ss at -40 C with low passives (ss_cold_low_rc) and ff at 125 C with high
+passives (ff_hot_high_rc). Every row is met at every corner. The table gives
+the worst figure of each row and where it lies, and the tables after it give
+each corner. The crossings of the specification's ranges therefore run in
+every CI run rather than once outside it.
+
+.. list-table:: Worst figure of each row over the twelve corners, from the signoff run of the schematic at e3f87b8
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+   * - VREF, lowest
+     - at least 1.15 V
+     - 1.2144 V
+     - ff_hot_high_rc
+   * - VREF, highest
+     - at most 1.30 V
+     - 1.2251 V
+     - ss_cold_low_rc
+   * - Temperature coefficient
+     - at most 50 ppm/C
+     - 31.95 ppm/C
+     - ff_hot_high_rc
+   * - PSRR at 10 kHz
+     - at least 50 dB
+     - 56.83 dB
+     - ff_hot_1v62
+   * - Noise, 100 Hz to 10 MHz
+     - at most 40 uV
+     - 35.57 uV
+     - ff_hot_1v98
+   * - Noise, 100 kHz to 10 MHz
+     - at most 30 uV
+     - 6.70 uV
+     - ff_hot_1v98
+   * - Settling to 1 %
+     - at most 100 us
+     - 60.23 us
+     - ff_hot_high_rc
+   * - Supply current
+     - at most 30 uA
+     - 28.26 uA
+     - ss_cold_low_rc
+   * - Sigma of VREF, 30 samples (stretch)
+     - at most 8 mV
+     - 2.94 mV
+     - tt
+   * - Phase margin (stretch)
+     - at least 45 degrees
+     - 59.83 degrees
+     - ss_cold_1v62
+
+The supply current peaks at the hot end of the ``tc`` sweep with low
+passives, where the PTAT currents are highest. At ff, 125 C and 1.98 V the op
+bench reads 28.21 uA. The PSRR is lowest at ff, 125 C and 1.62 V, where M1 has
+the least drain-source voltage. The loop's unity-gain frequency stays between
+138 and 184 kHz, above the 100 kHz that the plan asks at ff_hot. The gate bus
+sits at least 0.48 V above A1's tail node (ss_cold_1v62, section Circuit).
+Corners that differ only in temperature give the same ``tc`` figures, because
+each sweep spans both temperatures at its process and supply.
 
 .. include:: bandgap_figures.rst
 
@@ -298,7 +370,8 @@ res_xhigh_po, signoff's figures left out Rc's thermal noise, the kT/C of C0
 that comes with it and the fall of Rc with temperature, so every bench also
 ran in a second simulation with a linear copy of the kit's model. Newton's
 steps also reached voltages at which that body overflows or turns negative
-(section Simulation hazard of res_xhigh_po), which no bench could work round.
+(section Operating points and false solutions), which no bench could work
+round.
 Rc is therefore res_high_po, like R1 to R4. Its head and body are plain
 resistors, which signoff's simulation gives their thermal noise and
 temperature coefficients, so signoff's figures include Rc's noise and its
@@ -309,57 +382,78 @@ Noise and PSRR
 --------------
 
 The noise study (its own page) sized A1, the tail reference, the mirror units
-and Rc against the noise and supply rows together. Before it (sizing
-``issue6`` of the study's run of b5d1cd4), the schematic read 41.8 uV of noise
-at ff_hot and missed the PSRR row at ff_cold with 43.4 dB. The chosen sizes
-meet both rows (the tables above). The study's page gives the contribution of each device group, A1 alone, and the
-check of Rc's noise against 4kTR.
+and Rc against the noise and supply rows together, on the pfet_01v8 mirror and
+the res_xhigh_po Rc of its time. Before it (sizing ``issue6`` of the study's
+run of b5d1cd4), the schematic read 41.8 uV of noise at ff_hot and missed the
+PSRR row at ff_cold with 43.4 dB. The study's page gives the contribution of
+each device group, A1 alone, and the check of Rc's noise against 4kTR, all
+from that run. The move to lvt units and to Rc in res_high_po kept both rows.
+The noise is highest at ff, 125 C and 1.98 V (35.57 uV), where the filter's
+pole is high and every resistor is hot, and now includes Rc's own noise, which
+the res_xhigh_po model of the study's run left out. The PSRR is lowest at ff,
+125 C and 1.62 V (56.83 dB).
 
 At ff_hot the filter gives only 7.3 dB at 10 kHz, so the core must give most
-of the rejection. The study's
-split at that corner (the same run, sizing ``chosen``) shows 36.2 dB from M1's
-output conductance alone (the gates held exactly on VDD), 26.1 dB of loop gain,
-and 77.0 dB for the closed loop at VBG, 14.7 dB more than the two together.
-The gates in the closed loop
-move 3159 ppm more than VDD, 99.3 % of the gds / gm of M1 that cancels its
-output conductance. By an estimate from the magnitudes, most of that excess
-comes from A1's own path from VDD to the gate bus rather than from an error at
-VBG. That path rests on the balance of the pair's two halves, which set the
-worst PSRR, 56.4 dB at ff_cold.
+of the rejection. The study's split at that corner (the b5d1cd4 run, sizing
+``chosen``) showed 36.2 dB from M1's output conductance alone (the gates held
+exactly on VDD), 26.1 dB of loop gain, and 77.0 dB for the closed loop at VBG,
+14.7 dB more than the two together. The gates in the closed loop moved
+3159 ppm more than VDD, 99.3 % of the gds / gm of M1 that cancels its output
+conductance. By an estimate from the magnitudes, most of that excess comes
+from A1's own path from VDD to the gate bus rather than from an error at VBG.
+That path rests on the balance of the pair's two halves. The split has not
+been run again on the lvt mirror.
 
 The fault ``rc_shorted_noise_hf`` shorts Rc in a copy of the ``rc_filter``
 schematic, and ``rc_shorted_noise`` uses the same patch against the noise row.
-signoff's faults check catches both. With the patch, the noise bench gave the
-figures below (``signoff sim signoff/bandgap.toml noise --schematic`` on a
-copy with the patch, run again at 5557ab2 with the same figures), at least
-2.1 times the noise_hf limit at every
-corner. With C0 directly on VBG the loop itself carries the fault's noise.
-With the sizes before the study, the spectrum with the patch peaked between 100
-and 141 kHz (a run of the patch's copy, not committed), near the loop's
-unity-gain frequency, which is 146 to 195 kHz here, above the 80 to 100 kHz
-where DR-14 puts the edge of the catch.
+signoff's faults check catches both at every corner. The table gives the
+figures of the fault run, at least 2.2 times the noise_hf limit at every
+corner (66.2 uV at ff_hot_high_rc). With C0 directly on VBG the loop itself
+carries the fault's noise, and the loop's unity-gain frequency of 138 to
+184 kHz stays above the 80 to 100 kHz where DR-14 puts the edge of the catch.
 
-.. list-table::
+.. list-table:: Noise with Rc shorted, from the fault run of ``rc_shorted_noise_hf`` in the signoff run at e3f87b8
    :header-rows: 1
 
    * - Corner
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - vn_uv with Rc shorted (uV)
-     - 228.2
-     - 192.1
-     - 311.1
-     - 176.8
-     - 273.6
-   * - vn_hf_uv with Rc shorted (uV)
-     - 151.1
-     - 64.4
-     - 112.0
-     - 142.4
-     - 233.9
+     - vn_uv (uV)
+     - vn_hf_uv (uV)
+   * - tt
+     - 210.3
+     - 122.1
+   * - ss_cold
+     - 231.0
+     - 113.3
+   * - ss_hot
+     - 279.0
+     - 87.3
+   * - ff_cold
+     - 159.7
+     - 119.5
+   * - ff_hot
+     - 219.2
+     - 150.4
+   * - ss_cold_1v62
+     - 230.0
+     - 113.4
+   * - ss_hot_1v62
+     - 272.9
+     - 86.1
+   * - ff_cold_1v62
+     - 159.5
+     - 119.3
+   * - ff_hot_1v62
+     - 210.5
+     - 141.6
+   * - ff_hot_1v98
+     - 219.6
+     - 150.5
+   * - ss_cold_low_rc
+     - 188.9
+     - 162.6
+   * - ff_hot_high_rc
+     - 251.0
+     - 66.2
 
 Power-up and settling
 ---------------------
@@ -387,83 +481,95 @@ figure computed from the written waveform. Three guard cases in
 five corners. ``tran_startup_removed`` takes MPD off the gate bus, and the
 core then stays stalled at every corner with VBG a few mV above VSS.
 ``tran_oscillation`` puts about 100 pF of MiM from Y to VSS, which drives the
-loop's phase margin to -25 to -46 degrees, and the core then rings with 853
-to 1049 mV peak to peak on VBG at every corner (``signoff sim
-signoff/bandgap.toml loop`` and ``tran`` with ``--schematic`` on the case's
-copy). That copy still prints every figure of ``op``, ``tc``, ``psrr`` and
-``noise`` and meets their rows on the schematic, as the second review foresaw
-(R2-1). Only the guard of ``tran`` and the phase margin row catch it.
+loop's phase margin negative, and the core then rings on VBG at every corner,
+where ``tran`` withholds its figure. That copy still prints every figure of
+``op``, ``tc``, ``psrr`` and ``noise``, as the second review foresaw (R2-1),
+so only the guard of ``tran`` and the phase margin row catch it.
 ``tran_small_margin`` takes the gate capacitor off the gate bus and puts
-about 2.5 pF at Y. Its loop keeps 4.7 to 18.6 degrees of phase margin, yet
-the core rings at ss_cold and ff_cold, where ``tran`` withholds its figure
-(design review, D-9).
+about 2.5 pF at Y. Its loop keeps a positive phase margin under 45 degrees at
+every corner, yet the core rings at ss_cold, where ``tran`` withholds its
+figure (design review, D-9). With the lvt mirror the same copy no longer rings
+at ff_cold. It overshoots VREF by about 0.41 V there and then settles, so that
+corner of the case stands as a listed miss in ``make test``.
 
-The settling row holds at every corner, with the worst at ss_hot (79.8 us).
-A2 releases the source 7.9 to 18.1 us after the start, and VREF never rises
-above its end value (``overshoot_mv`` 0 at every corner). The tables are in
-the included files.
+The settling row holds at every corner, with the worst at ff_hot_high_rc
+(60.2 us), where high passives give the largest tau. A2 releases the source
+5.9 to 14.0 us after the start, and VREF never rises above its end value
+(``overshoot_mv`` 0 at every corner). The tables are in the included files.
 
-The budget below splits the two slow corners into the plan's phases, from
-the ``tran`` table (``make figures`` at 6be9ab2, whose figures the runs at
-5b099f8 gave too) and the tau of ``make pole``. The
-core comes up within 1.7 us, far under the plan's 10 us, because the start-up
-pulls the gate bus down while VDD ramps. The approach is the time from the
-release to the end of settling, and its count of tau follows from the gap
-VBG - VA at the end, ln(gap / 12 mV), with the output impedance and the
-benches' 1 pF adding a little to tau.
+The budget below splits three slow corners into the plan's phases, from the
+``tran`` figures of the signoff run at e3f87b8 and the tau of ``make pole``.
+ss_cold_1v62 is where the charge binds and ss_hot_1v62 where the plan puts
+the binding settling, and ff_hot_high_rc has the largest tau. The core comes
+up within 1.7 us, far under the plan's 10 us, because the start-up pulls the
+gate bus down while VDD ramps. The approach is the time from the release to the
+end of settling. It takes fewer tau than ln(gap / 12 mV), because A2 lets go a
+little after VREF passes VA, so VREF starts its approach nearer VBG than the
+full gap.
 
-.. list-table::
+.. list-table:: Settling budget, from the signoff run at e3f87b8 and ``make pole``
    :header-rows: 1
 
    * - Phase
-     - ss_cold
-     - ss_hot
+     - ss_cold_1v62
+     - ss_hot_1v62
+     - ff_hot_high_rc
    * - Core and A1 up (``t_core_us``)
      - 1.5 us
-     - 1.7 us
+     - 1.6 us
+     - 1.3 us
    * - Charge of C0 to VA (``t_release_us`` - ``t_core_us``)
-     - 16.1 us
-     - 13.0 us
+     - 12.5 us
+     - 9.3 us
+     - 8.2 us
    * - Approach to 1 % (``t_settle_us`` - ``t_release_us``)
-     - 45.5 us
-     - 65.1 us
+     - 23.1 us
+     - 47.0 us
+     - 50.8 us
    * - tau of the filter alone (``make pole``)
-     - 38.1 us
-     - 38.1 us
+     - 28.5 us
+     - 31.1 us
+     - 33.2 us
    * - Approach in tau
-     - 1.19
-     - 1.71
+     - 0.81
+     - 1.51
+     - 1.53
    * - Gap VBG - VA (``gap_mv``)
      - 42.0 mV
      - 72.9 mV
+     - 72.8 mV
    * - Settling (``t_settle_us``)
-     - 63.0 us
-     - 79.8 us
+     - 37.1 us
+     - 58.0 us
+     - 60.2 us
    * - Margin to the row's 100 us
-     - 37.0 us
-     - 20.2 us
+     - 62.9 us
+     - 42.0 us
+     - 39.8 us
 
-The binding corner is ss_hot, where Rc keeps its 27 C value at 125 C and the
-gap is widest, so the approach takes 1.7 tau of 38 us. The seventh unit of Rc
-that the noise row needs (design review, D-7) therefore leaves 20 us of
-margin.
+Rc was sized for a tau of at most 35 us at ss_hot, and the budget now closes
+with about 40 us of margin at every corner. The charge at 1.62 V and -40 C
+takes 12.5 us, half of the plan's 25 us, because A2's second stage drives
+M11's gate to VSS, so M10's whole current reaches C0 (DR-37).
 
 The fault ``turnon_open`` (``tests/cases/turnon_open.patch``) takes M11's
 drain off VREF in a copy of the ``turnon`` schematic, so VREF reaches VBG
 through Rc alone. signoff's faults check catches it on ``spec:settling``. In
-the run of the fault by ``signoff run`` (its logs under
-``build/signoff/bandgap/faults/turnon_open``) the bench printed 138.3, 178.0,
-178.5, 103.3 and 104.5 us at tt, ss_cold, ss_hot, ff_cold and ff_hot. The
-catch rests on the ss corners and tt. At the ff corners the fault misses the
-row by only 3 to 5 us, because tau is smallest there.
+the run of the fault by ``signoff run`` at e3f87b8 (its logs under
+``build/signoff/bandgap/faults/turnon_open``) the bench printed 111.0 us at tt,
+133.2 and 133.3 us at ss_cold and ss_cold_1v62, 145.4 and 145.7 us at ss_hot
+and ss_hot_1v62, and 155.2 us at ff_hot_high_rc, so the fault misses the row at
+seven of the twelve corners. At the ff corners with low passives (84.2 to
+92.2 us) and at ss_cold_low_rc (79.0 us) it settles within the row, because
+tau is smallest there. The catch rests on the corners with high passives.
 
 With the tail limiter MLIM shorted (the patch ``gate_limiter_shorted`` applied
-to a copy and ``signoff sim signoff/bandgap.toml tran --schematic`` run on it),
-the core powers up and settles at every corner, in 34.1 to 79.8 us. The
-start-up therefore does not need MLIM with these sizes. MLIM stays, because it
-removes the latched state that the gate bench found with the first sizing, and
-the supply range of the plan will move the mirror to other devices (design
-review, D-6).
+to a copy of 541f3a9 and ``signoff sim signoff/bandgap.toml tran gate
+--schematic`` run on it), the core powers up and settles at every one of the
+twelve corners, in 17.4 to 60.2 us, and the gate bench finds one stable point
+at each. The start-up therefore does not need MLIM with these sizes. MLIM
+stays, because it removes the latched state that the gate bench found with the
+first sizing at the cost of one small device (design review, D-6).
 
 Turn-on limits and start-up studies
 -----------------------------------
@@ -471,7 +577,7 @@ Turn-on limits and start-up studies
 ``make turnon`` (``design/bandgap/turnon_study.py``) runs the plan's three
 limits of the turn-on path and its two start-up studies on the schematic
 with the kit's models, and writes the tables included at the end of this
-section (72 runs, four at once, the run named in each caption). Each run is built from the top cell's netlist and the ``tran``
+section (72 runs, the run named in each caption). Each run is built from the top cell's netlist and the ``tran``
 bench as signoff builds them, with the study's own sources and measures added
 to the text: a zero-volt source in M11's drain, 1 mV in series with A1's Y
 input, and measures of M11's current while A2 lets go. The hand figures take
@@ -483,37 +589,36 @@ limit and on missing or garbled run output.
 off, and VREF goes on rising while it does. The study takes td from the
 crossing of VA to the time when M11's current falls under 10 % of its value
 at the crossing, and sets the rise of VREF in that time against the gap
-VBG - VA at the end of the run. The rise is 1.31 to 2.75 mV against gaps of
-42.0 to 73.5 mV, so it stays at least 40.7 mV under the gap (ss_cold and
-ff_cold), where the limit asks 10 mV. td is 0.15 us at ff_cold, where the plan
-binds it to about 0.37 us. At ss_cold it is 0.49 us, above that figure, but A2
-is a single stage and turns M11 off gradually as VREF nears VA: M11 carries
-12.2 uA with VREF at VA / 2 and only 0.19 uA at the crossing, so the rise
-there is 1.3 mV. At ff_cold the slew of VREF at the crossing, 15.4 mV/us,
-matches the hand formula (M11's current plus Rc's) / (C0 + 1 pF) within 2 %.
+VBG - VA at the end of the run. With the second stage M11 stays fully on until
+the crossing and is then cut within 0.10 to 0.21 us, under the plan's 0.37 us
+at every corner. The rise is 11.3 to 13.2 mV against gaps of 42.0 to
+73.5 mV, so it stays at least 29.6 mV under the gap (ff_cold), where the limit
+asks 10 mV. At ff_cold the slew of VREF at the crossing, 98.5 mV/us, matches
+the hand formula (M11's current plus Rc's) / (C0 + 1 pF) within 0.1 %.
 
 *Leakage.* With the core at its working point at ff_hot, the current of M10
 and M11 into VREF is 0.60 pA at 1.8 V and 0.78 pA at 1.98 V. The study holds
-it to 170 pA, under the plan's 0.2 nA; with Rc at 547 kohm, its value at
-125 C with high passives, that keeps the drop across Rc under 0.1 mV. As a
-hand check, the current times Rc from ``make pole`` gives VREF - VBG within
-0.1 % of the simulated difference.
+it to 170 pA, under the plan's 0.2 nA, which keeps the drop across Rc under
+0.1 mV at Rc's highest value. As a hand check, the current times Rc from
+``make pole`` gives VREF - VBG within 0.1 % of the simulated difference.
 
 *A2's decision.* At ss_cold, with VREF forced across VA by a DC sweep and the
-core at its working point, A2's output passes VDD / 2 at 1.17823 V, 2.22 mV
-above VA, and comes within 0.1 V of VDD 9.5 mV above VA. The trip lies well inside the gap of 42.0 mV, so
-A2 lets go before VREF reaches VBG and holds M11 off at the working point
-(A2's output 1.787 V at VA + 50 mV).
+core at its working point, A2's output passes VDD / 2 at 1.17583 V, 8 uV from
+VA, and comes within 0.1 V of VDD 0.47 mV above VA. Below VA the second stage
+holds A2's output at VSS, and at VA + 10 mV it is already at 1.798 V. The trip
+lies far inside the gap of 42.0 mV, so A2 lets go before VREF reaches VBG and
+holds M11 off at the working point.
 
 *Start-up with offset and mismatch.* The plan asks for power-up at -40 C with
 1 mV in series with one input of A1, in each polarity, and over 30 mismatch
 samples with fixed seeds. The study runs both at ss_cold and ff_cold. Every
 run reaches the working point and settles. With the offset it settles in
-36.4 to 63.6 us. Over seeds 1 to 30 it settles in 57.4 to 69.2 us at ss_cold
-and 32.8 to 39.9 us at ff_cold (seed 11 the slowest at both). No sample
-stalled, so the start-up was not changed. The
-case that removes the start-up (``tran_startup_removed``, section Power-up
-and settling) shows that these runs rest on it.
+17.3 to 35.5 us. Over seeds 1 to 30 it settles in 25.9 to 44.0 us at ss_cold
+and 11.3 to 24.5 us at ff_cold (seed 5 the slowest at both). No sample
+stalled, so the start-up was not changed. The case that removes the start-up
+(``tran_startup_removed``, section Power-up and settling) shows that these
+runs rest on it. The study runs at the five locked corners, and the tran bench
+covers the project's seven.
 
 .. include:: turnon_study_tables.rst
 
@@ -550,27 +655,25 @@ tables below, whose first caption names the commit and the time of the run.
 ``tests/test_solver_count.py`` checks each count on logs in ``tests/cases``,
 with a node just past and just inside each rail at each supply.
 
-The run in the tables took 18 minutes. The ``op`` bench of that commit
-prints the gate and A2's output as ``gate_v`` and ``a2out_v``, so only the
-five nodes in the first table were held to the rails. One of the 1,500
-``op`` runs failed with an error line, at ss_cold and 1.98 V (sample 92),
-where Newton's steps overflowed the body of an Rc unit in res_xhigh_po
-(``out of range for ^``). The run still printed VREF at 1.224 V after gmin
-stepping. No node of any run lay outside the rails. The eight runs that
-withheld their figures are those of ``loop``, ``psrr``, ``noise`` and
-``tran`` at ss_cold and ff_cold at 1.62 V, and each was withheld by the
-bench's own guard. The core runs there (VBG 1.2136 to 1.2145 V, M1 at 6.3 to 8.2 uA in the
-operating points of ``psrr`` and ``noise``), but A2's output stays at 0.53 to
-0.64 V instead of within 0.1 V of VDD. M11 therefore still feeds VREF, and
-at ff_cold the power-up ends with VREF at 1.252 V against VBG at 1.214 V.
-These are failures of the running-core test at the low supply, not of the
-solver.
+The run in the tables took 15 minutes and counted no failure: no ngspice
+error line, no withheld figure and no node outside the rails in any of the
+1,590 runs. Over the 1,500 mismatch samples of ``op`` VREF lay between 1.2074
+and 1.2295 V, with a sigma of 3.06 to 3.53 mV at each of the 15 points (the
+``vref`` figures in the same run's ``op`` logs under ``build/solver_count``).
+The design before the supply-range change, with a pfet_01v8 mirror and Rc in
+res_xhigh_po, failed this count (``make solver-count`` on the sources of
+5c3b2d9): one ``op``
+run overflowed the body of an Rc unit at ss_cold and 1.98 V, and ``loop``,
+``psrr``, ``noise`` and ``tran`` withheld their figures at ss_cold and ff_cold
+at 1.62 V, where A2's output stayed at 0.53 to 0.64 V and M11 never turned off
+(DR-34, DR-35). ``op``'s sigma at ff_cold and 1.62 V was then 47 mV.
 
 .. include:: solver_count_tables.rst
 
 Open
 ----
 
-Every row is met on the schematic at the five corners, and each stands in ``signoff/pending`` until the top cell is laid out. The
-project's own corners at 1.62 and 1.98 V and the passives crossings are not
-in the configuration yet, so no row has been held there.
+Every row is met on the schematic at the twelve corners, and each stands in
+``signoff/pending`` until the top cell is laid out and meets it after
+extraction. The noise study and the PSRR split on its page were run on the
+mirror and Rc of their time and have not been run again on the lvt mirror.

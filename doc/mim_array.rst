@@ -14,13 +14,14 @@ it has no dummies.
    :alt: Layout of rc_filter, the Rc string in its guard ring on the left and the 7 x 7 C0 array on the right
 
    ``rc_filter`` as built by ``make`` and drawn by ``make pictures``. The Rc
-   string (seven res_xhigh_po units and two dummies at each end, in a
-   p-substrate ring) is on the left, and C0, 49 units of 25 x 25 um, on the
-   right. The capm plates are outlines and metal4 is hatched. VBG leaves the
-   string at the top left and VREF at the bottom left. VREF also runs right
-   on metal2 to a via stack and on metal4 into the first column of C0, and a
-   metal1 strap from the ring's right side reaches the C0 sheet through a
-   via stack under its margin.
+   string (eight res_high_po units of 0.35 by 47 um and two dummies at each
+   end, in a p-substrate ring) is at the lower left, and C0, 49 units of
+   25 x 25 um, on the right, its sheet level with the bottom of the string's
+   ring. The capm plates are outlines and metal4 is hatched. VBG and VREF
+   leave the string at its top left. VREF also runs right on metal2 to a via
+   stack, down on metal4 beside the string and into the first column of C0,
+   and a metal1 strap from the ring's right side reaches the C0 sheet through
+   a via stack under its margin.
 
 Unit and array
 --------------
@@ -70,15 +71,15 @@ finding in it.
    :header-rows: 1
    :widths: 40 20 40
 
-   * - Figure of ``signoff run signoff/bandgap.toml``
+   * - Figure of ``signoff run signoff/bandgap.toml`` at e3f87b8
      - Value
      - Note
    * - ``rc_filter.area_um2``
-     - 39,449 um2
+     - 37,469 um2
      - C0 alone covers 30,625 um2 of plates
    * - ``rc_filter.wiring_fF``
-     - 2,818 fF
-     - 2,808 fF of it between VREF and VSS (``make pole``)
+     - 2,817 fF
+     - 2,809 fF of it between VREF and VSS (``make pole``)
 
 Magic's extraction adds 2.81 pF from VREF to VSS, 4.5 % of C0 at tt. It
 comes from the metal4 over the metal3 sheet, which Magic counts over the
@@ -91,4 +92,5 @@ counted twice. It lowers the pole of the
 extracted filter by 3.9 to 4.9 % (``make pole``), which errs toward less noise and slower
 settling. The pole code reads it from the extracted netlist and adds it to
 C0, and ``tests/test_pole.py`` compares the result with AC runs of the
-extracted filter at all five corners (``make pole`` prints both).
+extracted filter at every corner of the configuration (``make pole`` prints
+both).

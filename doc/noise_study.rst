@@ -45,7 +45,11 @@ noise and temperature coefficients, so that run also ran every bench in a
 second simulation with a linear copy of the model, and its tables and this
 page give both ("signoff" and "second"). The design page, section Resistor
 model, explains why Rc is now res_high_po and the script runs signoff's
-simulation alone.
+simulation alone. Each sizing also takes the devices of today's ``sizes.py``
+that it does not override: the pfet_01v8_lvt mirror and loads, A2's second
+stage, and Rc's unit of res_high_po 0.35 by 47 um, so that the sizing
+``chosen`` (eight units of Rc) is the design. The study has not been run again
+since that change, so the tables describe the run of b5d1cd4.
 
 Where the noise comes from
 --------------------------

@@ -1,6 +1,6 @@
 .. Written by design/bandgap/turnon_study.py from the run named in each caption; do not edit.
 
-.. list-table:: Rise of VREF while A2 lets go of M11, against the gap VBG - VA, signoff's simulation, make turnon at d768769
+.. list-table:: Rise of VREF while A2 lets go of M11, against the gap VBG - VA, make turnon at 6d9dd38
    :header-rows: 1
 
    * - Corner
@@ -16,67 +16,67 @@
      - Gap - rise (mV), at least 10
      - Verdict
    * - tt
-     - 1.076
+     - 5.813
      - 62.99
-     - 17.08
-     - 13.72
-     - 10.84
-     - 11
-     - 0.163
-     - 1.78
-     - 54.7
-     - 52.93
+     - 92.29
+     - 6.748
+     - 8.826
+     - 8.982
+     - 0.155
+     - 13
+     - 54.68
+     - 41.71
      - met
    * - ss_cold
-     - 0.1894
+     - 4.051
      - 70.64
-     - 2.681
-     - 12.22
-     - 17.55
-     - 18.04
-     - 0.494
-     - 1.31
-     - 42.03
-     - 40.72
+     - 57.34
+     - 4.23
+     - 12.44
+     - 12.65
+     - 0.211
+     - 11.3
+     - 42.01
+     - 30.71
      - met
    * - ss_hot
-     - 0.5618
+     - 6.46
      - 70.64
-     - 7.953
-     - 6.226
-     - 14.67
-     - 14.94
-     - 0.261
-     - 1.62
-     - 72.88
-     - 71.26
+     - 91.45
+     - 6.684
+     - 9.751
+     - 9.906
+     - 0.155
+     - 13.2
+     - 72.86
+     - 59.66
      - met
    * - ff_cold
-     - 0.7849
+     - 5.364
      - 55.75
-     - 14.08
-     - 16.43
-     - 8.964
-     - 9.116
-     - 0.151
-     - 1.41
-     - 42.12
-     - 40.72
+     - 96.21
+     - 9.642
+     - 7.697
+     - 7.835
+     - 0.138
+     - 12.5
+     - 42.1
+     - 29.56
      - met
    * - ff_hot
-     - 1.785
+     - 8.27
      - 55.75
-     - 32.02
-     - 10.4
-     - 8.198
-     - 8.33
-     - 0.133
-     - 2.75
-     - 73.48
-     - 70.73
+     - 148.3
+     - 10.67
+     - 6.457
+     - 6.559
+     - 0.102
+     - 12.5
+     - 73.45
+     - 61
      - met
 
-.. list-table:: Slew of VREF at the crossing, hand formula against the simulation, ff_cold, signoff's simulation, make turnon at d768769
+.. list-table:: Slew of VREF at the crossing, hand formula against the simulation, ff_cold, make turnon at 6d9dd38
    :header-rows: 1
 
    * - Corner
@@ -89,16 +89,16 @@
      - Formula over simulated
      - Verdict
    * - ff_cold
-     - 0.7849
-     - 0.104
+     - 5.364
+     - 0.132
      - 55.75
-     - 14.08
-     - 15.94
-     - 15.73
-     - 1.013
+     - 96.21
+     - 98.57
+     - 98.52
+     - 1.000
      - met within 10%
 
-.. list-table:: Off-state current of M10 and M11 into VREF at the working point, signoff's simulation, make turnon at d768769
+.. list-table:: Off-state current of M10 and M11 into VREF at the working point, make turnon at 6d9dd38
    :header-rows: 1
 
    * - Point
@@ -112,53 +112,53 @@
      - Formula over simulated
      - Hand check
    * - ff_hot, 1.8 V
-     - 0.6037
-     - 0.0146
+     - 0.5992
+     - 0.00969
      - 170
      - met
-     - 0.244
-     - 404.5
-     - 0.2442
-     - 1.001
+     - 0.2141
+     - 357.2
+     - 0.2141
+     - 1.000
      - met within 10%
    * - ff_hot, 1.98 V
-     - 0.7838
-     - 0.0146
+     - 0.7789
+     - 0.0095
      - 170
      - met
-     - 0.3168
-     - 404.5
-     - 0.317
-     - 1.001
+     - 0.2783
+     - 357.2
+     - 0.2783
+     - 1.000
      - met within 10%
 
-.. list-table:: A2's decision with VREF forced across VA at ss_cold, signoff's simulation, make turnon at d768769
+.. list-table:: A2's decision with VREF forced across VA at ss_cold, make turnon at 6d9dd38
    :header-rows: 1
 
    * - Figure
      - ss_cold
    * - VA at the working point (V)
-     - 1.176
+     - 1.17583
    * - Gap VBG - VA (mV)
-     - 42.03
+     - 42.01
    * - Trip point, VREF where A2's output passes VDD / 2 (V)
-     - 1.17823
+     - 1.17583
    * - Input offset, trip point - VA (mV)
-     - 2.22
+     - 0.008
    * - A2's output at VA - 50 mV (V)
-     - 0.4311
+     - 2.985e-07
    * - A2's output at VA - 10 mV (V)
-     - 0.4901
+     - 3.036e-07
    * - A2's output at VA + 10 mV (V)
-     - 1.711
+     - 1.798
    * - A2's output at VA + 50 mV (V)
-     - 1.787
+     - 1.798
    * - VREF - VA where A2's output comes within 0.1 V of VDD (mV)
-     - 9.51
+     - 0.473
    * - Verdict
      - met
 
-.. list-table:: Power-up with 1 mV in series with A1's Y input, signoff's simulation, make turnon at d768769
+.. list-table:: Power-up with 1 mV in series with A1's Y input, make turnon at 6d9dd38
    :header-rows: 1
 
    * - Corner
@@ -168,26 +168,26 @@
      - Verdict, at most 100 us
    * - ss_cold
      - +1
-     - 62.48
-     - VBG 1.2112 V, VREF 1.2112 V, VA 1.1700 V, A2 1.781 V
+     - 34.23
+     - VBG 1.2110 V, VREF 1.2110 V, VA 1.1698 V, A2 1.798 V
      - met
    * - ss_cold
      - -1
-     - 63.58
-     - VBG 1.2248 V, VREF 1.2248 V, VA 1.1820 V, A2 1.782 V
+     - 35.51
+     - VBG 1.2246 V, VREF 1.2246 V, VA 1.1819 V, A2 1.798 V
      - met
    * - ff_cold
      - +1
-     - 36.44
-     - VBG 1.2105 V, VREF 1.2105 V, VA 1.1691 V, A2 1.780 V
+     - 17.34
+     - VBG 1.2103 V, VREF 1.2103 V, VA 1.1689 V, A2 1.798 V
      - met
    * - ff_cold
      - -1
-     - 37.37
-     - VBG 1.2241 V, VREF 1.2241 V, VA 1.1813 V, A2 1.780 V
+     - 18.52
+     - VBG 1.2239 V, VREF 1.2239 V, VA 1.1811 V, A2 1.798 V
      - met
 
-.. list-table:: Mismatch power-up, seeds 1 to 30, signoff's simulation, make turnon at d768769
+.. list-table:: Mismatch power-up, seeds 1 to 30, make turnon at 6d9dd38
    :header-rows: 1
 
    * - Corner
@@ -200,18 +200,17 @@
      - Verdict, at most 100 us
    * - ss_cold
      - 30 of 30
-     - 57.44 (14)
-     - 69.15 (11)
-     - seed 11, 69.15
-     - VBG 1.2175 V, VREF 1.2175 V, VA 1.1754 V, A2 1.785 V
+     - 25.85 (28)
+     - 43.95 (5)
+     - seed 5, 43.95
+     - VBG 1.2160 V, VREF 1.2160 V, VA 1.1742 V, A2 1.798 V
      - none
      - met
    * - ff_cold
      - 30 of 30
-     - 32.83 (16)
-     - 39.94 (11)
-     - seed 11, 39.94
-     - VBG 1.2171 V, VREF 1.2171 V, VA 1.1749 V, A2 1.783 V
+     - 11.31 (28)
+     - 24.45 (5)
+     - seed 5, 24.45
+     - VBG 1.2161 V, VREF 1.2161 V, VA 1.1741 V, A2 1.798 V
      - none
      - met
-
