@@ -1,308 +1,500 @@
 .. Written by doc/figures.py from the runs named in each caption; do not edit.
 
-.. list-table:: tc, from signoff run on the schematic of 6be9ab2
+.. list-table:: tc, from signoff run on the schematic of 7e31585
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - ``vref_min``
-     - 1.218
-     - 1.216
-     - 1.216
+   * - Corner
+     - ``vref_min``
+     - ``vref_max``
+     - ``tc_ppm``
+     - ``idd_max_ua``
+   * - tt
      - 1.217
+     - 1.222
+     - 25.57
+     - 24.04
+   * - ss_cold
+     - 1.216
+     - 1.222
+     - 30.28
+     - 21.16
+   * - ss_hot
+     - 1.216
+     - 1.222
+     - 30.28
+     - 21.16
+   * - ff_cold
      - 1.217
-   * - ``vref_max``
      - 1.223
+     - 30.82
+     - 28.13
+   * - ff_hot
+     - 1.217
      - 1.223
-     - 1.223
-     - 1.224
-     - 1.224
-   * - ``tc_ppm``
-     - 25.7
+     - 30.82
+     - 28.13
+   * - ss_cold_1v62
+     - 1.216
+     - 1.222
      - 30.34
+     - 21.12
+   * - ss_hot_1v62
+     - 1.216
+     - 1.222
      - 30.34
-     - 30.8
-     - 30.8
-   * - ``idd_max_ua``
+     - 21.12
+   * - ff_cold_1v62
+     - 1.217
+     - 1.223
+     - 30.85
+     - 28.12
+   * - ff_hot_1v62
+     - 1.217
+     - 1.223
+     - 30.85
+     - 28.12
+   * - ff_hot_1v98
+     - 1.217
+     - 1.223
+     - 30.83
+     - 28.21
+   * - ss_cold_low_rc
+     - 1.219
+     - 1.225
+     - 31.71
+     - 28.26
+   * - ff_hot_high_rc
+     - 1.214
+     - 1.221
+     - 31.95
+     - 21.07
+
+.. list-table:: loop, from signoff run on the schematic of 7e31585
+   :header-rows: 1
+
+   * - Corner
+     - ``pm_deg``
+     - ``ugf_khz``
+     - ``gain_lf_db``
+     - ``loop_10k_db``
+   * - tt
+     - 64.44
+     - 157
+     - 41.09
+     - 24.2
+   * - ss_cold
+     - 59.87
+     - 171.6
+     - 40.7
+     - 24.89
+   * - ss_hot
+     - 62.05
+     - 154.4
+     - 42.35
+     - 23.98
+   * - ff_cold
+     - 67.16
+     - 153.1
+     - 39.51
      - 24.07
-     - 21.19
-     - 21.19
-     - 28.13
-     - 28.13
-
-.. list-table:: loop, from signoff run on the schematic of 6be9ab2
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - ``pm_deg``
-     - 62.26
-     - 62.24
-     - 59.46
-     - 64.12
-     - 62.48
-   * - ``ugf_khz``
-     - 172.5
-     - 145.7
-     - 172.5
-     - 166.5
-     - 195.1
-   * - ``gain_lf_db``
-     - 40.93
-     - 39.18
-     - 42.5
-     - 37.95
-     - 41.94
-   * - ``loop_10k_db``
-     - 24.88
-     - 23.34
+   * - ff_hot
+     - 67.2
+     - 151.1
+     - 39.94
+     - 23.92
+   * - ss_cold_1v62
+     - 59.83
+     - 171.1
+     - 40.43
      - 24.86
-     - 24.58
-     - 26.06
-
-.. list-table:: psrr, from signoff run on the schematic of 6be9ab2
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - ``psrr_db``
-     - 72.56
-     - 62.44
-     - 88.32
-     - 56.4
-     - 84.26
-   * - ``psrr_vbg_db``
-     - 64.55
-     - 53.46
-     - 76.46
-     - 51.21
-     - 77.01
-   * - ``gate_follow``
-     - 1.003
-     - 1.003
-     - 1.003
-     - 1.003
-     - 1.003
-
-.. list-table:: noise, from signoff run on the schematic of 6be9ab2
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - ``vn_uv``
-     - 26.1
-     - 21.52
-     - 29.11
-     - 24.5
-     - 33.5
-   * - ``vn_hf_uv``
-     - 4.205
-     - 2.951
-     - 4.295
-     - 4.405
-     - 6.323
-
-.. list-table:: tran, from signoff run on the schematic of 6be9ab2
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - ``t_settle_us``
-     - 56.73
-     - 63.03
-     - 79.8
-     - 36.9
-     - 49.18
-   * - ``overshoot_mv``
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - ``gap_mv``
-     - 54.7
+   * - ss_hot_1v62
+     - 62.38
+     - 151
      - 42.03
-     - 72.88
-     - 42.12
-     - 73.48
-   * - ``t_core_us``
-     - 1.499
-     - 1.497
-     - 1.664
-     - 1.376
-     - 1.512
-   * - ``t_release_us``
-     - 10.84
-     - 17.55
-     - 14.67
-     - 8.964
-     - 8.198
+     - 23.77
+   * - ff_cold_1v62
+     - 67.16
+     - 152.5
+     - 39.28
+     - 24.03
+   * - ff_hot_1v62
+     - 67.8
+     - 144.1
+     - 39.41
+     - 23.49
+   * - ff_hot_1v98
+     - 67.2
+     - 151.4
+     - 40.05
+     - 23.94
+   * - ss_cold_low_rc
+     - 64.19
+     - 183.9
+     - 40.18
+     - 25.7
+   * - ff_hot_high_rc
+     - 64.04
+     - 138
+     - 40.44
+     - 22.95
 
-.. list-table:: op, from signoff sim op on the schematic of 6be9ab2
+.. list-table:: psrr, from signoff run on the schematic of 7e31585
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - ``vref``
-     - 1.223
-     - 1.218
-     - 1.216
-     - 1.217
-     - 1.221
-   * - ``idd_ua``
-     - 19.2
-     - 13.52
-     - 21.19
-     - 17.8
-     - 28.13
-   * - ``i_core_ua``
-     - 9.093
-     - 6.354
-     - 10.18
-     - 8.339
-     - 13.45
-   * - ``i_tailref_ua``
-     - 0.5969
-     - 0.4214
-     - 0.6609
-     - 0.5538
-     - 0.8751
-   * - ``i_a1_ua``
-     - 7.996
-     - 5.572
-     - 8.787
-     - 7.399
-     - 11.73
-   * - ``i_a2ref_ua``
-     - 0.3226
-     - 0.2399
-     - 0.3433
-     - 0.3133
-     - 0.4579
-   * - ``i_a2_ua``
-     - 0.6419
-     - 0.4722
-     - 0.6868
-     - 0.6196
-     - 0.9181
-   * - ``i_sense_ua``
-     - 0.3226
-     - 0.2399
-     - 0.3433
-     - 0.3133
-     - 0.4579
-   * - ``i_startup_ua``
-     - 0.2261
-     - 0.2152
-     - 0.1908
-     - 0.2638
-     - 0.2513
-   * - ``i_turnon_ua``
-     - 6.235e-11
-     - 4.95e-11
-     - 8.176e-09
-     - 1.27e-11
-     - 1.447e-08
-   * - ``i_branches_ua``
-     - 19.2
-     - 13.52
-     - 21.19
-     - 17.8
-     - 28.13
-   * - ``vbg``
-     - 1.223
-     - 1.218
-     - 1.216
-     - 1.217
-     - 1.221
-   * - ``va``
+   * - Corner
+     - ``psrr_db``
+     - ``psrr_vbg_db``
+     - ``gate_follow``
+   * - tt
+     - 73.44
+     - 67.78
+     - 1.002
+   * - ss_cold
+     - 70.75
+     - 64.05
+     - 1.002
+   * - ss_hot
+     - 76.38
+     - 68.8
+     - 1.002
+   * - ff_cold
+     - 71.97
+     - 67.89
+     - 1.002
+   * - ff_hot
+     - 86.95
+     - 81.07
+     - 1.003
+   * - ss_cold_1v62
+     - 72.09
+     - 65.32
+     - 1.003
+   * - ss_hot_1v62
+     - 69.85
+     - 63.28
+     - 1.006
+   * - ff_cold_1v62
+     - 80.03
+     - 75.35
+     - 1.003
+   * - ff_hot_1v62
+     - 56.83
+     - 52.82
+     - 1.014
+   * - ff_hot_1v98
+     - 74.07
+     - 69.47
+     - 1.002
+   * - ss_cold_low_rc
+     - 71.12
+     - 67.4
+     - 1.002
+   * - ff_hot_high_rc
+     - 77.6
+     - 69.48
+     - 1.003
+
+.. list-table:: noise, from signoff run on the schematic of 7e31585
+   :header-rows: 1
+
+   * - Corner
+     - ``vn_uv``
+     - ``vn_hf_uv``
+   * - tt
+     - 28.94
+     - 5.176
+   * - ss_cold
+     - 24.58
+     - 4.314
+   * - ss_hot
+     - 32.11
+     - 5.171
+   * - ff_cold
+     - 26.9
+     - 5.289
+   * - ff_hot
+     - 35.57
+     - 6.687
+   * - ss_cold_1v62
+     - 24.57
+     - 4.317
+   * - ss_hot_1v62
+     - 32.11
+     - 5.115
+   * - ff_cold_1v62
+     - 26.9
+     - 5.28
+   * - ff_hot_1v62
+     - 35.52
+     - 6.535
+   * - ff_hot_1v98
+     - 35.57
+     - 6.697
+   * - ss_cold_low_rc
+     - 27.88
+     - 6.053
+   * - ff_hot_high_rc
+     - 31.05
+     - 4.633
+
+.. list-table:: tran, from signoff run on the schematic of 7e31585
+   :header-rows: 1
+
+   * - Corner
+     - ``t_settle_us``
+     - ``overshoot_mv``
+     - ``gap_mv``
+     - ``t_core_us``
+     - ``t_release_us``
+   * - tt
+     - 33.49
+     - 0
+     - 54.68
+     - 1.335
+     - 8.826
+   * - ss_cold
+     - 34.9
+     - 0
+     - 42.01
+     - 1.331
+     - 12.44
+   * - ss_hot
+     - 55.52
+     - 0
+     - 72.86
+     - 1.473
+     - 9.751
+   * - ff_cold
+     - 17.92
+     - 0
+     - 42.1
+     - 1.234
+     - 7.697
+   * - ff_hot
+     - 33.69
+     - 0
+     - 73.45
+     - 1.341
+     - 6.457
+   * - ss_cold_1v62
+     - 37.1
+     - 0
+     - 42.01
+     - 1.506
+     - 14.05
+   * - ss_hot_1v62
+     - 57.98
+     - 0
+     - 72.86
+     - 1.647
+     - 10.93
+   * - ff_cold_1v62
+     - 20.6
+     - 0
+     - 42.1
+     - 1.374
+     - 9.159
+   * - ff_hot_1v62
+     - 36.78
+     - 0
+     - 73.45
+     - 1.48
+     - 7.58
+   * - ff_hot_1v98
+     - 32.59
+     - 0
+     - 73.46
+     - 1.242
+     - 5.921
+   * - ss_cold_low_rc
+     - 17.35
+     - 0
+     - 42.14
+     - 1.34
+     - 8.096
+   * - ff_hot_high_rc
+     - 60.23
+     - 0
+     - 72.78
+     - 1.327
+     - 9.478
+
+.. list-table:: op, from signoff sim op on the schematic of 7e31585
+   :header-rows: 1
+
+   * - Corner
+     - ``vref``
+     - ``idd_ua``
+     - ``vbg``
+     - ``va``
+     - ``x``
+     - ``y``
+     - ``gate``
+     - ``a2out``
+   * - tt
+     - 1.222
+     - 19.07
+     - 1.222
      - 1.168
+     - 0.7594
+     - 0.7594
+     - 1.131
+     - 1.797
+   * - ss_cold
+     - 1.218
+     - 13.31
+     - 1.218
      - 1.176
-     - 1.144
-     - 1.175
-     - 1.147
-   * - ``x``
-     - 0.7594
      - 0.8622
-     - 0.5994
-     - 0.8607
-     - 0.5987
-   * - ``y``
-     - 0.7594
-     - 0.8622
+     - 0.8621
+     - 0.9869
+     - 1.798
+   * - ss_hot
+     - 1.216
+     - 21.16
+     - 1.216
+     - 1.143
      - 0.5993
+     - 0.5993
+     - 1.187
+     - 1.796
+   * - ff_cold
+     - 1.217
+     - 17.59
+     - 1.217
+     - 1.175
      - 0.8607
-     - 0.5987
-   * - ``gate_v``
-     - 0.6028
-     - 0.5316
-     - 0.7135
-     - 0.5319
-     - 0.7005
-   * - ``tail_v``
-     - 0.2782
-     - 0.3202
-     - 0.1768
-     - 0.3414
-     - 0.1943
-   * - ``a2out_v``
-     - 1.78
-     - 1.782
-     - 1.779
-     - 1.78
-     - 1.777
+     - 0.8607
+     - 1.114
+     - 1.798
+   * - ff_hot
+     - 1.22
+     - 28.13
+     - 1.22
+     - 1.147
+     - 0.5986
+     - 0.5986
+     - 1.292
+     - 1.795
+   * - ss_cold_1v62
+     - 1.218
+     - 13.23
+     - 1.218
+     - 1.176
+     - 0.8622
+     - 0.8621
+     - 0.8066
+     - 1.617
+   * - ss_hot_1v62
+     - 1.216
+     - 21.12
+     - 1.216
+     - 1.143
+     - 0.5993
+     - 0.5993
+     - 1.006
+     - 1.614
+   * - ff_cold_1v62
+     - 1.217
+     - 17.5
+     - 1.217
+     - 1.175
+     - 0.8607
+     - 0.8607
+     - 0.9334
+     - 1.617
+   * - ff_hot_1v62
+     - 1.221
+     - 28.12
+     - 1.221
+     - 1.147
+     - 0.5986
+     - 0.5986
+     - 1.11
+     - 1.613
+   * - ff_hot_1v98
+     - 1.221
+     - 28.21
+     - 1.221
+     - 1.147
+     - 0.5986
+     - 0.5986
+     - 1.472
+     - 1.976
+   * - ss_cold_low_rc
+     - 1.219
+     - 17.65
+     - 1.219
+     - 1.177
+     - 0.8619
+     - 0.8619
+     - 0.9632
+     - 1.797
+   * - ff_hot_high_rc
+     - 1.214
+     - 21.07
+     - 1.214
+     - 1.142
+     - 0.5982
+     - 0.5982
+     - 1.336
+     - 1.796
 
-.. list-table:: gate, from signoff sim gate on the schematic of 6be9ab2
+.. list-table:: gate, from signoff sim gate on the schematic of 7e31585
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - ``stable_points``
+   * - Corner
+     - ``stable_points``
+     - ``unstable_points``
+     - ``gate_stable_v``
+   * - tt
      - 1
+     - 0
+     - 1.131
+   * - ss_cold
      - 1
+     - 0
+     - 0.9873
+   * - ss_hot
      - 1
+     - 0
+     - 1.187
+   * - ff_cold
      - 1
+     - 0
+     - 1.114
+   * - ff_hot
      - 1
-   * - ``unstable_points``
      - 0
+     - 1.292
+   * - ss_cold_1v62
+     - 1
      - 0
+     - 0.8069
+   * - ss_hot_1v62
+     - 1
      - 0
+     - 1.007
+   * - ff_cold_1v62
+     - 1
      - 0
+     - 0.9337
+   * - ff_hot_1v62
+     - 1
      - 0
-   * - ``gate_stable_v``
-     - 0.6031
-     - 0.5319
-     - 0.7137
-     - 0.5321
-     - 0.7006
+     - 1.11
+   * - ff_hot_1v98
+     - 1
+     - 0
+     - 1.472
+   * - ss_cold_low_rc
+     - 1
+     - 0
+     - 0.9635
+   * - ff_hot_high_rc
+     - 1
+     - 0
+     - 1.336
 
 .. list-table:: Devices, from design/bandgap/sizes.py
    :header-rows: 1
@@ -327,10 +519,10 @@
      - 28, 112, 26, 3 in series
    * - rc_filter
      - Rc
-     - res_xhigh_po_1p41
-     - 1.41
-     - 46.0
-     - 7 in series
+     - res_high_po_0p35
+     - 0.35
+     - 47.0
+     - 8 in series
    * - rc_filter
      - C0
      - cap_mim_m3_1
@@ -339,37 +531,43 @@
      - 49 in parallel
    * - pmos_mirror
      - M1
-     - pfet_01v8
+     - pfet_01v8_lvt
      - 20.0
      - 16.0
      - 8
    * - pmos_mirror
      - M2 (A1 tail reference)
-     - pfet_01v8
+     - pfet_01v8_lvt
      - 10.0
      - 16.0
      - 1
    * - pmos_mirror
      - M3, M4
-     - pfet_01v8
+     - pfet_01v8_lvt
      - 5.0
      - 16.0
      - 1 each
    * - pmos_mirror
      - ML1, ML2 (A1 load)
-     - pfet_01v8
+     - pfet_01v8_lvt
      - 35.0
      - 8.0
      - 1 each
    * - pmos_mirror
      - ML3, ML4 (A2 load)
-     - pfet_01v8
+     - pfet_01v8_lvt
      - 4.0
      - 2.0
      - 1 each
    * - pmos_mirror
+     - MD (A2's second stage)
+     - pfet_01v8_lvt
+     - 4.0
+     - 2.0
+     - 1
+   * - pmos_mirror
      - MC (gate capacitor)
-     - pfet_01v8
+     - pfet_01v8_lvt
      - 20.0
      - 8.0
      - 32
@@ -404,8 +602,14 @@
      - 4.0
      - 1 and 2
    * - turnon
+     - MK1 (sink of A2's second stage)
+     - nfet_01v8
+     - 2.0
+     - 4.0
+     - 1
+   * - turnon
      - M10
-     - pfet_01v8
+     - pfet_01v8_lvt
      - 20.0
      - 16.0
      - 5

@@ -186,7 +186,7 @@ temperature coefficients, which puts the unit's ratios about 0.1 % off those
 of the body alone. res_xhigh_po misses every check, which is the defect the
 note documents, and does not fail the target.
 
-The table gives the figures of a run of ``make resistor-note``, with the
+The table gives the figures of ``make resistor-note`` at 7e31585, with the
 value from the kit's coefficients in parentheses.
 
 .. list-table::
