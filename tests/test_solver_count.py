@@ -332,6 +332,13 @@ def test_config_without_a_locked_corner_fails(tmp_path):
         count.read_config(config)
 
 
+def test_garbled_config_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text("[[bench]\nname = ")
+    with pytest.raises(count.CountError, match="cannot read"):
+        count.read_config(config)
+
+
 def test_config_of_the_project_names_every_bench():
     corners, benches, read = count.read_config()
     assert set(count.CORNERS) <= set(corners)

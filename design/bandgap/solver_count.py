@@ -13,14 +13,13 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from zebkit.linear_sim import markdown, rst  # noqa: E402
+from zebkit.linear_sim import SimError, markdown, read_parts, rst  # noqa: E402
 
 CONFIG = "signoff/bandgap.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -79,18 +78,12 @@ class Run:
 
 # configuration
 
-def load_toml(path):
-    try:
-        return tomllib.loads((ROOT / path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CountError(f"cannot read {path}: {error}") from None
-
-
 def read_config(path=CONFIG):
     """Corner names, benches as {name: "deck" or "command"} and the figures that the rows read, by bench."""
-    parts = [load_toml(path)]
-    include = parts[0].get("include", [])
-    parts += [load_toml(name) for name in ([include] if isinstance(include, str) else include)]
+    try:
+        parts = read_parts(ROOT / path, ROOT)
+    except SimError as error:
+        raise CountError(str(error)) from None
     corners = [entry["name"] for part in parts for entry in part.get("corner", [])]
     benches = {entry["name"]: "command" if "command" in entry else "deck"
                for part in parts for entry in part.get("bench", [])}
