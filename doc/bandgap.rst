@@ -2,8 +2,11 @@ Bandgap reference at transistor level
 =====================================
 
 The bandgap is drawn in xschem as a top cell ``bandgap`` (ports VDD, VSS and
-VREF) built from the six cells of the plan's layout table. Every element is a
-kit device. The cell schematics are written by ``design/bandgap/schematics.py``
+VREF) built from the six cells of the plan's layout table. VREF is fed
+through the filter resistor Rc, so it must drive a high-impedance input such
+as a MOS gate and supply no DC current. Every figure on this page is measured
+with no DC load and at most 1 pF on VREF. Every element is a kit device. The
+cell schematics are written by ``design/bandgap/schematics.py``
 from the sizes in ``design/bandgap/sizes.py``, which the layouts read too,
 and ``pnp_core`` is the hand-drawn schematic of the signed-off PNP array. The
 figures on this page come from the runs named in the caption of each table in
@@ -494,8 +497,15 @@ corner of the case stands as a listed miss in ``make test``.
 
 The settling row holds at every corner, with the worst at ff_hot_high_rc
 (60.2 us), where high passives give the largest tau. A2 releases the source
-5.9 to 14.0 us after the start, and VREF never rises above its end value
-(``overshoot_mv`` 0 at every corner). The tables are in the included files.
+5.9 to 14.0 us after the start, and in this power-up from 0 V VREF never
+rises above its end value (``overshoot_mv`` 0 at every corner). When the
+supply stalls below the core's headroom (near 1.2 V) and returns within a few
+microseconds, VREF was seen to rise above the specification's 1.30 V and to
+settle more slowly than after a power-up from 0 V (design runs, not
+committed). On the plateau A1 holds the gate bus low. When VDD returns, the
+gate capacitor carries the bus up with it, and the turn-on source charges C0
+above VBG. C0 then discharges only through Rc. The tables are in the included
+files.
 
 The budget below splits three slow corners into the plan's phases, from the
 ``tran`` figures of the signoff run at e3f87b8 and the tau of ``make pole``.

@@ -13,10 +13,11 @@ D-1 to D-8 come from the design runs of the transistor-level schematic, of
 the second simulation and of the noise study, and D-7 and D-8 were also found
 by the review of the study's change, which saw only the requirements and the
 plan. Rows D-9 to D-11 come from the runs of the power-up bench and its cases,
-and D-12 and D-13 from the layouts of the resistor strings and the filter and
-from their layout check. Rows R3-1 to R3-5 come from the review of the
-supply-range change (DR-34 to DR-40) by a reviewer who saw only the
-requirements and the plan and ran small decks of its own. Their severity is
+D-12 and D-13 from the layouts of the resistor strings and the filter and
+from their layout check, and D-14 from design runs, not committed, of a
+supply that stalls below the core's headroom. Rows R3-1 to R3-5 come from
+the review of the supply-range change (DR-34 to DR-40) by a reviewer who saw
+only the requirements and the plan and ran small decks of its own. Their severity is
 the reviewer's, and each row says whether the case holds for the design.
 
 The PNP core, the resistor string (with its res_xhigh_po copy) and the
@@ -772,6 +773,12 @@ are on the design page of the bandgap, section Results on the schematic.
        with cuts at its own pitch.
      - The listed miss ``test_rail_split_by_a_stray_label`` in
        ``tests/test_layout_check.py``, which fails and does not fail CI.
+   * - D-14
+     - VDD stalls near 1.2 V, then returns within microseconds. VREF
+       rises above 1.30 V and settles slowly.
+     - minor
+     - None. No row binds such a recovery. The design page says so.
+     - None. ``tran`` starts from 0 V.
    * - R2-1
      - At ff and 125 C the PSRR budget asks for about 50 dB of loop gain at 10
        kHz, which puts unity gain near 2 to 3 MHz. About 3.5 pF of input gate

@@ -17,7 +17,10 @@ and signoff holds that schematic to the rows that the `tc`, `psrr`, `noise`,
 `loop` and power-up (`tran`) benches measure (`doc/bandgap.rst` is the design
 page, and `doc/noise_study.rst` the study that sized A1, the mirror and the
 filter for noise and supply current). The other layouts are open items in
-`signoff/pending`. A capless LDO fed by this reference follows.
+`signoff/pending`. VREF is fed through the filter resistor Rc, so it must
+drive a high-impedance input such as a MOS gate and supply no DC current.
+Every figure is measured with no DC load and at most 1 pF on VREF. A capless
+LDO fed by this reference follows.
 
 ## Install and use
 
