@@ -17,8 +17,9 @@ D-12 and D-13 from the layouts of the resistor strings and the filter and
 from their layout check, and D-14 from design runs, not committed, of a
 supply that stalls below the core's headroom. Rows R3-1 to R3-5 come from
 the review of the supply-range change (DR-34 to DR-40) by a reviewer who saw
-only the requirements and the plan and ran small decks of its own. Their severity is
-the reviewer's, and each row says whether the case holds for the design.
+only the requirements and the plan and ran small decks of its own. Their
+severity is the reviewer's, and each row says whether the case holds for the
+design.
 
 The PNP core, the resistor string (with its res_xhigh_po copy) and the
 output filter are laid out, and the top cell is drawn at transistor level
